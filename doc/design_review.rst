@@ -1,0 +1,186 @@
+Design review
+=============
+
+The plan's review found eight cases in which the library or the regulator, as
+planned, would fail or would let a fault pass unseen. The table below gives
+each case with the fix we made and the test or sign-off run that covers it.
+
+In this release only the library core, the guard rings and the pass array are
+being built. The only runs made are the pass array's sign-off (drc, lvs, pex
+and the ron bench) and the pytest suite, so most rows are covered by parts that
+are not built yet. Each of those parts is held by its row in
+``signoff/pending``, named in the table.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - PSRR at 10 kHz at the slow corner and 100 mA. The pass device is in
+       its linear region there (0.13 V across it), so VIN ripple reaches VOUT
+       through gds as well as gm. With C_C to VSS the hand figure is 36 to
+       41 dB, where we had taken 45 dB from the loop gain alone.
+     - high
+     - C_C is returned to VIN, so G follows part of the ripple. C_C is about
+       4 pF with the zero at f_u / 4, and the bias is constant-gm. The sizing
+       script evaluates the full PSRR expression at slow and at the fast, hot,
+       low-supply crossing and fails below 46 dB.
+     - Not built yet: the psrr bench at slow and 100 mA, a sizing test
+       against one ngspice AC run of the pass stage, and the crossing run
+       (``unbuilt:study/sizing``, ``unbuilt:cell/ldo``,
+       ``unbuilt:study/crossings``).
+   * - 2
+     - Planted short in the divider. With single-unit segments, a short
+       across one RF1 unit gives 1.1851 V and one across an RF2 unit
+       1.2133 V. Both stay inside the 1.164 V to 1.236 V window at every
+       corner, so neither output entry of the fault could ever fail.
+     - high
+     - The 38 and 43 units (ratio 0.88372) are kept and strapped into
+       segments of four or five units. A shorted segment moves VOUT to
+       1.126 V to 1.141 V (RF1) or 1.258 V to 1.274 V (RF2). The planted
+       fault shorts a five-unit RF1 segment. A single-unit short is caught
+       by LVS only and is listed as a known miss.
+     - Not built yet: the divider fault's lvs and spec:vout_lo entries, and a
+       pytest that computes VOUT for every single-segment short and asserts
+       that each lands at least 10 mV outside the window
+       (``unbuilt:fault/divider_short_lvs``,
+       ``unbuilt:fault/divider_short_vout``, ``unbuilt:study/sizing``).
+   * - 3
+     - Quiescent current at the fast corner. A bias set by VGS/R rises by
+       1.18 to 1.22 there, which takes a 216 uA tt budget to 254 to 263 uA
+       against the 250 uA limit. At the slow, cold crossing with bcs
+       passives it reaches about 320 uA.
+     - high
+     - Constant-gm bias, which moves by 0.88 to 1.09 over the corners. The tt
+       budget is at most 200 uA, and the sizing script tabulates Iq at every
+       corner and crossing.
+     - Not built yet: the iq bench at fast, an operating-point run of the
+       bias cell at fast against the sizing figure, and the crossing runs
+       (``unbuilt:cell/ldo``, ``unbuilt:study/sizing``,
+       ``unbuilt:study/crossings``).
+   * - 4
+     - Gate drive at fast, 1.6 V and 40 mA. X had to reach 1.35 V against a
+       1.30 V ceiling at the folded cascode output. An NMOS super source
+       follower with its shunt to VSS cannot hold G above about 0.6 V, so
+       VOUT rises at light load.
+     - medium
+     - The shunt is a PMOS from VIN to G. The light-load gate level is taken
+       from the pass-device model at each corner. The follower's sink is
+       sized to move 45 pF by 60 mV in 30 ns.
+     - Not built yet: the dc bench at tt and fast, 40 mA, printing G and X,
+       the headroom table of the sizing script, and the load step at slow
+       (``unbuilt:cell/ldo``, ``unbuilt:study/sizing``).
+   * - 5
+     - Thin-oxide stress rule. Counting every terminal pair flags the lv input
+       pair's drain-to-bulk voltage (1.35 V to 1.45 V) in every tt and fast
+       run, and an hv pair cannot work at 0.637 V common mode. A DC-only check
+       also misses start-up, where the pair's VGD approaches 1.45 V while the
+       soft start holds its gates near 0 V.
+     - medium
+     - The rule limits \|VGS\|, \|VGD\| and \|VDS\| to 1.32 V and judges
+       junctions against their 12 V rating. ``garprim.soa`` takes the maximum
+       over time in the startup, loadstep and dropout transients as well as
+       over the DC points.
+     - Not built yet: the soa tests (VDB of 1.45 V with VGD of 0.8 V passes,
+       VGD of 1.35 V fails, with the terminals given in both orders) and soa
+       on the fast start-up transient (``unbuilt:check/soa``,
+       ``unbuilt:cell/ldo``).
+   * - 6
+     - The own ring check passes a readable GDS in which it recognises no
+       device, such as an empty top cell or a GDS read with a wrong device
+       layer number. Garbled input then gives a silent pass.
+     - medium
+     - The check fails when the number of recognised devices is zero or
+       differs from the cell's netlist, and when a cell with devices has no
+       ring.
+     - Not built yet: the ringcheck tests on an empty GDS, on renumbered
+       device layers and on devices with no ring
+       (``unbuilt:check/ringcheck``).
+   * - 7
+     - CI time on two cores. About 156 simulations of the extracted
+       regulator, four extractions of 2 to 3 minutes and nine transients over
+       2,000 pass fingers leave about 24 s for each simulation inside
+       60 minutes.
+     - high (estimate)
+     - The divider fault has one output entry. The 40 mismatch samples are
+       operating points at the two ends of the load range. The pass array
+       has at most about 1,000 fingers. The sign-off run is timed once on two
+       cores and the times go into the budget table.
+     - The pass array is drawn with 1,000 fingers of 20 um at L = 0.4 um in
+       four rows, and this release's pass array sign-off run (drc, lvs, pex,
+       ron bench) is made on that array. No time is taken from it here. Not
+       built yet: the timed sign-off run of the whole regulator on two cores,
+       recorded in the regulator's datasheet (``unbuilt:cell/ldo``,
+       ``unbuilt:fault/divider_short_vout``).
+   * - 8
+     - Area (stretch row). An 8 pF C_C is 53 units of 10 um, 88 with the
+       dummy ring, about 9,900 um2 against the 5,300 um2 we had planned. The
+       regulator then exceeds 40,000 um2 before routing.
+     - medium (stretch row)
+     - C_C is about 4 pF after fix 1. The sizing script computes the area
+       from the drawn primitives with their rings. The pole of R_S against
+       the parasitic capacitance at X is kept above 60 MHz.
+     - Not built yet: the area figure, a pytest comparing the MIM array's
+       footprint with the hand figure, and the stb bench
+       (``unbuilt:cell/capmim``, ``unbuilt:study/sizing``,
+       ``unbuilt:cell/ldo``).
+
+Watched figures
+---------------
+
+Two figures of the plan's review hold with little margin and are watched
+rather than fixed. Both are hand figures, and neither is built yet. The load
+step at slow and 100 mA comes to 7 to 9 mV against the 10 mV limit, and the
+loadstep bench at slow will show it (``unbuilt:cell/ldo``). The phase margin
+with C_C at a tenth was 43 to 47 degrees with an 8 pF C_C, too close to the
+50 degree limit for the planted fault to fail reliably. With C_C near 4 pF it
+drops to about 22 degrees, so the fault now fails clearly. The
+``comp_cap_tenth`` fault will show it (``unbuilt:fault/comp_cap_tenth``).
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification only, and nothing was
+simulated for it. Both of its cases concern the regulator, which is not built
+yet, so each one is entered as a rule for the regulator's design and held by
+the pending row ``unbuilt:cell/ldo``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - No.
+     - Failing case
+     - Rule for the regulator
+     - Covered by
+   * - 1
+     - Late reference. VIN reaches 1.6 V and VREF arrives 50 us later, after
+       the soft-start ramp of about 30 us has ended. Nothing then limits the
+       loop, and VOUT can overshoot towards VIN against the 1.26 V peak
+       limit. Meanwhile the lv input pair has its gates at 0 V and a VGD
+       near 1.45 V, above the 1.32 V thin-oxide limit.
+     - The ramp capacitor is held discharged until both VIN and VREF are up.
+       The input pair is protected by hv cascodes. The startup and stress
+       runs add a start with late VREF and a quick VIN off-and-on.
+     - Not built yet: the startup bench and ``garprim.soa`` on those two
+       transients (``unbuilt:cell/ldo``).
+   * - 2
+     - Phase margin with the bond wire. With 1.5 nH in series with 100 nF at
+       100 mA, the loop gain first crosses one near 6 MHz with about
+       70 degrees. Above the series resonance at 13 MHz the load turns
+       inductive, and the loop gain rises above one again near 100 MHz,
+       where poles that the plan does not budget decide the margin. A
+       measurement at the first crossing would pass regardless.
+     - Every phase margin (pm_deg and pm_bond_deg) is the worst over all
+       unity-gain crossings of the loop gain. The load-step bench runs once
+       with the bond wire and ESL and fails on sustained ringing.
+     - Not built yet: the stb bench and the load-step run with the bond
+       wire (``unbuilt:cell/ldo``).

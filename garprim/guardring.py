@@ -1,0 +1,92 @@
+"""Closed tap rings: a p+ tap ring in the substrate and an n+ tap ring in n-well."""
+
+from dataclasses import dataclass
+
+from garprim import tech
+from garprim.layout import Cell, Label, box, ring
+
+M = tech.Magic
+R = tech.RULES
+
+KINDS = ("ptap", "nwell")
+TAP_MIN = R["Cnt.a"] + 2 * R["Cnt.c"]
+
+
+@dataclass
+class Ring:
+    kind: str
+    shapes: list
+    inner: tuple   # box the ring leaves free
+    outer: tuple   # outermost edge, well included
+    port: Label
+
+
+def well_enclosure(oxide):
+    return R["NW.e1"] if oxide == "hv" else R["NW.e"]
+
+
+def tap_ring(kind, inner, width=0.5, oxide="hv", net=None):
+    """A contacted tap ring whose inner diffusion edge is the box `inner`.
+
+    The n-well kind also paints the n-well over the whole enclosed box,
+    so that devices placed inside sit in the same well as the ring.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"ring kind {kind!r} is not one of {', '.join(KINDS)}")
+    if oxide not in ("lv", "hv"):
+        raise ValueError(f"oxide {oxide!r} is not lv or hv")
+    width = tech.snap(width)
+    if width < TAP_MIN - 1e-9:
+        raise ValueError(f"ring width {width} um is below {TAP_MIN:.2f} um "
+                         "(one contact with its Activ enclosure, Cnt.a and Cnt.c)")
+    x0, y0, x1, y1 = (tech.snap(v) for v in inner)
+    if x1 - x0 < 2 * R["Act.b"] or y1 - y0 < 2 * R["Act.b"]:
+        raise ValueError(f"ring box {inner} is too small to leave an opening")
+
+    diffusion = (M.ntap if kind == "nwell" else M.ptap)[oxide]
+    contact = (M.ntap_contact if kind == "nwell" else M.ptap_contact)[oxide]
+    ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
+
+    shapes = ring(diffusion, ox0, oy0, ox1, oy1, width)
+    margin = (width - R["Cnt.a"]) / 2
+    shapes += ring(contact, ox0 + margin, oy0 + margin, ox1 - margin, oy1 - margin, R["Cnt.a"])
+    shapes += ring(M.metal[1], ox0, oy0, ox1, oy1, width)
+
+    outer = (ox0, oy0, ox1, oy1)
+    if kind == "nwell":
+        grow = well_enclosure(oxide)
+        outer = (ox0 - grow, oy0 - grow, ox1 + grow, oy1 + grow)
+        shapes.insert(0, box(M.nwell, *outer))
+
+    name = net or ("VSS" if kind == "ptap" else "VDD")
+    port = Label(name, M.metal[1], tech.snap((ox0 + ox1) / 2), tech.snap(oy0 + width / 2))
+    return Ring(kind, shapes, (x0, y0, x1, y1), outer, port)
+
+
+@dataclass(frozen=True)
+class Params:
+    kind: str = "ptap"
+    width: float = 0.5
+    size: tuple = (10.0, 10.0)
+    oxide: str = "hv"
+
+    @property
+    def net(self):
+        return "VSS" if self.kind == "ptap" else "VDD"
+
+
+def build(name, params):
+    """A ring on its own, for sign-off of the ring kind."""
+    found = tap_ring(params.kind, (0.0, 0.0, *params.size), width=params.width, oxide=params.oxide)
+    cell = Cell(name, ports=(found.port.text,))
+    cell.add(found.shapes)
+    cell.add([found.port])
+    return cell
+
+
+def devices(params):
+    return []
+
+
+def port_directions(params):
+    return ((params.net, "inout"),)

@@ -1,0 +1,161 @@
+"""SG13G2 layers, design rules and electrical limits used by the primitives."""
+
+import os
+
+# Grid and units
+GRID = 0.005  # SG13G2 Layout Rules, 3.1 (Magic writes on a 5 nm grid)
+
+
+def snap(value):
+    """Round a length in um to the layout grid."""
+    return round(round(value / GRID) * GRID, 4)
+
+
+def snap_up(value):
+    """Round a length in um up to the layout grid."""
+    steps = value / GRID
+    whole = round(steps)
+    if abs(steps - whole) < 1e-6:
+        return round(whole * GRID, 4)
+    return round((int(steps) + 1) * GRID, 4)
+
+
+# Magic layer names (ihp-sg13g2.tech, types section)
+class Magic:
+    nwell = "nwell"
+    poly = "poly"
+    poly_contact = "pc"
+    metal = {1: "metal1", 2: "metal2", 3: "metal3", 4: "metal4", 5: "metal5", 6: "metal6"}
+    via = {1: "via1", 2: "via2", 3: "via3", 4: "via4", 5: "via5"}
+    # thin (lv) and thick (hv) oxide variants
+    pdiff = {"lv": "pdiff", "hv": "hvpdiff"}
+    pdiff_contact = {"lv": "pdc", "hv": "hvpdc"}
+    ndiff = {"lv": "ndiff", "hv": "hvndiff"}
+    ndiff_contact = {"lv": "ndc", "hv": "hvndc"}
+    ntap = {"lv": "nsd", "hv": "hvnsd"}
+    ntap_contact = {"lv": "nsc", "hv": "hvnsc"}
+    ptap = {"lv": "psd", "hv": "hvpsd"}
+    ptap_contact = {"lv": "psc", "hv": "hvpsc"}
+
+
+# GDS layer numbers (SG13G2 Layout Rules, 2 Layer Table)
+GDS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.label": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.label": (10, 25),
+    "Metal3": (30, 0),
+    "Metal3.label": (30, 25),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "Metal6": (126, 0),
+    "Metal6.label": (126, 25),
+}
+
+# Design rules in um, each with its rule name in the SG13G2 Layout Rules
+RULES = {
+    # 5.1 NWell
+    "NW.a": 0.62,
+    "NW.c": 0.31,
+    "NW.c1": 0.62,
+    "NW.d1": 0.62,
+    "NW.e": 0.24,
+    "NW.e1": 0.62,
+    "NW.f1": 0.62,
+    # 5.5 Activ
+    "Act.a": 0.15,
+    "Act.b": 0.21,
+    "Act.c": 0.23,
+    # 5.7 ThickGateOxide
+    "TGO.a": 0.27,
+    "TGO.c": 0.34,
+    # 5.8 GatPoly
+    "Gat.a2": 0.13,
+    "Gat.a4": 0.40,
+    "Gat.b": 0.18,
+    "Gat.c": 0.18,
+    "Gat.d": 0.07,
+    # 5.10 pSD
+    "pSD.c": 0.18,
+    "pSD.d1": 0.03,
+    "pSD.i1": 0.40,
+    # 5.14 Cont
+    "Cnt.a": 0.16,
+    "Cnt.b": 0.18,
+    "Cnt.c": 0.07,
+    "Cnt.d": 0.07,
+    "Cnt.e": 0.14,
+    "Cnt.f": 0.11,
+    # 5.16 Metal1
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "M1.c1": 0.05,
+    "M1.e": 0.22,
+    # 5.17 Metal(n=2-5)
+    "Mn.a": 0.20,
+    "Mn.b": 0.21,
+    "Mn.c1": 0.05,
+    "Mn.e": 0.24,
+    "Mn.f": 0.60,
+    # 5.19 Via1 and 5.20 Via(n=2-4)
+    "V1.a": 0.19,
+    "V1.b1": 0.29,
+    "V1.c": 0.01,
+    "Vn.a": 0.19,
+    "Vn.b1": 0.29,
+    # 5.21 TopVia1 and 5.22 TopMetal1
+    "TV1.a": 0.42,
+    "TV1.b": 0.42,
+    "TV1.c": 0.10,
+    "TV1.d": 0.42,
+    "TM1.a": 1.64,
+    "TM1.b": 1.64,
+    # 7.2.2 Latch-up: tie distance
+    "LU.a": 20.0,
+    "LU.b": 20.0,
+}
+
+# Smallest drawn channel, from the kit's device limits (SG13G2 Layout Rules, 5.8)
+L_MIN = {"lv": RULES["Gat.a2"], "hv": RULES["Gat.a4"]}
+W_MIN = RULES["Act.a"]
+
+# Electromigration limits at 105 C (SG13G2 Process Specification, 2.15)
+EM_MA_PER_UM = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, 6: 15.0}
+EM_MA_NARROW = {1: 0.36, 2: 0.6, 3: 0.6, 4: 0.6, 5: 0.6}
+EM_NARROW_UM = {1: 0.36, 2: 0.3, 3: 0.3, 4: 0.3, 5: 0.3}
+EM_MA_PER_CUT = {"Cont": 0.3, 1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 1.4}
+
+# Sheet resistance in Ohm per square, typical (SG13G2 Process Specification, 2.13)
+SHEET_OHM = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, 6: 0.018}
+# Resistance per cut in Ohm, typical (SG13G2 Process Specification, 2.14)
+CUT_OHM = {"Cont": 17.0, 1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2}
+
+
+def em_limit_ma(layer, width):
+    """Largest DC current in mA that a metal line of the given width may carry."""
+    if layer in EM_NARROW_UM and width <= EM_NARROW_UM[layer]:
+        return EM_MA_NARROW[layer]
+    return EM_MA_PER_UM[layer] * width
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = os.path.join(root, "ihp-sg13g2")
+    if not os.path.isdir(path):
+        raise FileNotFoundError(f"ihp-sg13g2 kit not found under PDK_ROOT={root}")
+    return path
+
+
+def magicrc():
+    return os.path.join(pdk_root(), "libs.tech", "magic", "ihp-sg13g2.magicrc")
+
+
+def xschemrc():
+    return os.path.join(pdk_root(), "libs.tech", "xschem", "xschemrc")

@@ -1,0 +1,267 @@
+import os
+import re
+import subprocess
+
+import klayout.db as kdb
+import pytest
+
+from garprim import build, cells, passarray, tech
+from garprim.passarray import Params
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SMALL = Params(w=5.0, l=0.4, fingers=8, rows=2, current_ma=1.0)
+M = tech.Magic
+
+
+def rows_of(params, cell):
+    """Per row: (diffusion rect, its gate polys sorted by x, its Via1 rects sorted by x)."""
+    found = []
+    for diffusion in sorted(cell.on(M.pdiff["hv"]), key=lambda r: r.y0):
+        gates = sorted((r for r in cell.on(M.poly)
+                        if r.y0 < diffusion.y0 and r.y1 > diffusion.y1), key=lambda r: r.x0)
+        vias = sorted((r for r in cell.on(M.via[1])
+                       if r.y0 >= diffusion.y0 and r.y1 <= diffusion.y1 and r.x0 >= diffusion.x0
+                       and r.x1 <= diffusion.x1), key=lambda r: r.x0)
+        found.append((diffusion, gates, vias))
+    return found
+
+
+def bars_of(cell):
+    """Gate bars: poly rects wider than a finger pitch."""
+    return [r for r in cell.on(M.poly) if r.width > 2.0 and r.height < 1.0]
+
+
+def touches(a, b):
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+# Structure of the drawn array
+
+
+@pytest.mark.parametrize("params", [SMALL, cells.CELLS["passarray_2mm"]])
+def test_dummy_at_each_row_end(params):
+    cell = passarray.build("array", params)
+    bars = bars_of(cell)
+    rows = rows_of(params, cell)
+    assert len(rows) == params.rows
+    for _, gates, _ in rows:
+        assert len(gates) == params.per_row + 2
+        for index, gate in enumerate(gates):
+            joined = any(touches(gate, bar) for bar in bars)
+            end = index in (0, len(gates) - 1)
+            assert joined != end, f"gate {index} at x = {gate.x0}: dummy {end}, on the gate bar {joined}"
+
+
+@pytest.mark.parametrize("params", [SMALL, cells.CELLS["passarray_2mm"]])
+def test_interdigitation_order(params):
+    cell = passarray.build("array", params)
+    for diffusion, _, vias in rows_of(params, cell):
+        middle = (diffusion.y0 + diffusion.y1) / 2
+        kinds = "".join("S" if via.y1 < middle else "D" for via in vias)
+        inner = "S" + "DS" * (params.per_row // 2)
+        assert kinds == "S" + inner + "S"
+
+
+def test_region_kinds_alternate():
+    kinds = [passarray.region_kind(SMALL, index) for index in range(SMALL.per_row + 3)]
+    assert kinds == ["S", "S", "D", "S", "D", "S", "S"]
+
+
+# Rings
+
+
+def merged(cell, layer):
+    region = kdb.Region()
+    for rect in cell.on(layer):
+        region.insert(kdb.Box(round(rect.x0 * 1000), round(rect.y0 * 1000),
+                              round(rect.x1 * 1000), round(rect.y1 * 1000)))
+    return region.merged()
+
+
+@pytest.mark.parametrize("layer", [M.ntap["hv"], M.ptap["hv"]])
+def test_rings_closed_around_devices(layer):
+    cell = passarray.build("array", SMALL)
+    region = merged(cell, layer)
+    devices = [kdb.Box(*(round(v * 1000) for v in (r.x0, r.y0, r.x1, r.y1))) for r in cell.on(M.pdiff["hv"])]
+    holes = [kdb.Polygon(list(polygon.each_point_hole(index)))
+             for polygon in region.each() for index in range(polygon.holes())]
+    assert holes, f"no closed {layer} ring"
+    for device in devices:
+        assert any((kdb.Region(device) - kdb.Region(hole)).is_empty() for hole in holes), \
+            f"row at y = {device.bottom / 1000} is outside every {layer} ring"
+
+
+def test_rings_contacted_all_round():
+    cell = passarray.build("array", SMALL)
+    for contact in (M.ntap_contact["hv"], M.ptap_contact["hv"]):
+        region = merged(cell, contact)
+        assert any(polygon.holes() > 0 for polygon in region.each()), f"{contact} is not a closed loop"
+
+
+def test_ptap_ring_outside_nwell():
+    cell = passarray.build("array", SMALL)
+    well = merged(cell, M.nwell)
+    ptap = merged(cell, M.ptap["hv"])
+    assert (well & ptap).is_empty()
+    gap = well.separation_check(ptap, round(tech.RULES["NW.f1"] * 1000))
+    assert gap.is_empty()
+
+
+# Straps against current
+
+
+def test_straps_of_reference_array():
+    params = cells.CELLS["passarray_20mm"]
+    found = passarray.straps(params)
+    assert found.stripe_current <= tech.em_limit_ma(1, passarray.STRIPE)
+    assert found.band_current <= tech.em_limit_ma(2, found.band)
+    assert found.trunk_current <= tech.em_limit_ma(3, found.trunk)
+    assert found.pairs * found.trunk_current == pytest.approx(params.current_ma)
+    plate_metal = sum(y1 - y0 for y0, y1 in passarray.plate_bars(0.0, found.plate))
+    assert found.plate_current <= tech.em_limit_ma(6, plate_metal)
+    # 150 mA over 2 mA/um needs 75 um of Metal3 for the source trunks together
+    assert found.pairs * found.trunk >= 75.0
+
+
+def test_drawn_straps_match_sizing():
+    params = cells.CELLS["passarray_2mm"]
+    found = passarray.straps(params)
+    cell = passarray.build("array", params)
+    trunks = cell.on(M.metal[3])
+    long_trunks = [r for r in trunks if r.height > params.w]
+    assert len(long_trunks) == 2 * found.pairs
+    assert all(r.width >= found.trunk - 1e-9 for r in long_trunks)
+    bands = [r for r in cell.on(M.metal[2]) if r.width > passarray.row_length(params) / 2]
+    assert len(bands) == 2 * params.rows
+    assert all(r.height >= found.band - 1e-9 for r in bands)
+
+
+def test_em_limit_narrow_and_wide():
+    assert tech.em_limit_ma(1, 0.30) == 0.36
+    assert tech.em_limit_ma(1, 0.40) == pytest.approx(0.40)
+    assert tech.em_limit_ma(2, 0.30) == 0.6
+    assert tech.em_limit_ma(2, 0.31) == pytest.approx(0.62)
+    assert tech.em_limit_ma(6, 10.0) == pytest.approx(150.0)
+
+
+def test_current_beyond_the_straps_raises():
+    # the 2 mm array's plates carry 15 mA easily but not ten times its share
+    with pytest.raises(ValueError, match="current_ma"):
+        passarray.straps(Params(w=20.0, l=0.4, fingers=100, rows=1, current_ma=150.0))
+
+
+# Parameter limits
+
+
+@pytest.mark.parametrize("change, word", [
+    ({"l": 0.395}, "l = 0.395"),
+    ({"w": 1.335}, "w = 1.335"),
+    ({"fingers": 0}, "fingers = 0"),
+    ({"fingers": 9}, "divide"),
+    ({"fingers": 6, "rows": 2}, "even"),
+    ({"rows": 0}, "rows = 0"),
+    ({"current_ma": 0.0}, "current_ma"),
+    ({"w": 5.002}, "grid"),
+    ({"w": 2.0, "rows": 1}, "too short"),
+    ({"fingers": "8"}, "fingers"),
+])
+def test_just_past_each_limit_raises(change, word):
+    params = Params(**{**SMALL.__dict__, **change})
+    with pytest.raises(ValueError, match=re.escape(word)):
+        passarray.build("array", params)
+
+
+def test_just_inside_limits_builds():
+    passarray.build("array", Params(w=passarray.W_NARROWEST, l=0.4, fingers=6, rows=3, current_ma=0.1))
+
+
+def test_illegal_parameters_write_nothing(tmp_path):
+    with pytest.raises(ValueError):
+        build.layout("array", Params(w=5.0, l=0.3, fingers=8, rows=2), str(tmp_path))
+    with pytest.raises(ValueError):
+        build.schematic("array", Params(w=5.0, l=0.3, fingers=8, rows=2), str(tmp_path / "x"), str(tmp_path))
+    assert list(tmp_path.iterdir()) == []
+
+
+# Views agree
+
+
+def gds_texts(path):
+    layout = kdb.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    texts = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                texts.add(shape.text_string)
+    return texts
+
+
+def symbol_pins(path):
+    return re.findall(r"^B 5 .*\{name=(\w+) dir=\w+", open(path).read(), re.M)
+
+
+def schematic_pins(path):
+    return re.findall(r"^C \{(?:devices/)?i?o?pin\.sym\}.*\blab=(\w+)", open(path).read(), re.M)
+
+
+@pytest.mark.parametrize("name", cells.SIGNED_OFF)
+def test_ports_equal_in_every_view(name):
+    gds = os.path.join(ROOT, "build", "gds", name + ".gds")
+    assert os.path.exists(gds), f"{gds} is missing: run make first"
+    params = cells.CELLS[name]
+    expected = sorted(port for port, _ in cells.module(params).port_directions(params))
+    assert sorted(symbol_pins(os.path.join(ROOT, "xschem", name + ".sym"))) == expected
+    assert sorted(schematic_pins(os.path.join(ROOT, "xschem", name + ".sch"))) == expected
+    assert sorted(gds_texts(gds)) == expected
+
+
+def test_small_array_layout_and_labels(tmp_path):
+    gds = build.layout("small", SMALL, str(tmp_path))
+    assert sorted(gds_texts(gds)) == sorted(passarray.PORTS)
+
+
+def test_garbled_gds_fails(tmp_path):
+    broken = tmp_path / "broken.gds"
+    broken.write_bytes(b"\x00\x06\x00\x02\x00")
+    with pytest.raises(RuntimeError):
+        gds_texts(str(broken))
+
+
+def test_schematic_sizes_equal_layout():
+    params = cells.CELLS["passarray_20mm"]
+    main, dummy = passarray.devices(params)
+    assert main.params["w"] == "20000u" and main.params["ng"] == "1000"
+    assert dummy.params["ng"] == str(2 * params.rows)
+    cell = passarray.build("array", params)
+    gates = sum(len(row[1]) for row in rows_of(params, cell))
+    assert gates == params.fingers + 2 * params.rows
+
+
+# Kit's own schematic check
+
+
+def kit_fet_check(device):
+    """The kit's xschem device check (fet_drc) on one device; its complaint, or ''."""
+    script = os.path.join(tech.pdk_root(), "libs.tech", "xschem", "xschem-drc")
+    assert os.path.exists(script), f"{script} is missing"
+    tcl = (f"source {{{script}}}\n"
+           f"puts -nonewline [fet_drc {device.name} {device.model}.sym {device.model} "
+           f"{device.params['w']} {device.params['l']} {device.params['ng']}]\n")
+    result = subprocess.run(["tclsh"], input=tcl, capture_output=True, text=True, check=True)
+    return result.stdout.strip()
+
+
+def test_kit_check_runs_and_flags_a_narrow_finger():
+    narrow = passarray.devices(Params(w=5.0, fingers=8, rows=2))[0]
+    narrow = type(narrow)(narrow.name, narrow.model, narrow.pins, {**narrow.params, "w": "1u"})
+    assert "too small" in kit_fet_check(narrow)
+    assert kit_fet_check(passarray.devices(Params(w=10.0, fingers=8, rows=2))[0]) == ""
+
+
+@pytest.mark.xfail(strict=True, reason="known miss: 20 um fingers exceed the kit's 10 um finger width (tests/misses.md)")
+@pytest.mark.parametrize("name", ["passarray_20mm", "passarray_2mm"])
+def test_fingers_within_kit_check(name):
+    for device in passarray.devices(cells.CELLS[name]):
+        assert kit_fet_check(device) == ""

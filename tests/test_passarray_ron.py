@@ -1,0 +1,227 @@
+"""Pass array on-resistance from sign-off against the device model plus a hand estimate of the straps."""
+
+import csv
+import dataclasses
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from garprim import cells, passarray, tech
+
+ROOT = Path(__file__).resolve().parents[1]
+VALUES = ROOT / "build" / "signoff" / "garprim" / "spec" / "values.csv"
+
+LOAD_A = 0.1
+TOLERANCE = 0.35
+R = tech.RULES
+
+# Cut size and spacing as Magic places them in a via box, in um. Via boxes
+# wider than 1.42 um get the array spacing, and a single Via1 column over a
+# stripe keeps the plain spacing of 0.22 um (V1.b).
+CUTS = {
+    "Cont": (R["Cnt.a"], R["Cnt.b"]),
+    1: (R["V1.a"], 0.22),
+    2: (R["Vn.a"], R["Vn.b1"]),
+    3: (R["Vn.a"], R["Vn.b1"]),
+    4: (R["Vn.a"], R["Vn.b1"]),
+    5: (R["TV1.a"], R["TV1.b"]),
+}
+
+DECK = """\
+* sg13_hv_pmos channel resistance at {load} A, gate at 0 V
+.lib {models} mos_tt
+.temp 27
+.options seed=1
+Vs s 0 1.5
+Vg g 0 0
+Iload d 0 {load}
+XM d g s s sg13_hv_pmos w={w:g}u l={l:g}u ng={fingers}
+.control
+set num_threads=1
+op
+let rch = (v(s) - v(d)) / {load}
+echo "rch_ohm = $&rch"
+.endc
+.end
+"""
+
+
+def bench_ron(path):
+    """The pass_ron figure at tt from a sign-off values table, in Ohm."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run `signoff run signoff/garprim.toml` first")
+    with open(path, newline="") as stream:
+        found = [row for row in csv.DictReader(stream)
+                 if row.get("row") == "pass_ron" and row.get("where") == "tt"]
+    if len(found) != 1:
+        raise ValueError(f"{path} holds {len(found)} pass_ron lines at tt where exactly one is expected")
+
+    text = found[0].get("value")
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{path}: pass_ron at tt reads {text!r}, which is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{path}: pass_ron at tt reads {text!r}, which is not a resistance")
+
+    # a schematic figure has no wiring in it, so the strap estimate would not apply
+    if found[0].get("netlist") != "layout":
+        raise ValueError(f"{path}: pass_ron at tt comes from the {found[0].get('netlist')!r} netlist, not the layout")
+    return value
+
+
+def cut_count(width, height, level):
+    size, space = CUTS[level]
+    across = max(1, math.floor((width + space) / (size + space)))
+    along = max(1, math.floor((height + space) / (size + space)))
+    return across * along
+
+
+def strap_parts(params):
+    """Wiring resistance of the source and drain paths together, by part, in Ohm."""
+    p = params
+    found = passarray.straps(p)
+    sheet, cut = tech.SHEET_OHM, tech.CUT_OHM
+    length = passarray.row_length(p)
+    height = passarray.array_height(p)
+    low, high = passarray.plate_bars(0.0, found.plate)[0]
+    bar = high - low
+    gap = length / found.pairs - found.trunk
+    rows = p.rows
+    # The two outer source regions serve one finger each, so both sides count
+    # as per_row / 2 regions carrying two fingers.
+    regions = p.per_row // 2 * rows
+    side = {}
+
+    # The port sits mid-bar and the trunk stacks draw evenly along it, so each
+    # half of the bar is a line fed at one end (R/3) and the halves are in
+    # parallel. We leave out the plate's other bar, which reaches the port
+    # only through the end joiners and the trunks.
+    side["plate"] = sheet[6] * (length / 2) / bar / 3 / 2
+
+    # A trunk picks up current along the plate's half of the array and hands
+    # it out evenly to every row, so its current peaks at half the total at
+    # the plate edge. Each half is then a uniformly fed line at a quarter of
+    # the current squared, which gives R/12 over the full height.
+    side["trunks"] = sheet[3] * height / (found.trunk * found.pairs) / 12
+
+    # stacks on the port's bar
+    for level in (3, 4, 5):
+        count = cut_count(found.trunk - 0.2, bar - 1.0, level)
+        side[f"via{level}"] = cut[level] / (count * found.pairs)
+
+    side["via2"] = cut[2] / (cut_count(found.trunk - 0.1, found.band - 0.1, 2) * found.pairs * rows)
+
+    # Between two trunks of its kind a band is fed from both ends. We send the
+    # whole row current through these gaps, each half-gap a line fed at one end.
+    side["bands"] = sheet[2] * (gap / 2) / found.band / 3 / (2 * found.pairs * rows)
+
+    side["via1"] = cut[1] / (cut_count(passarray.STRIPE, found.band - 0.1, 1) * regions)
+
+    # Like a trunk, a stripe is fed over the band's half of the finger and
+    # drained by contacts along its whole width.
+    side["stripes"] = sheet[1] * p.w / passarray.STRIPE / 12 / regions
+
+    side["contacts"] = cut["Cont"] / (cut_count(R["Cnt.a"], p.w - 2 * R["Cnt.c"], "Cont") * regions)
+
+    # the drain path mirrors the source path
+    return {name: 2 * ohm for name, ohm in side.items()}
+
+
+def strap_ohm(params):
+    return sum(strap_parts(params).values())
+
+
+def channel_ohm(params, folder):
+    """Source to drain resistance of the bare device from one ngspice run at tt."""
+    kit = Path(tech.pdk_root())
+    spice = kit / "libs.tech" / "ngspice"
+    shutil.copy(spice / ".spiceinit", folder / ".spiceinit")
+    deck = folder / "channel.sp"
+    deck.write_text(DECK.format(load=LOAD_A, models=spice / "models" / "cornerMOShv.lib",
+                                w=params.total_width, l=params.l, fingers=params.fingers))
+
+    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "channel.log").write_text(log)
+    values = [line.split("=", 1)[1] for line in run.stdout.splitlines() if line.startswith("rch_ohm =")]
+    assert run.returncode == 0 and len(values) == 1, f"ngspice failed on {deck}:\n{log[-2000:]}"
+    return float(values[0])
+
+
+# Bench against hand estimate
+
+def test_ron_matches_hand_estimate(tmp_path):
+    params = cells.CELLS["passarray_20mm"]
+    bench = bench_ron(VALUES)
+
+    channel = channel_ohm(params, tmp_path)
+    parts = strap_parts(params)
+    hand = channel + sum(parts.values())
+
+    print(f"channel {channel:.4f} Ohm")
+    for name, ohm in parts.items():
+        print(f"  {name:9s} {ohm * 1e3:7.3f} mOhm")
+    print(f"straps  {sum(parts.values()):.4f} Ohm")
+    print(f"hand    {hand:.4f} Ohm, bench {bench:.4f} Ohm, ratio {bench / hand:.3f}")
+    assert abs(bench - hand) <= TOLERANCE * hand, \
+        f"bench ron {bench:.4f} Ohm is more than {TOLERANCE:.0%} from the hand estimate {hand:.4f} Ohm"
+
+
+# Hand estimate
+
+def test_two_rows_strap_more_than_four():
+    # Half the rows doubles the plate length and halves its bars, which
+    # outweighs the shorter trunks.
+    four = cells.CELLS["passarray_20mm"]
+    two = dataclasses.replace(four, rows=2)
+    assert strap_ohm(two) > strap_ohm(four)
+
+
+# Values reader
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write_values(folder, lines):
+    path = folder / "values.csv"
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_reader_takes_tt_line(tmp_path):
+    path = write_values(tmp_path, ["pass_ron,slow,0.81,Ohm,layout",
+                                   "pass_ron,tt,0.590183,Ohm,layout",
+                                   "cap_value,tt,3.1,%,layout"])
+    assert bench_ron(path) == pytest.approx(0.590183)
+
+
+def test_reader_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError, match="signoff run signoff/garprim.toml"):
+        bench_ron(tmp_path / "values.csv")
+
+
+def test_reader_no_tt_line(tmp_path):
+    path = write_values(tmp_path, ["pass_ron,slow,0.81,Ohm,layout", "mirror_copy,tt,1.2,%,layout"])
+    with pytest.raises(ValueError, match="0 pass_ron lines"):
+        bench_ron(path)
+
+
+@pytest.mark.parametrize("value", ["0.59x", "", "nan", "-0.59"])
+def test_reader_garbled_value(tmp_path, value):
+    path = write_values(tmp_path, [f"pass_ron,tt,{value},Ohm,layout"])
+    with pytest.raises(ValueError, match="pass_ron at tt reads"):
+        bench_ron(path)
+
+
+def test_reader_schematic_figure(tmp_path):
+    path = write_values(tmp_path, ["pass_ron,tt,0.5205,Ohm,schematic"])
+    with pytest.raises(ValueError, match="not the layout"):
+        bench_ron(path)

@@ -1,0 +1,39 @@
+# garprim
+
+garprim draws parameterised analog layout primitives for the IHP SG13G2 process. Each primitive is a Python module that returns its geometry, which garprim writes out as a Magic Tcl script, together with an xschem symbol and schematic sized from the same parameters. Magic runs the script in batch to give the layout (`.mag` and GDS), and xschem netlists the schematic, so the views can't drift apart.
+
+The first block built from garprim is the 1.2 V linear regulator that sits beside every front end, fed from 1.35 V to 1.6 V. Its pass device is the first primitive in the library.
+
+## Primitives
+
+| primitive | module | signed-off cells |
+|---|---|---|
+| p+ tap ring, n-well ring | `garprim/guardring.py` | used inside every other primitive |
+| sg13_hv_pmos pass-device array | `garprim/passarray.py` | `passarray_20mm`, `passarray_2mm` |
+
+The design rules live in `garprim/tech.py`, each value with its rule name from the SG13G2 Layout Rules. The signed-off instances and their parameters are listed in `garprim/cells.py`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | layout from the generated Tcl (`magic -dnull -noconsole` with the kit's magicrc) |
+| xschem 3.4 | netlists of the generated schematics |
+| ngspice 45 | benches and the hand-calculation tests |
+| KLayout (Python module `klayout`) | the kit's DRC deck, and GDS reading in the tests |
+| netgen | LVS |
+| `signoff` | the project's sign-off of every cell: DRC, LVS, extraction and the specification's rows at every corner |
+| Python 3.11 with pytest and numpy | the library and its tests |
+
+The IHP SG13G2 kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Use
+
+```
+make          # every layout, symbol, schematic and netlist, from source
+make check    # the above, then signoff run signoff/garprim.toml and pytest
+```
+
+Layouts go to `build/gds` and `build/mag`, netlists to `build/spice`. The generated symbols and schematics of the signed-off cells are committed under `xschem/`. The specification's limits are copies of the locked files under `signoff/`, and `signoff/pending` lists every row, cell, check and fault that is not met or built yet.
+
+A primitive raises `ValueError` naming the parameter and its limit when it is asked for something it can't draw (a channel below the kit's minimum, no fingers, straps too narrow for the current), and nothing is written.
