@@ -16,7 +16,7 @@ netlist:
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: all
-	signoff run signoff/garprim.toml
+	signoff run signoff/garprim.toml -v
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -41,17 +41,30 @@ class Label:
     y: float
 
 
+@dataclass(frozen=True)
+class KitDevice:
+    """A device drawn by the kit's Magic generator, placed with its lower left corner at (x, y)."""
+    procedure: str      # sg13g2 generator, e.g. "sg13_lv_nmos" or "cap_cmim"
+    name: str
+    x: float
+    y: float
+    params: tuple       # (key, value) pairs, e.g. (("w", 1.0), ("l", 0.13))
+
+
 @dataclass
 class Cell:
     name: str
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     ports: tuple = ()
+    devices: list = field(default_factory=list)
 
     def add(self, shapes):
         for shape in shapes:
             if isinstance(shape, Label):
                 self.labels.append(shape)
+            elif isinstance(shape, KitDevice):
+                self.devices.append(shape)
             else:
                 self.rects.append(shape)
         return self
@@ -79,3 +92,8 @@ def ring(layer, x0, y0, x1, y1, width):
         box(layer, x0, y0 + width, x0 + width, y1 - width),
         box(layer, x1 - width, y0 + width, x1, y1 - width),
     ]
+
+
+def via_stack(x0, y0, x1, y1, bottom, top):
+    """Stacked vias from metal `bottom` up to metal `top` over one box (Magic draws the cuts)."""
+    return [box(f"via{level}", x0, y0, x1, y1) for level in range(bottom, top)]

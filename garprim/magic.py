@@ -39,6 +39,14 @@ def label(lab, size=0.3):
             f"label {lab.text} FreeSans {_um(size)} 0 0 0 center {lab.layer}")
 
 
+def gencell(device):
+    """A call of the kit's device generator, which draws the device as a subcell."""
+    params = " ".join(f"{key} {_um(value) if isinstance(value, float) else value}"
+                      for key, value in device.params)
+    return (f"box values {_um(device.x)} {_um(device.y)} {_um(device.x)} {_um(device.y)}\n"
+            f"magic::gencell sg13g2::{device.procedure} {device.name} {params}")
+
+
 def script(cell, gds_dir):
     """Tcl that draws the cell in an empty layout and writes .mag and .gds.
 
@@ -49,6 +57,8 @@ def script(cell, gds_dir):
              f"load {cell.name} -silent",
              "units microns",
              "snap internal"]
+    for device in cell.devices:
+        lines.append(gencell(device))
     for rect in sorted(cell.rects, key=lambda r: _rank(r.layer)):
         lines.append(paint(rect))
     for index, lab in enumerate(cell.labels, start=1):
@@ -56,7 +66,7 @@ def script(cell, gds_dir):
         lines.append(f"port make {index}")
     lines += [
         "select top cell",
-        f"save {cell.name}",
+        "writeall force",
         f"gds write {os.path.join(gds_dir, cell.name)}",
         f'puts "{DONE}"',
         "quit -noprompt",

@@ -1,19 +1,17 @@
 """Interdigitated sg13_hv_pmos pass-device array inside an n-well ring and a p+ tap ring.
 
-Each row is one diffusion strip with fingers running vertically: a dummy gate
-at each end, then source and drain regions alternating under the active gates.
-Metal1 stripes contact every region, Metal2 bands cross the rows (source band
-low, drain band high), Metal3 trunks alternate source and drain over the rows,
-and two TopMetal1 plates over the array carry the ports VIN (source, lower
-plate) and VOUT (drain, upper plate). n+ tap strips between rows keep every
-point of P+ Activ within the latch-up distance of a well tie.
+Each row is one diffusion strip with a dummy gate at each end and source and
+drain regions alternating under the active gates. Metal1 stripes, Metal2
+bands and Metal3 trunks carry the current up to two TopMetal1 plates over the
+array (source low, drain high). n+ tap strips between rows keep every point
+of P+ Activ within the latch-up distance of a well tie.
 """
 
 from dataclasses import dataclass
 import math
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box
+from garprim.layout import Cell, Label, box, via_stack
 
 M = tech.Magic
 R = tech.RULES
@@ -275,11 +273,6 @@ def tap_strip(params, y_top):
             box(M.metal[1], x0, y0, x1, y_top)]
 
 
-def via_stack(x0, y0, x1, y1, bottom, top):
-    """Stacked vias from metal `bottom` up to metal `top` over one box."""
-    return [box(M.via[level], x0, y0, x1, y1) for level in range(bottom, top)]
-
-
 def build(name, params):
     """The whole pass array as a Cell, or ValueError before anything is drawn."""
     p = params
@@ -301,11 +294,8 @@ def build(name, params):
             cell.add(tap_strip(p, y0 - TAP_BELOW))
 
     # gate spines
-    bar_low = p.w + BAR_GAP
-    bar_high = (p.rows - 1) * pitch + p.w + BAR_GAP + BAR_M1
     for xa, xb in spine_spans(p):
-        cell.add([box(M.metal[2], xa, 0, xb, bar_high)])
-    del bar_low
+        cell.add([box(M.metal[2], xa, 0, xb, height)])
 
     # trunks, with Via2 onto the bands of their kind and a stack down to each inner tap strip
     for x0, x1, kind in trunk_spans(p, found):
@@ -328,8 +318,7 @@ def build(name, params):
             for x0, x1, trunk_kind in trunk_spans(p, found):
                 if trunk_kind == kind:
                     cell.add(via_stack(x0 + 0.1, bar[0] + 0.5, x1 - 0.1, bar[1] - 0.5, 3, 6))
-        # joiners stay clear of the via stacks: Magic fills a stack across a gap
-        # when TopMetal1 is painted over part of it
+        # bars joined beyond both row ends
         for x0 in (-PLATE_END, length):
             cell.add([box(M.metal[6], x0, y0, x0 + PLATE_END, y1)])
 
@@ -337,9 +326,6 @@ def build(name, params):
     inner = (-RING_GAP, -TAP_BELOW, length + RING_GAP, height - BAR_GAP - BAR_M1 + TAP_ABOVE)
     nwell = guardring.tap_ring("nwell", inner, width=RING_WIDTH, oxide="hv", net="VIN")
     cell.add(nwell.shapes)
-    if p.rows == 1:
-        # no inner tap strip: tie the ring to the source trunks at the bottom side
-        pass
     ox0, oy0, ox1, oy1 = nwell.outer
     ptap = guardring.tap_ring("ptap", (ox0 - PTAP_GAP, oy0 - PTAP_GAP, ox1 + PTAP_GAP, oy1 + PTAP_GAP),
                               width=RING_WIDTH, oxide="hv", net="VSS")

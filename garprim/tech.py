@@ -38,27 +38,6 @@ class Magic:
     ptap_contact = {"lv": "psc", "hv": "hvpsc"}
 
 
-# GDS layer numbers (SG13G2 Layout Rules, 2 Layer Table)
-GDS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.label": (8, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.label": (10, 25),
-    "Metal3": (30, 0),
-    "Metal3.label": (30, 25),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-    "Metal6": (126, 0),
-    "Metal6.label": (126, 25),
-}
-
 # Design rules in um, each with its rule name in the SG13G2 Layout Rules
 RULES = {
     # 5.1 NWell

@@ -30,3 +30,19 @@ def test_magic_fails_on_an_unknown_layer(tmp_path):
     cell = Cell("bad", rects=[Rect("nokitlayer", 0, 0, 1, 1)])
     with pytest.raises(RuntimeError, match="Unrecognized layer"):
         magic.build(cell, str(tmp_path))
+
+
+def test_kit_device_is_generated_as_a_subcell(tmp_path):
+    import klayout.db as kdb
+    from garprim.layout import KitDevice
+    cell = Cell("onefet")
+    cell.add([KitDevice("sg13_lv_nmos", "fet", 1.0, 2.0, (("w", 1.0), ("l", 0.13), ("nf", 2)))])
+    assert "magic::gencell sg13g2::sg13_lv_nmos fet w 1 l 0.13 nf 2" in magic.script(cell, "/tmp")
+    gds = magic.build(cell, str(tmp_path))
+    layout = kdb.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    assert top.name == "onefet"
+    children = [layout.cell(index).name for index in top.each_child_cell()]
+    assert len(children) == 1 and children[0].startswith("sg13_lv_nmos")
+    assert abs(top.dbbox().left - 1.0) < 0.5
