@@ -115,10 +115,13 @@ Findings of the plan's review
        has at most about 1,000 fingers. The sign-off run is timed once on two
        cores and the times go into the budget table.
      - The pass array is drawn with 1,000 fingers of 20 um at L = 0.4 um in
-       four rows, and this release's pass array sign-off run (drc, lvs, pex,
-       ron bench) is made on that array. No time is taken from it here. Not
-       built yet: the timed sign-off run of the whole regulator on two cores,
-       recorded in the regulator's datasheet (``unbuilt:cell/ldo``,
+       four rows. A whole ``signoff run`` of the primitives, held to two cores
+       with taskset, took 97 s of wall time (88 s on eight cores in CI).
+       ``signoff extract`` of the 20 mm array alone took 70 s, and its
+       extracted netlist holds 1,008 devices and 31,988 wiring resistors.
+       Not built yet: the timed
+       sign-off run of the whole regulator on two cores, recorded in the
+       regulator's datasheet (``unbuilt:cell/ldo``,
        ``unbuilt:fault/divider_short_vout``).
    * - 8
      - Area (stretch row). An 8 pF C_C is 53 units of 10 um, 88 with the
@@ -184,3 +187,13 @@ the pending row ``unbuilt:cell/ldo``.
        with the bond wire and ESL and fails on sustained ringing.
      - Not built yet: the stb bench and the load-step run with the bond
        wire (``unbuilt:cell/ldo``).
+
+Found while building
+--------------------
+
+The kit's own xschem device check allows at most 10 um a finger, and the pass
+array draws 20 um fingers because the plan keeps the regulator's array near
+1,000 fingers for the CI budget. The check flags both signed-off pass arrays.
+Halving the finger would double the devices in every regulator run, so this
+is left open as a listed miss (``tests/misses.md``) until the regulator's CI
+time is measured.
