@@ -7,9 +7,6 @@ CELLS = {
     "passarray_20mm": passarray.Params(w=20.0, l=0.4, fingers=1000, rows=4, current_ma=150.0),
     # a tenth of it, at the same current density
     "passarray_2mm": passarray.Params(w=20.0, l=0.4, fingers=100, rows=2, current_ma=15.0),
-    # each ring kind on its own
-    "guardring_ptap": guardring.Params(kind="ptap"),
-    "guardring_nwell": guardring.Params(kind="nwell"),
 }
 
 SIGNED_OFF = list(CELLS)
