@@ -115,8 +115,9 @@ Findings of the plan's review
        has at most about 1,000 fingers. The sign-off run is timed once on two
        cores and the times go into the budget table.
      - The pass array is drawn with 1,000 fingers of 20 um at L = 0.4 um in
-       four rows. A whole ``signoff run`` of the primitives, held to two cores
-       with taskset, took 97 s of wall time (88 s on eight cores in CI).
+       four rows. A whole ``signoff run`` of the two pass arrays, held to two
+       cores with taskset, took 95 s of wall time, and the whole CI script on
+       eight cores took 102 s.
        ``signoff extract`` of the 20 mm array alone took 70 s, and its
        extracted netlist holds 1,008 devices and 31,988 wiring resistors.
        Not built yet: the timed
