@@ -1,6 +1,6 @@
 """The primitive instances that are built and signed off."""
 
-from garprim import guardring, passarray
+from garprim import passarray
 
 CELLS = {
     # the regulator's pass device: 20 mm at L = 0.4 um
@@ -14,7 +14,7 @@ SIGNED_OFF = list(CELLS)
 
 def module(params):
     """The primitive module that draws these parameters."""
-    for candidate in (passarray, guardring):
+    for candidate in (passarray,):
         if isinstance(params, candidate.Params):
             return candidate
     raise TypeError(f"no primitive draws {params!r}")

@@ -70,23 +70,12 @@ class Params:
     size: tuple = (10.0, 10.0)
     oxide: str = "hv"
 
-    @property
-    def net(self):
-        return "VSS" if self.kind == "ptap" else "VDD"
-
 
 def build(name, params):
-    """A ring on its own, for sign-off of the ring kind."""
+    """A ring on its own as a cell; signoff cannot match it by lvs, so it is not signed off alone."""
     found = tap_ring(params.kind, (0.0, 0.0, *params.size), width=params.width, oxide=params.oxide)
     cell = Cell(name, ports=(found.port.text,))
     cell.add(found.shapes)
     cell.add([found.port])
     return cell
 
-
-def devices(params):
-    return []
-
-
-def port_directions(params):
-    return ((params.net, "inout"),)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from garprim.tech import snap
+from garprim.tech import Magic, snap
 
 
 @dataclass(frozen=True)
@@ -96,4 +96,4 @@ def ring(layer, x0, y0, x1, y1, width):
 
 def via_stack(x0, y0, x1, y1, bottom, top):
     """Stacked vias from metal `bottom` up to metal `top` over one box (Magic draws the cuts)."""
-    return [box(f"via{level}", x0, y0, x1, y1) for level in range(bottom, top)]
+    return [box(Magic.via[level], x0, y0, x1, y1) for level in range(bottom, top)]
