@@ -1,6 +1,6 @@
 """The primitive instances that are built and signed off."""
 
-from garprim import passarray
+from garprim import mirror, passarray
 
 CELLS = {
     # the regulator's pass device: 20 mm at L = 0.4 um
@@ -14,7 +14,7 @@ SIGNED_OFF = list(CELLS)
 
 def module(params):
     """The primitive module that draws these parameters."""
-    for candidate in (passarray,):
+    for candidate in (passarray, mirror):
         if isinstance(params, candidate.Params):
             return candidate
     raise TypeError(f"no primitive draws {params!r}")

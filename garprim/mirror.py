@@ -32,7 +32,7 @@ PAD_GAP = R["Cnt.e"]                               # dummy gate contact to the d
 BUS = 0.30                                         # Metal2 bus under one Via1 row
 SHARED_BUS = 2 * BUS + R["M1.e"]                   # bus reached from below and from above
 BUS_GAP = R["Mn.e"]
-ISLAND_GAP = 0.30                                  # between the two cascode strips, at least Act.b
+ISLAND_GAP = R["M1.f"]                             # between the two cascode strips, whose dummy blocks can be wide
 RING_BELOW = 0.60                                  # mirror row to the ring
 RING_ABOVE = 0.40                                  # top bus to the ring
 END_ROOM = 0.90                                    # row end to the spine, pad or join
@@ -84,7 +84,7 @@ def check(params):
                          "so that both ends of a unit are source")
     if p.dummies > DUMMIES_MAX:
         raise ValueError(f"dummies = {p.dummies} is above the limit of {DUMMIES_MAX}")
-    l_min = tech.L_MIN[p.oxide]
+    l_min = tech.L_MIN[p.model]
     for name, low, high in (("w", W_MIN, W_MAX), ("cw", W_MIN, W_MAX), ("l", l_min, L_MAX), ("cl", l_min, L_MAX)):
         value = getattr(p, name)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
@@ -97,10 +97,21 @@ def check(params):
             raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
     if not isinstance(p.unit_ua, (int, float)) or not 0 < p.unit_ua:
         raise ValueError(f"unit_ua = {p.unit_ua!r}: the design current must be positive")
+    region_ua = 2 * p.unit_ua / p.unit_fingers
+    for name in ("w", "cw"):
+        limit = 1e3 * min(tech.em_limit_ma(1, STRIPE), contacts(getattr(p, name)) * tech.EM_MA_PER_CUT["Cont"])
+        if region_ua > limit:
+            raise ValueError(f"unit_ua = {p.unit_ua}: a source or drain region carries {region_ua:.0f} uA, "
+                             f"above the {limit:.0f} uA of its contacts and Metal1 stripe at {name} = {getattr(p, name)} um")
     if p.unit_ua * max(p.ref, p.out) > UNIT_UA_MAX:
         raise ValueError(f"unit_ua = {p.unit_ua}: {max(p.ref, p.out)} units carry "
                          f"{p.unit_ua * max(p.ref, p.out):.0f} uA, above the {UNIT_UA_MAX:.0f} uA "
                          f"that a {BUS} um Metal2 bus may carry")
+
+
+def contacts(width):
+    """Contact cuts in one column across a finger of the given width, as Magic places them."""
+    return int((width - 2 * R["Cnt.c"] + R["Cnt.b"]) / (R["Cnt.a"] + R["Cnt.b"]) + 1e-9)
 
 
 def pattern(ref, out):
@@ -168,7 +179,8 @@ def draw_strip(strip_, model, w, l, x0, y0):
 
     Active gates run up to the gate bar; dummy gates have a contacted pad below the
     diffusion, and a Metal1 block joins each dummy's pad to the regions on either side.
-    Returns the shapes and the Metal1 stripe box of every region, as (x0, x1).
+    Returns the shapes, the Metal1 stripe of every region as (x0, x1), and the lowest
+    point of the dummies' Metal1.
     """
     polarity, oxide = model[-4], model[5:7]
     diffusion = (M.ndiff if polarity == "n" else M.pdiff)[oxide]
@@ -198,7 +210,7 @@ def draw_strip(strip_, model, w, l, x0, y0):
         shapes.append(box(M.poly_contact, centre - R["Cnt.a"] / 2, pad_bottom, centre + R["Cnt.a"] / 2, pad_top))
         shapes.append(box(M.metal[1], stripes[index][0], pad_bottom - R["M1.c1"],
                           stripes[index + 1][1], y0 + w - R["Cnt.c"] + R["M1.c1"]))
-    return shapes, stripes
+    return shapes, stripes, pad_bottom - R["M1.c1"]
 
 
 def gate_bar(strip_, l, x0, y0, w, x_from, x_to):
@@ -292,8 +304,13 @@ def build(name, params):
     y_ring = (-RING_BELOW, q.y_out + BUS + RING_ABOVE)
 
     # mirror row: rail down to the ring, drains up to their buses
-    shapes, stripes = draw_strip(q.mirror, p.model, p.w, p.l, q.x_mirror, 0.0)
+    shapes, stripes, dummy_bottom = draw_strip(q.mirror, p.model, p.w, p.l, q.x_mirror, 0.0)
     cell.add(shapes)
+    # A dummy's Metal1 block can be wider than 5 um, so it joins the ring rather than
+    # facing it across a gap below M1.f.
+    ends = q.mirror.dummy.index(False), len(q.mirror.dummy) - q.mirror.dummy[::-1].index(False)
+    cell.add([box(M.metal[1], stripes[0][0], y_ring[0], stripes[ends[0]][1], dummy_bottom),
+              box(M.metal[1], stripes[ends[1]][0], y_ring[0], stripes[-1][1], dummy_bottom)])
     for index, net in enumerate(q.mirror.regions):
         span = stripes[index]
         if net == rail:
@@ -308,7 +325,7 @@ def build(name, params):
     # cascode rows: sources down to their buses, drains up to IN and OUT
     drain_bus = {"IN": q.y_in, "OUT": q.y_out}
     for cascode, x0 in zip(q.cascodes, q.x_cascodes):
-        shapes, stripes = draw_strip(cascode, p.model, p.cw, p.cl, x0, q.y_cascode)
+        shapes, stripes, _ = draw_strip(cascode, p.model, p.cw, p.cl, x0, q.y_cascode)
         cell.add(shapes)
         middle = q.y_cascode + p.cw / 2
         for index, net in enumerate(cascode.regions):

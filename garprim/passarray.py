@@ -65,8 +65,8 @@ def check(params):
         raise ValueError(f"fingers = {p.fingers}: at least 1 active finger is needed")
     if not isinstance(p.rows, int) or p.rows < 1:
         raise ValueError(f"rows = {p.rows}: at least 1 row is needed")
-    if p.l < tech.L_MIN["hv"] - 1e-9:
-        raise ValueError(f"l = {p.l} um is below the kit's minimum of {tech.L_MIN['hv']} um for {MODEL}")
+    if p.l < tech.L_MIN[MODEL] - 1e-9:
+        raise ValueError(f"l = {p.l} um is below the kit's minimum of {tech.L_MIN[MODEL]} um for {MODEL}")
     if p.w < W_NARROWEST - 1e-9:
         raise ValueError(f"w = {p.w} um is below {W_NARROWEST:.2f} um, the narrowest finger that "
                          f"takes a source band and a drain band (the kit's {MODEL} minimum is {tech.W_MIN} um)")

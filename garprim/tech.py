@@ -56,7 +56,9 @@ RULES = {
     "TGO.a": 0.27,
     "TGO.c": 0.34,
     # 5.8 GatPoly
+    "Gat.a1": 0.13,
     "Gat.a2": 0.13,
+    "Gat.a3": 0.45,
     "Gat.a4": 0.40,
     "Gat.b": 0.18,
     "Gat.c": 0.18,
@@ -77,6 +79,7 @@ RULES = {
     "M1.b": 0.18,
     "M1.c1": 0.05,
     "M1.e": 0.22,
+    "M1.f": 0.60,    # the kit's KLayout deck applies it from 5 um of width, not 10
     # 5.17 Metal(n=2-5)
     "Mn.a": 0.20,
     "Mn.b": 0.21,
@@ -101,8 +104,13 @@ RULES = {
     "LU.b": 20.0,
 }
 
-# Smallest drawn channel, from the kit's device limits (SG13G2 Layout Rules, 5.8)
-L_MIN = {"lv": RULES["Gat.a2"], "hv": RULES["Gat.a4"]}
+# Smallest drawn channel of each device (SG13G2 Layout Rules, 5.8)
+L_MIN = {
+    "sg13_lv_nmos": RULES["Gat.a1"],
+    "sg13_lv_pmos": RULES["Gat.a2"],
+    "sg13_hv_nmos": RULES["Gat.a3"],
+    "sg13_hv_pmos": RULES["Gat.a4"],
+}
 W_MIN = RULES["Act.a"]
 
 # Electromigration limits at 105 C (SG13G2 Process Specification, 2.15)
