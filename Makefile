@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all layout netlist signoff test check clean
+.PHONY: all layout netlist signoff ringcheck test check clean
 
 all: layout netlist
 
@@ -18,10 +18,14 @@ netlist:
 signoff: all
 	signoff run signoff/garprim.toml -v
 
+# Guard rings, ring contacts and end dummies, which extraction can't see, on what `make` built
+ringcheck:
+	$(PYTHON) -m garprim.ringcheck --signed-off
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: signoff test
+check: signoff ringcheck test
 
 clean:
 	rm -rf build spec

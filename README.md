@@ -10,6 +10,7 @@ The first block built from garprim is the 1.2 V linear regulator that sits besid
 |---|---|---|
 | p+ tap ring, n-well ring | `garprim/guardring.py` | used inside every other primitive |
 | sg13_hv_pmos pass-device array | `garprim/passarray.py` | `passarray_20mm`, `passarray_2mm` |
+| cascoded current mirror (n or p, lv or hv) | `garprim/mirror.py` | `mirror_bias_p`, `mirror_fold_n`, `mirror_tail_n` |
 
 The design rules live in `garprim/tech.py`, each value with its rule name from the SG13G2 Layout Rules. The signed-off instances and their parameters are listed in `garprim/cells.py`.
 
@@ -22,6 +23,7 @@ The design rules live in `garprim/tech.py`, each value with its rule name from t
 | ngspice 45 | benches and the hand-calculation tests |
 | KLayout (Python module `klayout`) | the kit's DRC deck, and GDS reading in the tests |
 | netgen | LVS |
+| `garprim.ringcheck` (KLayout Python) | our own check of guard rings, ring contacts and end dummies on the GDS, which extraction cannot see |
 | `signoff` | the project's sign-off of every cell: DRC, LVS, extraction and the specification's rows at every corner |
 | Python 3.11 with pytest and numpy | the library and its tests |
 
@@ -31,7 +33,8 @@ The IHP SG13G2 kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). `si
 
 ```
 make          # every layout, symbol, schematic and netlist, from source
-make check    # the above, then signoff run signoff/garprim.toml and pytest
+make check    # the above, then signoff run signoff/garprim.toml, make ringcheck and pytest
+make ringcheck  # the guard-ring and dummy check on every signed-off cell that make has built
 ```
 
 Layouts go to `build/gds` and `build/mag`, netlists to `build/spice`. The generated symbols and schematics of the signed-off cells are committed under `xschem/`. The specification's limits are copies of the locked files under `signoff/`, and `signoff/pending` lists every row, cell, check and fault that is not met or built yet.
