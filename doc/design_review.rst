@@ -101,9 +101,15 @@ Findings of the plan's review
      - The check fails when the number of recognised devices is zero or
        differs from the cell's netlist, and when a cell with devices has no
        ring.
-     - Not built yet: the ringcheck tests on an empty GDS, on renumbered
-       device layers and on devices with no ring
-       (``unbuilt:check/ringcheck``).
+     - ``garprim.ringcheck`` reads the GDS with the klayout module. It fails
+       when it finds no MOS gate, when its count of fingers for any device
+       model differs from the cell's netlist, and when a cell with devices has
+       no tap ring at all. Its tests in ``tests/test_ringcheck.py`` cover an
+       empty top cell, Activ written to another layer number, devices drawn
+       without their rings, a truncated GDS, a netlist one finger short or
+       over, and a garbled or missing netlist, and each of these fails. The
+       planted fault ``guard_ring_deleted`` removes the pass array's p+ tap
+       ring, and ``signoff run`` reports it caught by ``make ringcheck``.
    * - 7
      - CI time on two cores. About 156 simulations of the extracted
        regulator, four extractions of 2 to 3 minutes and nine transients over

@@ -10,7 +10,7 @@ The first block built from garprim is the 1.2 V linear regulator that sits besid
 |---|---|---|
 | p+ tap ring, n-well ring | `garprim/guardring.py` | used inside every other primitive |
 | sg13_hv_pmos pass-device array | `garprim/passarray.py` | `passarray_20mm`, `passarray_2mm` |
-| cascoded current mirror (n or p, lv or hv) | `garprim/mirror.py` | `mirror_bias_p`, `mirror_fold_n`, `mirror_tail_n` |
+| cascoded current mirror (n or p, lv or hv) | `garprim/mirror.py` | `mirror_bias_p`, `mirror_fold_n`, `mirror_sink_n` |
 
 The design rules live in `garprim/tech.py`, each value with its rule name from the SG13G2 Layout Rules. The signed-off instances and their parameters are listed in `garprim/cells.py`.
 
