@@ -5,11 +5,12 @@ The plan's review found eight cases in which the library or the regulator, as
 planned, would fail or would let a fault pass unseen. The table below gives
 each case with the fix we made and the test or sign-off run that covers it.
 
-In this release only the library core, the guard rings and the pass array are
-being built. The only runs made are the pass array's sign-off (drc, lvs, pex
-and the ron bench) and the pytest suite, so most rows are covered by parts that
-are not built yet. Each of those parts is held by its row in
-``signoff/pending``, named in the table.
+So far the library core, the guard rings, the pass array, the cascoded mirror
+and our own ring check are built. The runs made are the sign-off of the pass
+arrays and mirrors (drc, lvs, pex, the ron and copy-error benches and the
+guard-ring fault), ``make ringcheck`` and the pytest suite, so most rows are
+covered by parts that are not built yet. Each of those parts is held by its
+row in ``signoff/pending``, named in the table.
 
 Findings of the plan's review
 -----------------------------
@@ -126,6 +127,8 @@ Findings of the plan's review
        eight cores took 102 s.
        ``signoff extract`` of the 20 mm array alone took 70 s, and its
        extracted netlist holds 1,008 devices and 31,988 wiring resistors.
+       With the three mirrors and the guard-ring fault added, the whole
+       ``signoff run`` held to two cores took 130 s of wall time.
        Not built yet: the timed
        sign-off run of the whole regulator on two cores, recorded in the
        regulator's datasheet (``unbuilt:cell/ldo``,
@@ -204,3 +207,19 @@ array draws 20 um fingers because the plan keeps the regulator's array near
 Halving the finger would double the devices in every regulator run, so this
 is left open as a listed miss (``tests/misses.md``) until the regulator's CI
 time is measured.
+
+Random draws of legal mirror parameter sets went through ``signoff run --only
+drc,lvs``: 12 sets with seed 20261222 and 16 with seed 20261223 (lengths drawn
+on a log scale). One set failed Gat.a3, because ``check()`` took the hv NMOS
+channel minimum from the hv PMOS rule (0.40 um against 0.45 um). The rule deck
+now gives each device its own minimum, and the set is a fixed case that
+``check()`` must refuse. A largest-finger case drawn for the fixed list then
+failed M1.f, where a dummy's Metal1 block wider than 5 um faced the ring and
+the other cascode strip across less than 0.6 um. After the first fix a draw of
+16 sets with seed 20261224 was clean in drc and lvs, and after both another 16
+with seed 20261225 were. The sets of that last draw and the fixed cases that
+build also pass ``garprim.ringcheck``.
+
+The ring check reports the pass array's dummy gates as floating when l/2 is
+off the 5 nm grid (l = 0.445, 0.495 or 0.665 um), which is the defect that the
+pass array's repair takes up. The signed-off arrays draw l = 0.4 um and pass.
