@@ -1,7 +1,6 @@
 """Mirror copy error from sign-off against an estimate from the output resistance."""
 
 import csv
-import math
 import os
 import re
 import shutil
@@ -11,9 +10,9 @@ from pathlib import Path
 import pytest
 
 from garprim import cells, tech
+from values import VALUES, layout_figures
 
 ROOT = Path(__file__).resolve().parents[1]
-VALUES = ROOT / "build" / "signoff" / "garprim" / "spec" / "values.csv"
 DECK = ROOT / "benches" / "mirror.sp"
 NETLISTS = ROOT / "build" / "spice"
 
@@ -44,29 +43,12 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 
 def bench_copy(path, cell):
     """The mirror_copy figure of one instance at tt from a sign-off values table, in %."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run `signoff run signoff/garprim.toml` first")
-    with open(path, newline="") as stream:
-        found = [row for row in csv.DictReader(stream)
-                 if row.get("row") == "mirror_copy" and row.get("where") == "tt"]
-
+    found = layout_figures(path, "mirror_copy", "tt")
     # signoff keeps the bench's print order, and merges equal values
     if len(found) != len(ORDER):
         raise ValueError(f"{path} holds {len(found)} mirror_copy lines at tt where {len(ORDER)} are "
                          f"expected, one for each of {', '.join(ORDER)}")
-    line = found[ORDER.index(cell)]
-
-    text = line.get("value")
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ValueError(f"{path}: mirror_copy of {cell} at tt reads {text!r}, which is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{path}: mirror_copy of {cell} at tt reads {text!r}, which is not a number")
-    if line.get("netlist") != "layout":
-        raise ValueError(f"{path}: mirror_copy at tt comes from the {line.get('netlist')!r} netlist, not the layout")
-    return value
+    return found[ORDER.index(cell)]
 
 
 def larger(low, high):
@@ -284,7 +266,7 @@ def test_reader_garbled_table(tmp_path, text):
 @pytest.mark.parametrize("value", ["0.26x", "", "nan", "inf"])
 def test_reader_garbled_value(tmp_path, value):
     path = write_values(tmp_path, copy_lines("tt", [0.231, value, 0.589]))
-    with pytest.raises(ValueError, match="mirror_copy of mirror_fold_n at tt reads"):
+    with pytest.raises(ValueError, match="mirror_copy at tt reads"):
         bench_copy(path, "mirror_fold_n")
 
 

@@ -1,6 +1,5 @@
 """Pass array on-resistance from sign-off against the device model plus a hand estimate of the straps."""
 
-import csv
 import dataclasses
 import math
 import os
@@ -11,9 +10,9 @@ from pathlib import Path
 import pytest
 
 from garprim import cells, passarray, tech
+from values import VALUES, layout_figures
 
 ROOT = Path(__file__).resolve().parents[1]
-VALUES = ROOT / "build" / "signoff" / "garprim" / "spec" / "values.csv"
 
 LOAD_A = 0.1
 TOLERANCE = 0.35
@@ -52,27 +51,12 @@ echo "rch_ohm = $&rch"
 
 def bench_ron(path):
     """The pass_ron figure at tt from a sign-off values table, in Ohm."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run `signoff run signoff/garprim.toml` first")
-    with open(path, newline="") as stream:
-        found = [row for row in csv.DictReader(stream)
-                 if row.get("row") == "pass_ron" and row.get("where") == "tt"]
+    found = layout_figures(path, "pass_ron", "tt")
     if len(found) != 1:
         raise ValueError(f"{path} holds {len(found)} pass_ron lines at tt where exactly one is expected")
-
-    text = found[0].get("value")
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ValueError(f"{path}: pass_ron at tt reads {text!r}, which is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{path}: pass_ron at tt reads {text!r}, which is not a resistance")
-
-    # a schematic figure has no wiring in it, so the strap estimate would not apply
-    if found[0].get("netlist") != "layout":
-        raise ValueError(f"{path}: pass_ron at tt comes from the {found[0].get('netlist')!r} netlist, not the layout")
-    return value
+    if found[0] <= 0:
+        raise ValueError(f"{path}: pass_ron at tt reads {found[0]}, which is not a resistance")
+    return found[0]
 
 
 def cut_count(width, height, level):
