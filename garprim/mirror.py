@@ -13,11 +13,7 @@ from garprim.layout import Cell, Label, box
 M = tech.Magic
 R = tech.RULES
 
-MODELS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
-
-# Kit device range, per finger (the kit's xschem device check)
-W_MAX = 10.0
-L_MAX = 10.0
+MODELS = tech.MOS_MODELS
 W_MIN = R["Cnt.a"] + 2 * R["Cnt.c"]               # one contact across the finger
 UNIT_FINGERS_MAX = 16
 UNITS_MAX = 32
@@ -85,7 +81,8 @@ def check(params):
     if p.dummies > DUMMIES_MAX:
         raise ValueError(f"dummies = {p.dummies} is above the limit of {DUMMIES_MAX}")
     l_min = tech.L_MIN[p.model]
-    for name, low, high in (("w", W_MIN, W_MAX), ("cw", W_MIN, W_MAX), ("l", l_min, L_MAX), ("cl", l_min, L_MAX)):
+    w_max, l_max = tech.FINGER_W_MAX, tech.FINGER_L_MAX
+    for name, low, high in (("w", W_MIN, w_max), ("cw", W_MIN, w_max), ("l", l_min, l_max), ("cl", l_min, l_max)):
         value = getattr(p, name)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise ValueError(f"{name} = {value!r} is not a length in um")
@@ -391,7 +388,7 @@ def devices(params):
         return Device(name, p.model, {"D": drain, "G": gate, "S": source, "B": rail},
                       {"w": f"{_um(width * fingers)}u", "l": f"{_um(length)}u", "ng": str(fingers), "m": "1"})
 
-    found = [
+    return [
         mos("MR", "DR", "IN", rail, p.w, p.l, f * p.ref),
         mos("MO", "DO", "IN", rail, p.w, p.l, f * p.out),
         mos("MCR", "IN", "VC", "DR", p.cw, p.cl, f * p.ref),
@@ -400,7 +397,6 @@ def devices(params):
         mos("MCD1", "DR", "DR", "DR", p.cw, p.cl, 2 * p.dummies),
         mos("MCD2", "DO", "DO", "DO", p.cw, p.cl, 2 * p.dummies),
     ]
-    return found
 
 
 def port_directions(params):

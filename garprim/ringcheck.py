@@ -13,24 +13,22 @@ import sys
 
 import klayout.db as kdb
 
-from garprim import cells
+from garprim import cells, tech
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# GDS layers, (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-THICK_OX = (44, 0)
+ACTIV = tech.GDS["Activ"]
+GATPOLY = tech.GDS["GatPoly"]
+CONT = tech.GDS["Cont"]
+PSD = tech.GDS["pSD"]
+NWELL = tech.GDS["NWell"]
+THICK_OX = tech.GDS["ThickGateOx"]
 # Metal1 up to TopMetal1, each connected to the next
-STACK = [("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)), ("Via2", (29, 0)),
-         ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0)), ("Via4", (66, 0)),
-         ("Metal5", (67, 0)), ("TopVia1", (125, 0)), ("TopMetal1", (126, 0))]
-TEXT_DATATYPES = (0, 25)
+STACK = [(name, tech.GDS[name]) for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+                                             "Via4", "Metal5", "TopVia1", "TopMetal1")]
+TEXT_DATATYPES = (0, tech.LABEL_DATATYPE)
 
-MODELS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
+MODELS = tech.MOS_MODELS
 RING_NAMES = {"ptap": "p+ tap ring", "nwell": "n-well ring"}
 
 # Gaps in a tap up to this width are closed to tell an open ring from a missing one

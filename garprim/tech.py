@@ -38,6 +38,28 @@ class Magic:
     ptap_contact = {"lv": "psc", "hv": "hvpsc"}
 
 
+# GDS layer and datatype of each drawing layer (SG13G2 Layout Rules, 2)
+GDS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+LABEL_DATATYPE = 25
+
 # Design rules in um, each with its rule name in the SG13G2 Layout Rules
 RULES = {
     # 5.1 NWell
@@ -103,6 +125,12 @@ RULES = {
     "LU.a": 20.0,
     "LU.b": 20.0,
 }
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
+
+# The kit's device range for one finger, which its xschem device check enforces
+FINGER_W_MAX = 10.0
+FINGER_L_MAX = 10.0
 
 # Smallest drawn channel of each device (SG13G2 Layout Rules, 5.8)
 L_MIN = {
