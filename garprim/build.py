@@ -7,7 +7,7 @@ import argparse
 import os
 import sys
 
-from garprim import cells, magic, xschem
+from garprim import cells, magic, rppd, xschem
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -18,8 +18,12 @@ def note(params):
 
 def layout(name, params, build_dir):
     """Draw the cell and write build_dir/{tcl,mag,gds}; nothing is written for bad parameters."""
-    cell = cells.module(params).build(name, params)
-    return magic.build(cell, build_dir)
+    primitive = cells.module(params)
+    cell = primitive.build(name, params)
+    gds = magic.build(cell, build_dir)
+    if primitive is rppd:
+        rppd.add_extblock(gds)
+    return gds
 
 
 def schematic(name, params, xschem_dir, build_dir):

@@ -1,6 +1,6 @@
 """The primitive instances that are built and signed off."""
 
-from garprim import mirror, passarray
+from garprim import capmim, diffpair, mirror, passarray, rppd
 
 CELLS = {
     # the regulator's pass device: 20 mm at L = 0.4 um
@@ -17,6 +17,24 @@ CELLS = {
     # its cascode needs 0.4 V or more at the output, so it can't be the input pair's tail
     "mirror_sink_n": mirror.Params(model="sg13_lv_nmos", w=0.3, l=2.0, ref=1, out=4, cw=0.5, cl=1.0,
                                    unit_fingers=2, dummies=1, unit_ua=5.0),
+    # error-amplifier input pair: 21.6 um by 1 um a side gives an offset sigma of 1.19 mV and 0.31 mS at 16 uA a side
+    "diffpair_ea_n": diffpair.Params(model="sg13_lv_nmos", w=2.7, l=1.0, units=2, unit_fingers=4, dummies=1,
+                                     tail_ua=32.0),
+    # a VREF-detector comparator pair at a fifth of the gate area: 8 um by 0.5 um a side as ABBAABBA
+    "diffpair_cmp_p": diffpair.Params(model="sg13_lv_pmos", w=1.0, l=0.5, units=4, unit_fingers=2, dummies=1,
+                                      tail_ua=10.0),
+    # C_C, 4.0 pF from X to VIN with BOT on VIN; 8 x 8 units of 6.4 um, because smaller units
+    # shrink the dummy ring's share of the area until the gaps between units take it back
+    "capmim_cc": capmim.Params(w=6.4, l=6.4, rows=8, columns=8, dummies=1),
+    # reference filter, 1.0 pF to VSS (BOT on VSS); 6 x 6 units of 4.25 um, sized as C_C
+    "capmim_filter": capmim.Params(w=4.25, l=4.25, rows=6, columns=6, dummies=1),
+    # regulator output divider, RF1 = 38 and RF2 = 43 units of 1 um by 10 um, strapped in fours
+    # and fives so that one shorted segment moves VOUT out of its window
+    "rppd_divider": rppd.Params(w=1.0, l=10.0, segments=(5, 5, 5, 4, 4, 5, 5, 5) + (5, 5, 5, 5, 4, 4, 5, 5, 5),
+                                taps=(("VSENSE", 0), ("FB", 8), ("VSS", 17)), dummies=1),
+    # reference filter, A to M and M to B about 50 kOhm each, mirrored about M
+    "rppd_filter": rppd.Params(w=1.0, l=10.0, segments=(5, 4, 4, 4, 4, 4, 4, 5),
+                               taps=(("A", 0), ("M", 4), ("B", 8)), dummies=1),
 }
 
 SIGNED_OFF = list(CELLS)
@@ -24,7 +42,7 @@ SIGNED_OFF = list(CELLS)
 
 def module(params):
     """The primitive module that draws these parameters."""
-    for candidate in (passarray, mirror):
+    for candidate in (passarray, mirror, diffpair, capmim, rppd):
         if isinstance(params, candidate.Params):
             return candidate
     raise TypeError(f"no primitive draws {params!r}")

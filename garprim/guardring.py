@@ -10,6 +10,7 @@ R = tech.RULES
 
 KINDS = ("ptap", "nwell")
 TAP_MIN = R["Cnt.a"] + 2 * R["Cnt.c"]
+PTAP_GAP = 0.80                     # n-well edge to the p+ ring around it
 
 
 @dataclass
@@ -61,6 +62,21 @@ def tap_ring(kind, inner, width=0.5, oxide="hv", net=None):
     name = net or ("VSS" if kind == "ptap" else "VDD")
     port = Label(name, M.metal[1], tech.snap((ox0 + ox1) / 2), tech.snap(oy0 + width / 2))
     return Ring(kind, shapes, (x0, y0, x1, y1), outer, port)
+
+
+def device_rings(polarity, inner, oxide, width=0.5, well_net="VDD"):
+    """Rings of a MOS primitive: a p+ tap ring for NMOS, and for PMOS an n-well ring inside one.
+
+    Returns the shapes and the port labels of the rings.
+    """
+    if polarity == "n":
+        ptap = tap_ring("ptap", inner, width=width, oxide=oxide, net="VSS")
+        return ptap.shapes, [ptap.port]
+    nwell = tap_ring("nwell", inner, width=width, oxide=oxide, net=well_net)
+    ox0, oy0, ox1, oy1 = nwell.outer
+    ptap = tap_ring("ptap", (ox0 - PTAP_GAP, oy0 - PTAP_GAP, ox1 + PTAP_GAP, oy1 + PTAP_GAP),
+                    width=width, oxide=oxide, net="VSS")
+    return nwell.shapes + ptap.shapes, [nwell.port, ptap.port]
 
 
 @dataclass(frozen=True)

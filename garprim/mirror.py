@@ -34,7 +34,6 @@ RING_ABOVE = 0.40                                  # top bus to the ring
 END_ROOM = 0.90                                    # row end to the spine, pad or join
 RING_SIDE = 0.70                                   # spine, pad or join to the ring
 RING_WIDTH = 0.50
-PTAP_GAP = 0.80                                    # n-well edge to the p+ ring
 UNIT_UA_MAX = 1e3 * tech.em_limit_ma(2, BUS)       # the output bus on Metal2
 
 
@@ -351,18 +350,9 @@ def build(name, params):
 
     # rings: the mirror's rail is the inner ring
     inner = (x_join - RING_SIDE, y_ring[0], x_spine + RING_SIDE, y_ring[1])
-    if p.polarity == "n":
-        ptap = guardring.tap_ring("ptap", inner, width=RING_WIDTH, oxide=p.oxide, net="VSS")
-        cell.add(ptap.shapes)
-        cell.add([ptap.port])
-    else:
-        nwell = guardring.tap_ring("nwell", inner, width=RING_WIDTH, oxide=p.oxide, net="VDD")
-        cell.add(nwell.shapes)
-        ox0, oy0, ox1, oy1 = nwell.outer
-        ptap = guardring.tap_ring("ptap", (ox0 - PTAP_GAP, oy0 - PTAP_GAP, ox1 + PTAP_GAP, oy1 + PTAP_GAP),
-                                  width=RING_WIDTH, oxide=p.oxide, net="VSS")
-        cell.add(ptap.shapes)
-        cell.add([nwell.port, ptap.port])
+    shapes, ports = guardring.device_rings(p.polarity, inner, p.oxide, width=RING_WIDTH)
+    cell.add(shapes)
+    cell.add(ports)
 
     cell.add([
         Label("IN", M.metal[2], tech.snap((left + x_spine) / 2), tech.snap(q.y_in + BUS / 2)),

@@ -23,12 +23,20 @@ CONT = tech.GDS["Cont"]
 PSD = tech.GDS["pSD"]
 NWELL = tech.GDS["NWell"]
 THICK_OX = tech.GDS["ThickGateOx"]
+SALBLOCK = tech.GDS["SalBlock"]
+MIM = tech.GDS["MIM"]
+VMIM = tech.GDS["Vmim"]
+POLYRES = tech.GDS["PolyRes"]
 # Metal1 up to TopMetal1, each connected to the next
 STACK = [(name, tech.GDS[name]) for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
                                              "Via4", "Metal5", "TopVia1", "TopMetal1")]
 TEXT_DATATYPES = (0, tech.LABEL_DATATYPE)
 
-MODELS = tech.MOS_MODELS
+PASSIVES = ("cap_cmim", "rppd")
+MODELS = tech.MOS_MODELS + PASSIVES
+# terminals of each kind of netlist card
+NODES = {**{model: 4 for model in tech.MOS_MODELS}, "cap_cmim": 2, "rppd": 3}
+NOUNS = {"cap_cmim": "unit", "rppd": "body"}
 RING_NAMES = {"ptap": "p+ tap ring", "nwell": "n-well ring"}
 
 # Gaps in a tap up to this width are closed to tell an open ring from a missing one
@@ -37,6 +45,8 @@ CLOSING = 0.3
 CONTACT_GAP_MAX = 0.48
 # Places given for a group of gates or gaps
 SHOWN = 3
+# Units or bodies closer than this belong to one array or string
+ARRAY_GAP = 3.0
 
 
 @dataclass
@@ -98,7 +108,8 @@ def texts(layout, cell, layer):
 
 
 def front_end(layout, cell):
-    names = {"activ": ACTIV, "poly": GATPOLY, "cont": CONT, "psd": PSD, "nwell": NWELL, "thick": THICK_OX}
+    names = {"activ": ACTIV, "poly": GATPOLY, "cont": CONT, "psd": PSD, "nwell": NWELL, "thick": THICK_OX,
+             "salblock": SALBLOCK, "polyres": POLYRES, "mim": MIM, "vmim": VMIM}
     return {key: region(layout, cell, layer) for key, layer in names.items()}
 
 
@@ -117,6 +128,16 @@ def gates_by_model(layers):
         "sg13_lv_pmos": pmos - hv,
         "sg13_hv_pmos": pmos & hv,
     }
+
+
+def passives(layers):
+    """MIM units, and rppd bodies (PolyRes under SalBlock and pSD), each polygon one device."""
+    bodies = (layers["polyres"] & layers["salblock"] & layers["psd"]).merged()
+    return {"cap_cmim": layers["mim"], "rppd": bodies}
+
+
+def devices_by_model(layers):
+    return {**gates_by_model(layers), **passives(layers)}
 
 
 def all_gates(gates):
@@ -163,7 +184,8 @@ def closed(taps, dbu):
 def gate_group(model, gates, dbu):
     first = in_order(gates)[0]
     more = gates.count() - 1
-    return f"{model} gate at {at(center(first), dbu)}" + (f" (and {more} more)" if more else "")
+    noun = NOUNS.get(model, "gate")
+    return f"{model} {noun} at {at(center(first), dbu)}" + (f" (and {more} more)" if more else "")
 
 
 def ring_problems(kind, taps, gates, dbu):
@@ -223,21 +245,29 @@ def register_stack(l2n, layout, cell):
 
 
 def extract(layout, cell, layers, gates):
-    """(position, terminal nets) of every device, one a gate, with nets from diffusion up to TopMetal1.
+    """Nets from diffusion and poly up to TopMetal1 and the MIM top plates, and every MOS device.
 
-    The extractor takes over the regions it is given, so it gets copies.
+    Returns the netlist extractor, the regions that passive terminals are probed on, and
+    (position, terminal nets) of every MOS device, one a gate. The extractor takes over
+    the regions it is given, so it gets copies.
     """
     dbu = layout.dbu
     l2n = kdb.LayoutToNetlist(cell.name, dbu)
     diffusion = layers["activ"] - layers["poly"]
-    poly = layers["poly"].dup()
+    # a resistor body must not join its own heads
+    poly = layers["poly"] - passives(layers)["rppd"]
     cont = layers["cont"].dup()
-    for shapes, name in ((diffusion, "diffusion"), (poly, "poly"), (cont, "cont")):
+    mim = layers["mim"].dup()
+    vmim = layers["vmim"].dup()
+    for shapes, name in ((diffusion, "diffusion"), (poly, "poly"), (cont, "cont"), (mim, "mim"), (vmim, "vmim")):
         l2n.register(shapes, name)
         l2n.connect(shapes)
     l2n.connect(diffusion, cont)
     l2n.connect(poly, cont)
-    l2n.connect(cont, register_stack(l2n, layout, cell)[0])
+    stack = register_stack(l2n, layout, cell)
+    l2n.connect(cont, stack[0])
+    l2n.connect(mim, vmim)
+    l2n.connect(vmim, stack[-1])
 
     # one extractor a model, and devices are not combined
     for model, found in gates.items():
@@ -253,7 +283,8 @@ def extract(layout, cell, layers, gates):
     for device in (circuit.each_device() if circuit else []):
         place = device.trans.disp
         devices.append((kdb.Point(round(place.x / dbu), round(place.y / dbu)), terminal_nets(device)))
-    return devices
+    metal5 = stack[[name for name, _ in STACK].index("Metal5")]
+    return l2n, {"poly": poly, "mim": mim, "metal5": metal5}, devices
 
 
 def terminal_nets(device):
@@ -282,6 +313,17 @@ def is_dummy(nets):
 
 def net_name(net):
     return net[1] if net else "unconnected"
+
+
+def inside_point(polygon):
+    """A point inside a polygon, from its first trapezoid."""
+    return polygon.decompose_trapezoids()[0].bbox().center()
+
+
+def net_at(l2n, layer, polygon):
+    """(net id, net name) of the shape on layer that holds a point of polygon, or None."""
+    net = l2n.probe_net(layer, inside_point(polygon))
+    return (net.cluster_id, net.expanded_name()) if net is not None else None
 
 
 # Dummies
@@ -315,6 +357,73 @@ def dummy_problems(layers, gates, devices, dbu):
             elif not is_dummy(nets):
                 problems.append(f"{where}, is not a dummy (gate {net_name(nets['G'])}, "
                                 f"source {net_name(nets['S'])}, drain {net_name(nets['D'])})")
+    return problems
+
+
+# Passive arrays
+
+
+def groups(found, dbu):
+    """Device polygons that lie within ARRAY_GAP of each other, group by group."""
+    half = round(ARRAY_GAP / 2 / dbu)
+    return [list(found.inside(kdb.Region(blob)).each()) for blob in in_order(found.sized(half).merged())]
+
+
+def outer_units(units):
+    """The units of an array that have no other unit beyond them on at least one side."""
+    boxes = [unit.bbox() for unit in units]
+
+    def beyond(box, other):
+        across_y = other.top > box.bottom and other.bottom < box.top
+        across_x = other.right > box.left and other.left < box.right
+        return (across_y and other.right <= box.left, across_y and other.left >= box.right,
+                across_x and other.top <= box.bottom, across_x and other.bottom >= box.top)
+
+    outer = []
+    for unit, box in zip(units, boxes):
+        sides = [any(flags) for flags in zip(*(beyond(box, other) for other in boxes if other != box))]
+        if not sides or not all(sides):
+            outer.append(unit)
+    return outer
+
+
+def string_ends(bodies):
+    """First and last body of a resistor string, along its longer spread."""
+    xs = [center(body).x for body in bodies]
+    ys = [center(body).y for body in bodies]
+    along_x = max(xs) - min(xs) >= max(ys) - min(ys)
+    bodies = sorted(bodies, key=lambda body: center(body).x if along_x else center(body).y)
+    return bodies[:1] if len(bodies) == 1 else [bodies[0], bodies[-1]]
+
+
+def mim_problems(units, l2n, probes, dbu):
+    """Every unit on an array's edge must be a dummy, its top plate on its bottom plate's net."""
+    problems = []
+    for group in groups(units, dbu):
+        corner = at(kdb.Region(group).bbox().p1, dbu)
+        for unit in outer_units(group):
+            top = net_at(l2n, probes["mim"], unit)
+            bottom = net_at(l2n, probes["metal5"], unit)
+            if top is None or bottom is None or top[0] != bottom[0]:
+                problems.append(f"edge unit of the MIM array at {corner}, cap_cmim unit at "
+                                f"{at(center(unit), dbu)}, is not a dummy (top plate {net_name(top)}, "
+                                f"bottom plate {net_name(bottom)})")
+    return problems
+
+
+def resistor_problems(bodies, l2n, probes, dbu):
+    """The first and last body of every string must be a dummy, its heads on one net."""
+    problems = []
+    for group in groups(bodies, dbu):
+        corner = at(kdb.Region(group).bbox().p1, dbu)
+        for body in string_ends(group):
+            heads = probes["poly"].interacting(kdb.Region(body).sized(1))
+            nets = [net_at(l2n, probes["poly"], head) for head in in_order(heads)]
+            where = f"end body of the rppd string at {corner}, rppd body at {at(center(body), dbu)}"
+            if len(nets) < 2:
+                problems.append(f"{where}, has {len(nets)} contacted head{'s' if len(nets) != 1 else ''}, not 2")
+            elif None in nets or len({net[0] for net in nets}) != 1:
+                problems.append(f"{where}, is not a dummy (heads on {', '.join(net_name(net) for net in nets)})")
     return problems
 
 
@@ -356,7 +465,7 @@ def spice_lines(text):
 
 
 def device_fingers(card, number):
-    """(model, fingers) of one MOS card, or ValueError."""
+    """(model, count) of one device card, fingers for MOS and units for the rest, or ValueError."""
     tokens = card.split()
     params = {}
     positional = []
@@ -369,15 +478,15 @@ def device_fingers(card, number):
     model = positional[-1].lower() if positional else ""
     if tokens[0][0] not in "XxMm" or model not in MODELS:
         raise ValueError(f"unknown device in line {number}: {card}")
-    if len(positional) != 5:
-        raise ValueError(f"{model} in line {number} has {len(positional) - 1} nodes, not 4")
+    if len(positional) != NODES[model] + 1:
+        raise ValueError(f"{model} in line {number} has {len(positional) - 1} nodes, not {NODES[model]}")
     for key, value in params.items():
         spice_number(value)
     return model, count(params, "ng", number) * count(params, "m", number)
 
 
 def netlist_fingers(path, name):
-    """MOS fingers of the cell's subckt by model, or ValueError for anything unread."""
+    """Devices of the cell's subckt by model (MOS fingers, MIM units, rppd bodies), or ValueError for anything unread."""
     if not os.path.isfile(path):
         raise ValueError(f"netlist {path} is missing")
     with open(path, errors="replace") as handle:
@@ -446,28 +555,30 @@ def check_layout(layout, cell, result):
     dbu = layout.dbu
     layers = front_end(layout, cell)
     gates = gates_by_model(layers)
-    every = all_gates(gates)
-    result.devices.update({model: found.count() for model, found in gates.items() if found.count()})
+    found = devices_by_model(layers)
+    every = all_gates(found)
+    result.devices.update({model: shapes.count() for model, shapes in found.items() if shapes.count()})
     if every.is_empty():
         box = cell.bbox()
-        return [f"no MOS gate (GatPoly {GATPOLY[0]}/{GATPOLY[1]} AND Activ {ACTIV[0]}/{ACTIV[1]}) "
+        return [f"no device (MOS gate: GatPoly {GATPOLY[0]}/{GATPOLY[1]} AND Activ {ACTIV[0]}/{ACTIV[1]}, "
+                f"MIM unit: MIM {MIM[0]}/{MIM[1]}, rppd body: PolyRes {POLYRES[0]}/{POLYRES[1]}) "
                 f"in the cell, which spans {at(box.p1, dbu)} to {at(box.p2, dbu)}"]
 
     taps = tap_regions(layers, every)
-    rings = {kind: rings_around(found, every) for kind, found in taps.items()}
-    result.rings.update({kind: len(found) for kind, found in rings.items() if found})
+    rings = {kind: rings_around(shapes, every) for kind, shapes in taps.items()}
+    result.rings.update({kind: len(shapes) for kind, shapes in rings.items() if shapes})
     problems = []
 
     # enclosure
-    needs = {"ptap": gates,
-             "nwell": {model: found for model, found in gates.items() if "pmos" in model}}
-    if all(enclosed(closed(found, dbu), every).is_empty() for found in taps.values()):
+    needs = {"ptap": found,
+             "nwell": {model: shapes for model, shapes in gates.items() if "pmos" in model}}
+    if all(enclosed(closed(shapes, dbu), every).is_empty() for shapes in taps.values()):
         box = every.bbox()
-        problems.append(f"no tap ring at all around the {every.count()} gates "
+        problems.append(f"no tap ring at all around the {every.count()} devices "
                         f"from {at(box.p1, dbu)} to {at(box.p2, dbu)}")
     else:
-        for kind, found in taps.items():
-            problems += ring_problems(kind, found, needs[kind], dbu)
+        for kind, shapes in taps.items():
+            problems += ring_problems(kind, shapes, needs[kind], dbu)
 
     # contacts
     for kind, polygons in rings.items():
@@ -475,8 +586,10 @@ def check_layout(layout, cell, result):
             problems += contact_problems(kind, polygon, layers["cont"], dbu)
 
     # dummies
-    devices = extract(layout, cell, layers, gates)
+    l2n, probes, devices = extract(layout, cell, layers, gates)
     problems += dummy_problems(layers, gates, devices, dbu)
+    problems += mim_problems(found["cap_cmim"], l2n, probes, dbu)
+    problems += resistor_problems(found["rppd"], l2n, probes, dbu)
     return problems
 
 

@@ -24,6 +24,7 @@ def snap_up(value):
 class Magic:
     nwell = "nwell"
     poly = "poly"
+    rppd = "pres"
     poly_contact = "pc"
     metal = {1: "metal1", 2: "metal2", 3: "metal3", 4: "metal4", 5: "metal5", 6: "metal6"}
     via = {1: "via1", 2: "via2", 3: "via3", 4: "via4", 5: "via5"}
@@ -36,6 +37,8 @@ class Magic:
     ntap_contact = {"lv": "nsc", "hv": "hvnsc"}
     ptap = {"lv": "psd", "hv": "hvpsd"}
     ptap_contact = {"lv": "psc", "hv": "hvpsc"}
+    mim = "mimcap"
+    mim_contact = "mimcc"      # Vmim, with TopMetal1 over it
 
 
 # GDS layer and datatype of each drawing layer (SG13G2 Layout Rules, 2)
@@ -47,16 +50,21 @@ GDS = {
     "Metal2": (10, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "SalBlock": (28, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "EXTBlock": (111, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
 }
 LABEL_DATATYPE = 25
 
@@ -89,6 +97,16 @@ RULES = {
     "pSD.c": 0.18,
     "pSD.d1": 0.03,
     "pSD.i1": 0.40,
+    # 5.12 EXTBlock
+    "EXTB.a": 0.31,
+    "EXTB.b": 0.31,
+    "EXTB.c": 0.31,
+    # 5.13 SalBlock
+    "Sal.a": 0.42,
+    "Sal.b": 0.42,
+    "Sal.c": 0.20,
+    "Sal.d": 0.20,
+    "Sal.e": 0.20,
     # 5.14 Cont
     "Cnt.a": 0.16,
     "Cnt.b": 0.18,
@@ -121,6 +139,21 @@ RULES = {
     "TV1.d": 0.42,
     "TM1.a": 1.64,
     "TM1.b": 1.64,
+    # 6.3 Rppd
+    "Rppd.a": 0.50,
+    "Rppd.b": 0.18,
+    "Rppd.c": 0.20,
+    "Rppd.d": 0.18,
+    "Rppd.e": 0.50,
+    # 6.11 MIM
+    "MIM.a": 1.14,
+    "MIM.b": 0.60,
+    "MIM.c": 0.60,
+    "MIM.d": 0.36,
+    "MIM.e": 0.60,
+    "MIM.f": 1.30,
+    "MIM.g": 5625.0,     # um2 a device
+    "MIM.gR": 174800.0,  # um2 a chip, recommended
     # 7.2.2 Latch-up: tie distance
     "LU.a": 20.0,
     "LU.b": 20.0,
@@ -140,6 +173,15 @@ L_MIN = {
     "sg13_hv_pmos": RULES["Gat.a4"],
 }
 W_MIN = RULES["Act.a"]
+
+# The kit's cap_cmim range for each side, which its Magic generator clamps to
+CMIM_SIDE_MIN = 2.0
+CMIM_SIDE_MAX = 30.0
+
+# Nominal cap_cmim capacitance: CJ a um2 and CJSW a um of perimeter, from the kit's
+# cmim_core model at the typical corner
+CMIM_AREA_F = 1.5e-15
+CMIM_PERIMETER_F = 40e-18
 
 # Electromigration limits at 105 C (SG13G2 Process Specification, 2.15)
 EM_MA_PER_UM = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, 6: 15.0}

@@ -69,10 +69,10 @@ def test_clean_mirror_passes(tmp_path, params):
     ("contact_missing", ["p+ tap ring", "stretch without contacts"], True),
     ("ring_gap", ["p+ tap ring around sg13_hv_pmos gate", "is open, gap at"], True),
     ("nwell_ring_gap", ["n-well ring around sg13_hv_pmos gate", "is open, gap at"], True),
-    ("no_ring", ["no tap ring at all around the 12 gates"], False),
+    ("no_ring", ["no tap ring at all around the 12 devices"], False),
     ("missing_first_dummy", ["end finger", "is not a dummy", "gate G"], False),
     ("missing_last_dummy", ["end finger", "is not a dummy", "gate G"], False),
-    ("renumbered", ["no MOS gate (GatPoly 5/0 AND Activ 1/0)", "0 sg13_hv_pmos devices in the layout, 12 in"], False),
+    ("renumbered", ["no device (MOS gate: GatPoly 5/0 AND Activ 1/0", "0 sg13_hv_pmos devices in the layout, 12 in"], False),
 ])
 def test_geometric_fault_is_named_and_placed(clean, tmp_path, case, words, placed):
     folder = str(tmp_path / case)
@@ -205,13 +205,25 @@ def test_netlist_count_differs(clean, tmp_path, fingers, expected):
                                f"{cases.spice_path(str(tmp_path / 'variant'))}"]
 
 
+@pytest.mark.parametrize("card, expected", [
+    ("XR1 VIN VOUT VSS rppd w=1u l=10u m=1 b=0", "0 rppd devices in the layout, 1 in"),
+    ("XC1 VIN VOUT cap_cmim w=10u l=10u m=3", "0 cap_cmim devices in the layout, 3 in"),
+])
+def test_passive_in_netlist_only(clean, tmp_path, card, expected):
+    result = netlist_variant(clean, tmp_path, lambda text: text.replace(".ends", card + "\n.ends"))
+    assert len(result.problems) == 1 and expected in result.problems[0], result.problems
+
+
 def test_continued_netlist_line_counts(clean, tmp_path):
     result = netlist_variant(clean, tmp_path, lambda text: text.replace(" ng=8 ", "\n+ ng=8 "))
     assert result.problems == []
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda text: text.replace(".ends", "XR1 VIN VOUT VSS rppd w=0.5u l=2u\n.ends"), "unknown device"),
+    (lambda text: text.replace(".ends", "XR1 VIN VOUT VSS rhigh w=0.5u l=2u\n.ends"), "unknown device"),
+    (lambda text: text.replace(".ends", "XR1 VIN VOUT rppd w=0.5u l=2u\n.ends"), "rppd in line"),
+    (lambda text: text.replace(".ends", "XC1 VIN VOUT VSS cap_cmim w=5u l=5u\n.ends"), "has 3 nodes, not 2"),
+    (lambda text: text.replace(".ends", "XR1 VIN VOUT VSS rppd w=0.5u l=2u m=1.5\n.ends"), "not a whole count"),
     (lambda text: text.replace("ng=8 ", "ng=eight "), "not a number"),
     (lambda text: text.replace("l=0.4u", "l={L}"), "not a number"),
     (lambda text: text.replace("ng=8 ", "ng=2.5 "), "not a whole count"),
