@@ -5,12 +5,14 @@ The plan's review found eight cases in which the library or the regulator, as
 planned, would fail or would let a fault pass unseen. The table below gives
 each case with the fix we made and the test or sign-off run that covers it.
 
-So far the library core, the guard rings, the pass array, the cascoded mirror
-and our own ring check are built. The runs made are the sign-off of the pass
-arrays and mirrors (drc, lvs, pex, the ron and copy-error benches and the
-guard-ring fault), ``make ringcheck`` and the pytest suite, so most rows are
-covered by parts that are not built yet. Each of those parts is held by its
-row in ``signoff/pending``, named in the table.
+So far the library core and every primitive of the first release are built:
+the guard rings, the pass array, the cascoded mirror, the common-centroid
+pair, the MIM array, the rppd string and our own ring check. The runs made are
+the sign-off of the eleven primitive cells (drc, lvs, pex, the bench of every
+primitive row and the guard-ring fault), ``make ringcheck`` and the pytest
+suite. The regulator is not built, so most rows are still covered by parts
+that do not exist yet. Each of those parts is held by its row in
+``signoff/pending``, named in the table.
 
 Findings of the plan's review
 -----------------------------
@@ -49,11 +51,17 @@ Findings of the plan's review
        1.126 V to 1.141 V (RF1) or 1.258 V to 1.274 V (RF2). The planted
        fault shorts a five-unit RF1 segment. A single-unit short is caught
        by LVS only and is listed as a known miss.
-     - Not built yet: the divider fault's lvs and spec:vout_lo entries, and a
-       pytest that computes VOUT for every single-segment short and asserts
-       that each lands at least 10 mV outside the window
-       (``unbuilt:fault/divider_short_lvs``,
-       ``unbuilt:fault/divider_short_vout``, ``unbuilt:study/sizing``).
+     - ``tests/test_divider_shorts.py`` takes the segments of the signed-off
+       ``rppd_divider`` (RF1 as 5, 5, 5, 4, 4, 5, 5, 5 units, RF2 as 5, 5, 5,
+       5, 4, 4, 5, 5, 5) and computes VOUT for every single-segment short:
+       1.1259 V or 1.1407 V for RF1 and 1.2740 V or 1.2577 V for RF2, each
+       at least 10 mV outside the window. Its single-unit case stays inside
+       (1.1851 V and 1.2133 V), and trial lvs runs showed that signoff's lvs
+       does not catch it either, so it is listed in ``tests/misses.md`` as
+       caught by no check. Not built yet: the divider fault's lvs and
+       spec:vout_lo entries (``unbuilt:fault/divider_short_lvs``,
+       ``unbuilt:fault/divider_short_vout``) and the sizing script's own
+       table (``unbuilt:study/sizing``).
    * - 3
      - Quiescent current at the fast corner. A bias set by VGS/R rises by
        1.18 to 1.22 there, which takes a 216 uA tt budget to 254 to 263 uA
@@ -103,12 +111,15 @@ Findings of the plan's review
        differs from the cell's netlist, and when a cell with devices has no
        ring.
      - ``garprim.ringcheck`` reads the GDS with the klayout module. It fails
-       when it finds no MOS gate, when its count of fingers for any device
-       model differs from the cell's netlist, and when a cell with devices has
-       no tap ring at all. Its tests in ``tests/test_ringcheck.py`` cover an
-       empty top cell, Activ written to another layer number, devices drawn
-       without their rings, a truncated GDS, a netlist one finger short or
-       over, and a garbled or missing netlist, and each of these fails. The
+       when it finds no device (MOS gate, MIM unit or rppd body), when its
+       count for any device model differs from the cell's netlist, and when
+       a cell with devices has no tap ring at all. Its tests in
+       ``tests/test_ringcheck.py`` cover an empty top cell, Activ written to
+       another layer number, devices drawn without their rings, a truncated
+       GDS, a netlist one finger short or over, and a garbled or missing
+       netlist, and each of these fails. ``tests/test_ringcheck_passive.py``
+       does the same for a MIM array and an rppd string with MIM or PolyRes
+       written to another layer number, no ring, and untied end dummies. The
        planted fault ``guard_ring_deleted`` removes the pass array's p+ tap
        ring, and ``signoff run`` reports it caught by ``make ringcheck``.
    * - 7
@@ -129,6 +140,8 @@ Findings of the plan's review
        extracted netlist holds 1,008 devices and 31,988 wiring resistors.
        With the three mirrors and the guard-ring fault added, the whole
        ``signoff run`` held to two cores took 130 s of wall time.
+       With the pairs, MIM arrays and rppd strings added (eleven cells and
+       seven rows, two of them over 30 mismatch samples), it took 120 s.
        Not built yet: the timed
        sign-off run of the whole regulator on two cores, recorded in the
        regulator's datasheet (``unbuilt:cell/ldo``,
@@ -141,10 +154,11 @@ Findings of the plan's review
      - C_C is about 4 pF after fix 1. The sizing script computes the area
        from the drawn primitives with their rings. The pole of R_S against
        the parasitic capacitance at X is kept above 60 MHz.
-     - Not built yet: the area figure, a pytest comparing the MIM array's
-       footprint with the hand figure, and the stb bench
-       (``unbuilt:cell/capmim``, ``unbuilt:study/sizing``,
-       ``unbuilt:cell/ldo``).
+     - ``capmim_cc`` draws 4.0 pF as 8 by 8 used units of 6.4 um in a ring of
+       36 dummies, 6,028 um2 with its tap ring against the 6,300 um2 budget.
+       ``tests/test_capmim.py`` compares its footprint with a hand figure of
+       units, gaps and rings. Not built yet: the regulator's area figure and
+       the stb bench (``unbuilt:study/sizing``, ``unbuilt:cell/ldo``).
 
 Watched figures
 ---------------
@@ -219,6 +233,16 @@ the other cascode strip across less than 0.6 um. After the first fix a draw of
 16 sets with seed 20261224 was clean in drc and lvs, and after both another 16
 with seed 20261225 were. The sets of that last draw and the fixed cases that
 build also pass ``garprim.ringcheck``.
+
+The three primitives added next (pair, MIM array, rppd string) each went
+through a random draw of eight legal parameter sets with seed 20261224, and
+all 24 sets were clean in ``signoff run --only drc,lvs``. The MIM sets were
+run one at a time, because together they exceed the chip's recommended MIM
+area (``tests/misses.md``). Two of each draw are
+fixed cases in ``tests/cases``. The drawn divider comes to 240.6 kOhm, where
+the plan took 210.6 kOhm, because each unit's share of the serpentine's bends
+adds about 0.3 kOhm. The ratio, which is what the divider is for, is
+unaffected.
 
 The ring check reports the pass array's dummy gates as floating when l/2 is
 off the 5 nm grid (l = 0.445, 0.495 or 0.665 um), which is the defect that the

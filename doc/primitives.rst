@@ -1,0 +1,305 @@
+Primitives
+==========
+
+Every primitive is one module in ``garprim/`` that draws a cell from a small
+set of parameters and writes its xschem symbol and schematic from the same
+set, so the layout and the netlist can't drift apart. ``check()`` refuses a
+parameter set that the module can't draw, and names the parameter and the
+limit. Every MOS finger stays inside the kit's device range (at most 10 um
+wide and 10 um long). Every primitive sits inside a p+ tap ring on VSS, and
+every PMOS also inside an n-well ring, and ``garprim.ringcheck`` checks both,
+and the end dummies, on the GDS.
+
+The signed-off instances are listed in ``garprim/cells.py``. Unless a figure
+says otherwise, it comes from ``signoff run signoff/garprim.toml`` on
+2026-12-23, at the change that added this datasheet (run held to two cores,
+120 s of wall time). Each figure was taken on the extracted layout with its
+wiring. The corners are tt (1.5 V, 27 C), slow (ss with wcs passives, 1.35 V,
+85 C) and fast (ff with bcs passives, 1.6 V, -40 C).
+
+Guard rings
+-----------
+
+``guardring.py`` draws closed, contacted tap rings: a p+ tap ring in the
+substrate, and an n+ tap ring whose n-well covers the whole enclosed box.
+``device_rings()`` gives a MOS primitive its rings, a p+ ring for NMOS and an
+n-well ring inside a p+ ring for PMOS. Rings are not signed off on their own,
+because signoff's lvs needs a device in the schematic, so they are checked as
+part of every other cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``kind``
+     - ``ptap`` or ``nwell``
+   * - ``inner``
+     - the box that the ring's diffusion leaves free, in um
+   * - ``width``
+     - ring width, at least one contact with its enclosure (0.30 um)
+   * - ``oxide``
+     - ``lv`` or ``hv``, which sets the tap layers and the well enclosure
+
+Pass-device array
+-----------------
+
+``passarray.py`` draws sg13_hv_pmos fingers in rows, with source and drain
+regions alternating, a dummy finger at each row end tied to VIN, and straps on
+Metal1, Metal2, Metal3 and two TopMetal1 plates sized from the design current
+against the electromigration limits. n+ tap strips between the rows tie the
+well within the latch-up distance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``w``, ``l``
+     - finger width and channel length, um
+   * - ``fingers``, ``rows``
+     - active fingers, dummies not counted, and the number of rows (an even
+       count per row)
+   * - ``current_ma``
+     - design current of the straps
+
+Ports are VIN (source), G (gate), VOUT (drain) and VSS (p+ ring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - ron at tt, slow, fast (limit 1.5 Ohm)
+   * - ``passarray_20mm``
+     - 1,000 fingers of 20 um at 0.4 um, four rows, 150 mA
+     - 18,899 um2
+     - 0.590, 0.865, 0.428 Ohm
+   * - ``passarray_2mm``
+     - 100 fingers of 20 um at 0.4 um, two rows, 15 mA
+     - 2,415 um2
+     - not measured
+
+Both arrays still draw 20 um fingers, outside the kit's device range, and the
+repair that moves them to 10 um fingers is open (``tests/misses.md``).
+
+Cascoded current mirror
+-----------------------
+
+``mirror.py`` draws a wide-swing cascoded mirror. The reference and output
+units are interleaved in one row in a symmetric order, and their cascodes sit
+in two strips above, with the cascode gates on the port VC. Every strip ends
+in dummy fingers whose gate, source and drain share one net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``model``
+     - any of the four kit MOS devices
+   * - ``w``, ``l``
+     - mirror finger width and length, um
+   * - ``ref``, ``out``
+     - reference and output units, so the ratio is out / ref
+   * - ``cw``, ``cl``
+     - cascode finger width and length, um
+   * - ``unit_fingers``
+     - fingers of one unit (even)
+   * - ``dummies``
+     - dummy fingers at each strip end
+   * - ``unit_ua``
+     - design current of one unit, for the straps
+
+Ports are IN, OUT, VC and VSS, and VDD for a PMOS mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device, ratio, mirror and cascode fingers
+     - Area
+     - copy error at tt, slow, fast (limit 2 %)
+   * - ``mirror_bias_p``
+     - sg13_hv_pmos, 1:2, 2 by 0.5 um and 2 by 0.5 um
+     - 287.5 um2
+     - 0.23, 0.20, 0.25 %
+   * - ``mirror_fold_n``
+     - sg13_hv_nmos, 2:2, 2 by 1 um and 2 by 1 um
+     - 260.6 um2
+     - 0.26, 0.20, 0.33 %
+   * - ``mirror_sink_n``
+     - sg13_lv_nmos, 1:4, 0.3 by 2 um and 0.5 by 1 um
+     - 259.6 um2
+     - 0.59, 0.51, 0.70 %
+
+The copy error is the worst over 0.6 V to the supply across the output.
+
+Common-centroid differential pair
+---------------------------------
+
+``diffpair.py`` draws both sides of a pair in one row as ABBA, repeated for
+more units (ABBAABBA for four units a side), so both sides share one centroid.
+The A gates go up to a poly bar above the row (INP) and the B gates down to one
+below it (INN). Every drain stripe runs to the same height whichever side it
+belongs to, so the two drains see the same wiring. A dummy finger at each end
+has its gate, source and drain on TAIL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``model``
+     - any of the four kit MOS devices
+   * - ``w``, ``l``
+     - finger width and length, um
+   * - ``units``
+     - units a side (even)
+   * - ``unit_fingers``
+     - fingers of one unit (even, so every unit starts and ends on TAIL)
+   * - ``dummies``
+     - dummy fingers at each end
+   * - ``tail_ua``
+     - design tail current, for the straps; a region is sized for the whole
+       tail in one side
+
+Ports are INP, INN, DP (drain of the INP side), DN, TAIL and VSS, and VDD for
+a PMOS pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Offset sigma, 30 samples at tt (limit 2 mV)
+     - Pelgrom estimate
+   * - ``diffpair_ea_n``
+     - sg13_lv_nmos, 2.7 by 1 um fingers, 2 units of 4 fingers a side, 32 uA
+     - 224.3 um2
+     - 0.981 mV
+     - 1.19 mV
+   * - ``diffpair_cmp_p``
+     - sg13_lv_pmos, 1 by 0.5 um fingers, 4 units of 2 fingers a side, 10 uA
+     - 211.8 um2
+     - 1.006 mV (own row ``pair_offset_cmp``)
+     - 1.56 mV
+
+The offset is the differential input at which the two drain currents are
+equal with both drains held at one voltage (1.0 V for the NMOS pair, 0.3 V for
+the PMOS pair) and the inputs at 0.637 V. The Pelgrom estimate takes the
+kit's mismatch parameters (sg13g2_lv_nmos_delvto_mm of 3.9 mV um, and the
+current-factor, width and length terms). signoff draws the same 30 seeds in
+every run, and those read low: scratch runs of 300 samples
+(``signoff sim --samples 300``) gave 1.18 mV and 1.46 mV, within 6 % of the
+estimates. At tt the EA pair has a gm of 0.31 mS at 16 uA a side, and its tail
+sits at 0.32 V to 0.33 V over the corners (scratch ``signoff sim`` runs).
+
+MIM capacitor array
+-------------------
+
+``capmim.py`` draws cap_cmim units in rows and columns with rings of dummy
+units all round. One Metal5 sheet under every unit is the bottom plate (BOT).
+The used units' TopMetal1 plates are bridged to each other (TOP), and the
+dummies' plates are bridged only to other dummies and tied down to the sheet
+through TopVia1 at the array's edge, so every dummy is shorted to BOT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``w``, ``l``
+     - unit size, 2 um to 30 um a side
+   * - ``rows``, ``columns``
+     - used units
+   * - ``dummies``
+     - rings of dummy units around them
+
+Ports are TOP, BOT and VSS. BOT carries the sheet's capacitance to the
+substrate, so it goes to the low-impedance side (VIN for C_C, VSS for the
+filter).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Drawn value
+     - Area
+     - cap error at tt, slow, fast (limit 15 %)
+   * - ``capmim_cc``
+     - 8 by 8 of 6.4 um, 10 by 10 with the dummies
+     - 3.998 pF
+     - 6,028 um2
+     - 1.49, 11.35, 8.37 %
+   * - ``capmim_filter``
+     - 6 by 6 of 4.25 um, 8 by 8 with the dummies
+     - 1.000 pF
+     - 2,098 um2
+     - 2.62, 12.40, 7.16 %
+
+The drawn value is the kit's nominal capacitance of the used units (1.5 fF
+an um2 and 0.04 fF an um of edge). The error is measured from TOP to BOT at
+1 MHz. At tt it is mostly the unit edges counted twice, once in the kit's
+model and once as wiring by the extraction, and at slow and fast it is the
+kit's corner spread of about 10 %.
+
+rppd resistor string
+--------------------
+
+``rppd.py`` draws equal rppd units side by side and joins them in segments.
+Inside a segment the units form one poly serpentine with contacts only at its
+two heads, and neighbouring segments are strapped on Metal1 at their heads.
+Taps can sit on any segment boundary, so a segment boundary is where the
+design needs metal. One dummy unit at each end has both heads on the ring's
+VSS. GDS from Magic lacks EXTBlock over the bodies, which the build adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``w``, ``l``
+     - unit width and length between the bends, um
+   * - ``segments``
+     - units in each segment, in order along the string
+   * - ``taps``
+     - (port, segment boundary) pairs; both ends need one, and a tap named
+       VSS joins the ring
+   * - ``dummies``
+     - dummy units at each end
+
+The ports are the taps, and VSS. Each segment is one rppd in the schematic,
+with b bends and each leg's share of the head legs in its l.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Segments (units)
+     - Resistance at tt, slow, fast
+     - Area
+   * - ``rppd_divider``
+     - RF1 5, 5, 5, 4, 4, 5, 5, 5 (38); RF2 5, 5, 5, 5, 4, 4, 5, 5, 5 (43);
+       1 by 10 um units; taps VSENSE, FB, VSS
+     - RF1 112.9, 125.5, 100.7 kOhm; RF2 127.7, 142.0, 114.0 kOhm
+     - 1,645 um2
+   * - ``rppd_filter``
+     - 5, 4, 4, 4 and 4, 4, 4, 5; taps A, M, B
+     - each half 50.7, 56.3, 45.2 kOhm
+     - 740 um2
+
+The resistances come from ``signoff sim signoff/garprim.toml rppd --corner
+CORNER --samples 0`` on the same day. The divider's ratio error against the
+drawn 38/43 is +0.014 % at every corner without mismatch, and 0.330 % as
+3 sigma over 30 mismatch samples at tt (limit 0.5 %, row string_ratio). A unit
+with its share of the bends is about 2.9 kOhm, so the divider draws 5.0 uA at
+1.2 V.
+
+A short across one segment moves VOUT to 1.126 V or 1.141 V (RF1) and 1.274 V
+or 1.258 V (RF2), outside the 1.164 V to 1.236 V window. A short across one
+unit leaves it inside, and neither the output rows nor signoff's lvs catch it
+(``tests/misses.md``).

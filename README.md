@@ -11,8 +11,11 @@ The first block built from garprim is the 1.2 V linear regulator that sits besid
 | p+ tap ring, n-well ring | `garprim/guardring.py` | used inside every other primitive |
 | sg13_hv_pmos pass-device array | `garprim/passarray.py` | `passarray_20mm`, `passarray_2mm` |
 | cascoded current mirror (n or p, lv or hv) | `garprim/mirror.py` | `mirror_bias_p`, `mirror_fold_n`, `mirror_sink_n` |
+| common-centroid differential pair (ABBA) | `garprim/diffpair.py` | `diffpair_ea_n`, `diffpair_cmp_p` |
+| cap_cmim array with a ring of dummy units | `garprim/capmim.py` | `capmim_cc`, `capmim_filter` |
+| rppd string in strapped segments, with taps | `garprim/rppd.py` | `rppd_divider`, `rppd_filter` |
 
-The design rules live in `garprim/tech.py`, each value with its rule name from the SG13G2 Layout Rules. The signed-off instances and their parameters are listed in `garprim/cells.py`.
+The design rules live in `garprim/tech.py`, each value with its rule name from the SG13G2 Layout Rules. The signed-off instances and their parameters are listed in `garprim/cells.py`, and `doc/primitives.rst` is a short datasheet of each primitive.
 
 ## Tools
 
@@ -23,7 +26,7 @@ The design rules live in `garprim/tech.py`, each value with its rule name from t
 | ngspice 45 | benches and the hand-calculation tests |
 | KLayout (Python module `klayout`) | the kit's DRC deck, and GDS reading in the tests |
 | netgen | LVS |
-| `garprim.ringcheck` (KLayout Python) | our own check of guard rings, ring contacts and end dummies on the GDS, which extraction cannot see |
+| `garprim.ringcheck` (KLayout Python) | our own check of guard rings, ring contacts and end dummies (MOS fingers, MIM units, rppd bodies) on the GDS, which extraction cannot see |
 | `signoff` | the project's sign-off of every cell: DRC, LVS, extraction and the specification's rows at every corner |
 | Python 3.11 with pytest and numpy | the library and its tests |
 

@@ -8,7 +8,18 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | ring cells on their own | signoff's lvs refuses a schematic that holds no device, so a tap ring can't be signed off on its own and neither ring kind is listed as a signed-off cell. A trial run of both ring cells passed drc and pex. Both ring kinds are drawn, checked and matched by lvs inside each pass array, and the ring tests check closure and contacts on the generator's rectangles. | open; the rings are signed off only as part of the pass arrays |
 | ring check: contact gap limit | `garprim.ringcheck` flags a ring stretch with more than 0.48 um between contacts. Magic leaves up to 0.455 um where the pass array's n+ tap strips meet its n-well ring (over l from 0.40 to 0.70 um), and one missing contact leaves 0.52 um, so the limit sits between two figures of today's geometry with 0.025 um and 0.04 um to spare. A wider ring with one contact column, or a strip whose contacts start farther from the ring, would be flagged although it is contacted as well as today's. `tests/test_ringcheck.py` pins both ends. | open; a limit taken from the rule deck would need the rings redrawn to a fixed contact pitch |
 | ring check: what it does not look at | The ring's net is not checked, so a floating ring or one tied to the wrong supply passes. Neither are the Metal1 over the ring's contacts, whether the n-well ring shares the PMOS's well, or the latch-up distance. Only end fingers are checked for dummies, and a finger whose gate, source and drain share a signal net counts as one. A gate only partly under pSD, NWell or ThickGateOx is counted as lv or NMOS and shows only as a count mismatch. Counts are compared per model, so a wrong W or L is left to lvs. | open |
-| ring check: MIM units and rppd bodies | The check recognises MOS gates only. Its netlist reader refuses rppd and MIM lines, so a cell with either fails until the check and its tests grow with those primitives. | open until the MIM array and rppd string are built |
+| ring check on passives: what it looks at | A MIM unit is MIM 36/0, and an rppd body is PolyRes 128/0 under SalBlock and pSD, so another resistor kind is not recognised and shows only as a count mismatch against the netlist. Units or bodies less than 3 um apart count as one array or string, so two arrays drawn closer are checked as one. Only the outermost MIM units and the first and last body of a string must be dummies, and a dummy is any unit whose two plates, or body whose two heads, share one net, whichever net that is. `tests/test_ringcheck_passive.py` pins the 3 um grouping limit. | open |
+| divider: single-unit short | A short across one unit moves VOUT to 1.1851 V (RF1) or 1.2133 V (RF2), inside the 1.164 V to 1.236 V window, so no output row catches it (`tests/test_divider_shorts.py::test_single_unit_short_stays_inside`). signoff's lvs lets it through as well: after merging series resistors it allows bent resistors 1 % plus 2 w a bend, about 13 % on RF1. In trial lvs runs a schematic with one five-unit segment cut to four units, and one with a segment's l raised by 24 %, both matched the layout. Inside a segment the units are one poly serpentine with no metal on it, so the short can only come from a poly defect. | open; caught by no check |
+| divider: resistance against the plan | The drawn divider is 240.6 kOhm at tt (5.0 uA at 1.2 V), where the plan took 210.6 kOhm and 5.7 uA from 2.6 kOhm units, because each unit's share of the bends adds about 0.3 kOhm. The ratio is unaffected. Figures from the rppd bench's rf1_kohm and rf2_kohm. | open until the regulator's sizing takes the drawn figure |
+| divider: sign of the systematic error | `tests/test_rppd_ratio.py` compares the nominal ratio error at tt (+0.0141 %) with a hand figure (+0.0149 %) in a 30 % band, so a reversed sign is caught only because the figure is not near zero by chance. The mean over the 30 sign-off samples can be held only to 3 sigma / sqrt(30). | open |
+| rppd `.mag` view | Magic writes no EXTBlock, so `garprim.rppd.add_extblock` adds it to the GDS after Magic. The `.mag` in `build/mag` has none, and only the GDS is signed off. | open |
+| pair offset: the fixed seeds | signoff draws its 30 samples with the same seeds in every run. Those seeds give 0.82 (EA pair) and 0.65 (comparator pair) of the Pelgrom estimate, where 300 samples come within 6 % of it (scratch `signoff sim --samples 300` runs), so both offset rows read low. `tests/test_diffpair_offset.py` accepts 0.6 to 1.4 of the estimate, which leaves the EA pair a small margin. The scaling with 1/sqrt(area) was seen once in a scratch run (2.19 for a quarter of the area) and is not repeated by a test. | open |
+| pair offset: bench conditions | Both offset rows run at tt only, with the drains held at a fixed voltage by ideal sources, so mismatch of the folding sources and the real drain voltages are not covered. The EA pair's gm (0.26 mS to 0.40 mS) and tail voltage (0.32 V to 0.33 V) at slow and fast come from scratch runs. | open until the regulator's benches |
+| pair ports | INP and INN are Metal1 pads inside the ring, and capmim's TOP is reachable only from TopMetal2 above the array. Nothing checks yet that the regulator's router can reach them. | open until the regulator's layout |
+| MIM: perimeter counted twice | Magic's extraction adds 40 aF/um from the MIM edge to Metal5 as wiring, on top of the same term in the kit's model, which puts the cap_value figure 1.5 % (capmim_cc) and 2.6 % (capmim_filter) high. The hand-figure test includes the term, so it checks the figure against the tools, not against the silicon. Arrays of units near the 2 um minimum would exceed 15 % at slow for this reason although `capmim.check()` accepts them. | open |
+| MIM: sign and samples | The bench prints the magnitude of the error, so its sign is not seen, and the cap_value row has no mismatch samples. | open |
+| MIM: area over several cells | The recommended chip limit MIM.gR (174,800 um2) was found summed over every cell in one run: the eight random arrays together failed drc, and each passed alone. The signed-off arrays hold 4,096 um2 and 1,156 um2 of MIM, dummies included. | open |
+| MIM: ring gap and budget | The 0.5 um from the dummies' tabs to the tap ring is no rule's figure. capmim_filter takes 2,098 um2 of the 2,500 um2 that the plan budgets for the filter and soft-start capacitors together. | open until the regulator's sizing |
 | mirror bench: instance order | `tests/test_mirror_copy.py` takes each mirror's figure from `values.csv` by print order, because the table has no instance column. signoff writes equal values of one corner once, which would shift the order; the test then fails on the count, but the table itself would hold one figure fewer. | open |
 | mirror bench: magnitude only | The bench prints the magnitude of the copy error, so the comparison test can catch a figure at twice or half the estimate, or taken at the wrong end of the sweep, but not a reversed sign of the error. | open |
 | mirror bench: ideal bias | The bench feeds each reference and each cascode bias device from an ideal current source, so whether the regulator's real bias has the headroom is not checked. The fold mirror's VC is near 1.1 V at a 1.35 V supply. | open until the bias block is built |
