@@ -1,20 +1,18 @@
 import csv
 import dataclasses
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+import spice
 from cases.capmim_sets import SETS
 from garprim import build, capmim, cells, ringcheck, tech
 from garprim.capmim import Params
-from values import VALUES, layout_figures
 from shapes import nm, point, region
+from values import VALUES, layout_figures
 
 M = tech.Magic
 R = tech.RULES
@@ -354,20 +352,13 @@ Cbot BOT VSS 20p
 
 def run_deck(folder, cc, filter_line, filter_name="capmim_filter"):
     """The bench deck with stand-in cells; returns ngspice's output, failed or not."""
-    kit = Path(tech.pdk_root())
-    body = DECK.read_text().split("\n", 1)[1]
-    body = re.sub(r"(?m)^\.end\s*$", "", body)
     mocks = MOCKS.format(cc=cc, filter_line=filter_line, filter_name=filter_name)
-    text = "* MIM bench with stand-in cells\n.param vdd=1.5\n" + mocks + body + "\n.end\n"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "mock.sp").write_text(text)
-    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "mock.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    return run.stdout + run.stderr
+    text = "* MIM bench with stand-in cells\n.param vdd=1.5\n" + mocks + spice.deck_body(DECK) + "\n.end\n"
+    return spice.run(folder, "mock", text)[1]
 
 
 def printed(log):
-    return [float(value) for value in re.findall(r"(?m)^cap_error_pct = (\S+)\s*$", log)]
+    return spice.printed(log, "cap_error_pct")
 
 
 def test_deck_prints_the_error_magnitude_of_each_array(tmp_path):

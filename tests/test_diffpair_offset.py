@@ -2,14 +2,12 @@
 
 import csv
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import spice
 from garprim import cells, tech
 from values import VALUES, layout_figures
 
@@ -76,25 +74,6 @@ def pelgrom(params, id_over_gm):
 # ngspice runs
 
 
-def run(folder, text):
-    kit = Path(tech.pdk_root())
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr
-
-
-def printed(log, name):
-    return [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)\s*$", log)]
-
-
-def deck_body():
-    """The bench deck without its title and .end, as signoff places it after the models."""
-    body = DECK.read_text().split("\n", 1)[1]
-    return re.sub(r"(?m)^\.end\s*$", "", body)
-
-
 def deck_tail_ua():
     for line in DECK.read_text().splitlines():
         words = line.split()
@@ -108,16 +87,16 @@ def schematic_point(folder):
     netlist = ROOT / "build" / "spice" / f"{CELL}.spice"
     if not netlist.is_file():
         raise FileNotFoundError(f"{netlist} is missing: run `python3 -m garprim.build` first")
-    models = Path(tech.pdk_root()) / "libs.tech" / "ngspice" / "models"
+    models = spice.models()
     gm = (".control\n"
           "let slope = abs(deriv(i(vdp) - i(vdn)))\n"
           "let middle = slope[floor(length(slope) / 2)]\n"
           "echo \"gm_s = $&middle\"\n"
           ".endc\n")
     text = (f"* {CELL} bench on the schematic\n.lib {models / 'cornerMOSlv.lib'} mos_tt\n"
-            f".temp 27\n.param vdd=1.5\n.include {netlist}\n" + deck_body() + gm + ".end\n")
-    code, log = run(folder, text)
-    offset, gm_s = printed(log, "offset_sigma_mv"), printed(log, "gm_s")
+            f".temp 27\n.param vdd=1.5\n.include {netlist}\n" + spice.deck_body(DECK) + gm + ".end\n")
+    code, log = spice.run(folder, "run", text)
+    offset, gm_s = spice.printed(log, "offset_sigma_mv"), spice.printed(log, "gm_s")
     if code or len(offset) != 1 or len(gm_s) != 1:
         raise RuntimeError(f"the bench did not run on the schematic:\n{log[-2000:]}")
     id_over_gm = deck_tail_ua() * 1e-6 / 2 / gm_s[0]
@@ -256,8 +235,8 @@ Rtail TAIL VSS 1meg
 
 def run_mock(folder, offset):
     text = ("* pair bench with a stand-in pair\n.param vdd=1.5\n"
-            + MOCK.format(half=f"{deck_tail_ua() / 2}u", offset=offset) + deck_body() + "\n.end\n")
-    return run(folder, text)
+            + MOCK.format(half=f"{deck_tail_ua() / 2}u", offset=offset) + spice.deck_body(DECK) + "\n.end\n")
+    return spice.run(folder, "run", text)
 
 
 @pytest.mark.parametrize("offset_mv", [1.234, -2.5, 0.0, 0.05, 37.3])
@@ -265,13 +244,13 @@ def test_deck_prints_the_offset(tmp_path, offset_mv):
     # The sweep's 0.1 mV steps and a linear crossing are exact to well under a microvolt here.
     code, log = run_mock(tmp_path, offset_mv * 1e-3)
     assert code == 0, log[-2000:]
-    assert printed(log, "offset_sigma_mv") == [pytest.approx(offset_mv, abs=1e-4)]
+    assert spice.printed(log, "offset_sigma_mv") == [pytest.approx(offset_mv, abs=1e-4)]
 
 
 def test_deck_offset_outside_the_sweep_prints_no_figure(tmp_path):
     _, log = run_mock(tmp_path, 0.06)
     assert re.search(r"(?m)^Error\b.*offset", log), log[-2000:]
-    assert printed(log, "offset_sigma_mv") == []
+    assert spice.printed(log, "offset_sigma_mv") == []
 
 
 def test_deck_feeds_the_design_current():

@@ -1,15 +1,14 @@
 """Mirror copy error from sign-off against an estimate from the output resistance."""
 
 import csv
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from garprim import cells, tech
+import spice
+from garprim import cells
+from garprim.ringcheck import spice_number
 from values import VALUES, layout_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,8 +37,6 @@ BIAS = {
 VC_CURRENT = 5e-6
 TAGS = {"mirror_bias_p": "bias", "mirror_fold_n": "fold", "mirror_sink_n": "sink"}
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
 
 def bench_copy(path, cell):
     """The mirror_copy figure of one instance at tt from a sign-off values table, in %."""
@@ -64,17 +61,10 @@ def agrees(bench, hand):
 # ngspice runs
 
 def ngspice(folder, name, text):
-    """Run a deck in folder and return its `name = number` lines as a dict; any failure raises."""
-    kit = Path(tech.pdk_root())
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?m)^\s*Error\b|simulation\(s\) aborted", log):
-        raise RuntimeError(f"ngspice failed on {deck}:\n{log[-2000:]}")
+    """Run a deck in folder and return its output; any failure raises."""
+    code, log = spice.run(folder, name, text)
+    if spice.failed(code, log):
+        raise RuntimeError(f"ngspice failed on {folder / name}.sp:\n{log[-2000:]}")
     return log
 
 
@@ -86,10 +76,6 @@ def numbers(log, names):
     return {name: float(found[name]) for name in names}
 
 
-def models():
-    return Path(tech.pdk_root()) / "libs.tech" / "ngspice" / "models"
-
-
 def circuit(cell, out_volts):
     """The instance biased as in the bench, with OUT held by Vout (1 V of AC on it)."""
     params = cells.CELLS[cell]
@@ -98,8 +84,8 @@ def circuit(cell, out_volts):
     if not netlist.is_file():
         raise FileNotFoundError(f"{netlist} is missing: run `python3 -m garprim.build` first")
     lines = [f"* {cell} at tt",
-             f".lib {models() / 'cornerMOSlv.lib'} mos_tt",
-             f".lib {models() / 'cornerMOShv.lib'} mos_tt",
+             f".lib {spice.models() / 'cornerMOSlv.lib'} mos_tt",
+             f".lib {spice.models() / 'cornerMOShv.lib'} mos_tt",
              f".include {netlist}",
              ".temp 27",
              f"Vdd vdd 0 {VDD}",
@@ -278,13 +264,6 @@ def test_reader_schematic_figure(tmp_path):
 
 # Bench deck
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match[1]) * SUFFIX.get(match[2], 1.0)
-
-
 def deck_lines():
     return {line.split()[0].lower(): line.split() for line in DECK.read_text().splitlines()
             if line.strip() and line[0] not in "*.+"}
@@ -323,23 +302,16 @@ BREAK = "Rnode node VSS 1e9\nBnode VSS node I = V(node) * V(node) + V(OUT) - 1.2
 
 def run_deck(folder, exact, slope, fault=""):
     """The bench deck at tt with stand-in cells; returns ngspice's output, failed or not."""
-    kit = Path(tech.pdk_root())
-    body = DECK.read_text().split("\n", 1)[1]
-    body = re.sub(r"(?m)^\.end\s*$", "", body)
     text = (f"* mirror bench with stand-in cells\n"
-            f".lib {models() / 'cornerMOSlv.lib'} mos_tt\n"
-            f".lib {models() / 'cornerMOShv.lib'} mos_tt\n"
+            f".lib {spice.models() / 'cornerMOSlv.lib'} mos_tt\n"
+            f".lib {spice.models() / 'cornerMOShv.lib'} mos_tt\n"
             f".temp 27\n.param vdd={VDD}\n"
-            + MOCKS.format(slope=slope, exact=exact, fault=fault) + body + "\n.end\n")
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "mock.sp").write_text(text)
-    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "mock.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    return run.stdout + run.stderr
+            + MOCKS.format(slope=slope, exact=exact, fault=fault) + spice.deck_body(DECK) + "\n.end\n")
+    return spice.run(folder, "mock", text)[1]
 
 
 def printed(log):
-    return [float(value) for value in re.findall(r"(?m)^copy_error_pct = (\S+)\s*$", log)]
+    return spice.printed(log, "copy_error_pct")
 
 
 @pytest.mark.parametrize("exact, expected", [

@@ -2,13 +2,11 @@
 
 import dataclasses
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import spice
 from garprim import cells, passarray, tech
 from values import VALUES, layout_figures
 
@@ -123,21 +121,12 @@ def strap_ohm(params):
 
 def channel_ohm(params, folder):
     """Source to drain resistance of the bare device from one ngspice run at tt."""
-    kit = Path(tech.pdk_root())
-    spice = kit / "libs.tech" / "ngspice"
-    shutil.copy(spice / ".spiceinit", folder / ".spiceinit")
-    deck = folder / "channel.sp"
-    deck.write_text(DECK.format(load=LOAD_A, models=spice / "models" / "cornerMOShv.lib",
-                                w=params.total_width, l=params.l, fingers=params.fingers))
-
-    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "channel.log").write_text(log)
-    values = [line.split("=", 1)[1] for line in run.stdout.splitlines() if line.startswith("rch_ohm =")]
-    assert run.returncode == 0 and len(values) == 1, f"ngspice failed on {deck}:\n{log[-2000:]}"
-    return float(values[0])
+    text = DECK.format(load=LOAD_A, models=spice.models() / "cornerMOShv.lib",
+                       w=params.total_width, l=params.l, fingers=params.fingers)
+    code, log = spice.run(folder, "channel", text)
+    values = spice.printed(log, "rch_ohm")
+    assert code == 0 and len(values) == 1, f"ngspice failed on {folder}/channel.sp:\n{log[-2000:]}"
+    return values[0]
 
 
 # Bench against hand estimate

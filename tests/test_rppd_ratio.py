@@ -1,15 +1,13 @@
 """Divider ratio from sign-off and from the extracted strings, against hand figures from the rppd model."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from garprim import cells, rppd, tech
+import spice
+from garprim import cells, rppd
 from values import VALUES, layout_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -168,22 +166,12 @@ def test_reader_schematic_figure(tmp_path):
 
 # Bench deck on the extracted strings
 
-def models():
-    return Path(tech.pdk_root()) / "libs.tech" / "ngspice" / "models"
-
-
 def run_deck(folder, cells_text, vdd=1.5):
     """The bench deck at tt with the given subcircuits; returns its figures, and raises on any failure."""
-    kit = Path(tech.pdk_root())
-    body = re.sub(r"(?m)^\.end\s*$", "", DECK.read_text().split("\n", 1)[1])
-    text = (f"* rppd bench\n.lib {models() / 'cornerRES.lib'} res_typ\n.temp 27\n.param vdd={vdd}\n"
-            + cells_text + body + "\n.end\n")
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "bench.sp").write_text(text)
-    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    if run.returncode != 0 or re.search(r"(?m)^\s*Error\b|simulation\(s\) aborted", log):
+    text = (f"* rppd bench\n.lib {spice.models() / 'cornerRES.lib'} res_typ\n.temp 27\n.param vdd={vdd}\n"
+            + cells_text + spice.deck_body(DECK) + "\n.end\n")
+    code, log = spice.run(folder, "bench", text)
+    if spice.failed(code, log):
         raise RuntimeError(f"ngspice failed on the rppd bench:\n{log[-2000:]}")
     found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log)}
     wanted = ("ratio_error_pct", "rf1_kohm", "rf2_kohm", "filter_am_kohm", "filter_mb_kohm")
