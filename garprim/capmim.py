@@ -222,7 +222,7 @@ def devices(params):
 
     check(params)
     p = params
-    size = {"w": f"{_um(p.w)}u", "l": f"{_um(p.l)}u"}
+    size = {"w": f"{tech.um_text(p.w)}u", "l": f"{tech.um_text(p.l)}u"}
     dummies = p.across * p.down - p.used
     return [
         Device("C1", MODEL, {"c0": "TOP", "c1": "BOT"}, size | {"m": str(p.used)}),
@@ -232,7 +232,3 @@ def devices(params):
 
 def port_directions(params):
     return (("TOP", "inout"), ("BOT", "inout"), ("VSS", "inout"))
-
-
-def _um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")

@@ -219,7 +219,7 @@ def devices(params):
 
     def mos(name, drain, gate, count):
         return Device(name, p.model, {"D": drain, "G": gate, "S": "TAIL", "B": bulk},
-                      {"w": f"{_um(p.w * count)}u", "l": f"{_um(p.l)}u", "ng": str(count), "m": "1"})
+                      {"w": f"{tech.um_text(p.w * count)}u", "l": f"{tech.um_text(p.l)}u", "ng": str(count), "m": "1"})
 
     return [mos("MA", "DP", "INP", fingers), mos("MB", "DN", "INN", fingers), mos("MD", "TAIL", "TAIL", 2 * p.dummies)]
 
@@ -230,7 +230,3 @@ def port_directions(params):
         ports.append(("VDD", "inout"))
     ports.append(("VSS", "inout"))
     return tuple(ports)
-
-
-def _um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")

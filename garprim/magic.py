@@ -25,25 +25,21 @@ def _rank(layer):
     return _ORDER.index(layer) if layer in _ORDER else len(_ORDER)
 
 
-def _um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")
-
-
 def paint(rect):
-    return (f"box values {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)}\n"
+    return (f"box values {tech.um_text(rect.x0)} {tech.um_text(rect.y0)} {tech.um_text(rect.x1)} {tech.um_text(rect.y1)}\n"
             f"paint {rect.layer}")
 
 
 def label(lab, size=0.3):
-    return (f"box values {_um(lab.x)} {_um(lab.y)} {_um(lab.x)} {_um(lab.y)}\n"
-            f"label {lab.text} FreeSans {_um(size)} 0 0 0 center {lab.layer}")
+    return (f"box values {tech.um_text(lab.x)} {tech.um_text(lab.y)} {tech.um_text(lab.x)} {tech.um_text(lab.y)}\n"
+            f"label {lab.text} FreeSans {tech.um_text(size)} 0 0 0 center {lab.layer}")
 
 
 def gencell(device):
     """A call of the kit's device generator, which draws the device as a subcell."""
-    params = " ".join(f"{key} {_um(value) if isinstance(value, float) else value}"
+    params = " ".join(f"{key} {tech.um_text(value) if isinstance(value, float) else value}"
                       for key, value in device.params)
-    return (f"box values {_um(device.x)} {_um(device.y)} {_um(device.x)} {_um(device.y)}\n"
+    return (f"box values {tech.um_text(device.x)} {tech.um_text(device.y)} {tech.um_text(device.x)} {tech.um_text(device.y)}\n"
             f"magic::gencell sg13g2::{device.procedure} {device.name} {params}")
 
 

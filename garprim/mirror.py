@@ -376,7 +376,7 @@ def devices(params):
 
     def mos(name, drain, gate, source, width, length, fingers):
         return Device(name, p.model, {"D": drain, "G": gate, "S": source, "B": rail},
-                      {"w": f"{_um(width * fingers)}u", "l": f"{_um(length)}u", "ng": str(fingers), "m": "1"})
+                      {"w": f"{tech.um_text(width * fingers)}u", "l": f"{tech.um_text(length)}u", "ng": str(fingers), "m": "1"})
 
     return [
         mos("MR", "DR", "IN", rail, p.w, p.l, f * p.ref),
@@ -395,7 +395,3 @@ def port_directions(params):
         ports.append(("VDD", "inout"))
     ports.append(("VSS", "inout"))
     return tuple(ports)
-
-
-def _um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")

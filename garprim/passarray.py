@@ -360,15 +360,11 @@ def devices(params):
     dummies = 2 * p.rows
     return [
         Device("M1", MODEL, {"D": "VOUT", "G": "G", "S": "VIN", "B": "VIN"},
-               {"w": f"{_um(p.w * p.fingers)}u", "l": f"{_um(p.l)}u", "ng": str(p.fingers), "m": "1"}),
+               {"w": f"{tech.um_text(p.w * p.fingers)}u", "l": f"{tech.um_text(p.l)}u", "ng": str(p.fingers), "m": "1"}),
         Device("MD1", MODEL, {"D": "VIN", "G": "VIN", "S": "VIN", "B": "VIN"},
-               {"w": f"{_um(p.w * dummies)}u", "l": f"{_um(p.l)}u", "ng": str(dummies), "m": "1"}),
+               {"w": f"{tech.um_text(p.w * dummies)}u", "l": f"{tech.um_text(p.l)}u", "ng": str(dummies), "m": "1"}),
     ]
 
 
 def port_directions(params):
     return (("VIN", "inout"), ("G", "in"), ("VOUT", "inout"), ("VSS", "inout"))
-
-
-def _um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")

@@ -327,9 +327,9 @@ def devices(params):
     for index, count in enumerate(p.segments):
         length, bends = segment_size(p, count)
         found.append(Device(f"R{index + 1}", MODEL, {"P": nets[index], "M": nets[index + 1]},
-                            {"w": f"{_um(p.w)}u", "l": f"{_um(length)}u", "b": str(bends), "m": "1", "body": "VSS"}))
+                            {"w": f"{tech.um_text(p.w)}u", "l": f"{tech.um_text(length)}u", "b": str(bends), "m": "1", "body": "VSS"}))
     found.append(Device("RD1", MODEL, {"P": "VSS", "M": "VSS"},
-                        {"w": f"{_um(p.w)}u", "l": f"{_um(dummy_length(p))}u", "b": "0",
+                        {"w": f"{tech.um_text(p.w)}u", "l": f"{tech.um_text(dummy_length(p))}u", "b": "0",
                          "m": str(2 * p.dummies), "body": "VSS"}))
     return found
 
@@ -339,7 +339,3 @@ def port_directions(params):
     if "VSS" not in [name for name, _ in ports]:
         ports.append(("VSS", "inout"))
     return tuple(ports)
-
-
-def _um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")

@@ -11,6 +11,11 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+def um_text(value):
+    """A length in um as text for Magic and SPICE, without trailing zeros."""
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
 def snap_up(value):
     """Round a length in um up to the layout grid."""
     steps = value / GRID
