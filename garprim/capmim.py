@@ -63,15 +63,8 @@ def check(params):
     if p.dummies > DUMMIES_MAX:
         raise ValueError(f"dummies = {p.dummies} is above the limit of {DUMMIES_MAX} rings")
     for name in ("w", "l"):
-        value = getattr(p, name)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise ValueError(f"{name} = {value!r} is not a length in um")
-        if value < SIDE_MIN - 1e-9:
-            raise ValueError(f"{name} = {value} um is below the kit's {MODEL} minimum of {SIDE_MIN} um")
-        if value > SIDE_MAX + 1e-9:
-            raise ValueError(f"{name} = {value} um is above the kit's {MODEL} maximum of {SIDE_MAX} um")
-        if abs(tech.snap(value) - value) > 1e-9:
-            raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
+        tech.check_length(name, getattr(p, name), SIDE_MIN, SIDE_MAX,
+                          f"the kit's {MODEL} minimum of {SIDE_MIN} um", f"the kit's {MODEL} maximum of {SIDE_MAX} um")
     area = p.across * p.down * p.w * p.l
     if area > R["MIM.gR"]:
         raise ValueError(f"the array holds {area:.0f} um2 of MIM with its dummies, above the "

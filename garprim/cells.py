@@ -1,12 +1,16 @@
 """The primitive instances that are built and signed off."""
 
-from garprim import capmim, diffpair, mirror, passarray, rppd
+from garprim import capmim, diffpair, mirror, passarray, ringcell, rppd
 
 CELLS = {
-    # the regulator's pass device: 20 mm at L = 0.4 um
-    "passarray_20mm": passarray.Params(w=20.0, l=0.4, fingers=1000, rows=4, current_ma=150.0),
+    # the regulator's pass device: 20 mm at L = 0.4 um in 10 um fingers, the kit's widest
+    "passarray_20mm": passarray.Params(w=10.0, l=0.4, fingers=2000, rows=10, current_ma=150.0),
     # a tenth of it, at the same current density
-    "passarray_2mm": passarray.Params(w=20.0, l=0.4, fingers=100, rows=2, current_ma=15.0),
+    "passarray_2mm": passarray.Params(w=10.0, l=0.4, fingers=200, rows=4, current_ma=15.0),
+    # regression cells from a random draw: an odd-grid l, where the dummy gates' contacts
+    # once fell below their width, and a set whose plate via stacks lacked their end caps
+    "passarray_oddl": passarray.Params(w=4.08, l=0.665, fingers=164, rows=2, current_ma=2.2),
+    "passarray_stacks": passarray.Params(w=9.74, l=1.07, fingers=128, rows=4, current_ma=22.8),
     # regulator bias from VIN, 5 uA a unit at gm/Id 9, so VC stays 0.25 V above VSS at 1.35 V
     "mirror_bias_p": mirror.Params(model="sg13_hv_pmos", w=2.0, l=0.5, ref=1, out=2, cw=2.0, cl=0.5,
                                    unit_fingers=2, dummies=1, unit_ua=5.0),
@@ -35,6 +39,9 @@ CELLS = {
     # reference filter, A to M and M to B about 50 kOhm each, mirrored about M
     "rppd_filter": rppd.Params(w=1.0, l=10.0, segments=(5, 4, 4, 4, 4, 4, 4, 5),
                                taps=(("A", 0), ("M", 4), ("B", 8)), dummies=1),
+    # each ring kind around one small device, because lvs needs a device to match
+    "guardring_ptap": ringcell.Params(kind="ptap", model="sg13_lv_nmos", w=1.0, l=0.13, fingers=2, ring_width=0.5),
+    "guardring_nwell": ringcell.Params(kind="nwell", model="sg13_hv_pmos", w=1.0, l=0.5, fingers=2, ring_width=0.5),
 }
 
 SIGNED_OFF = list(CELLS)
@@ -42,7 +49,7 @@ SIGNED_OFF = list(CELLS)
 
 def module(params):
     """The primitive module that draws these parameters."""
-    for candidate in (passarray, mirror, diffpair, capmim, rppd):
+    for candidate in (passarray, mirror, diffpair, capmim, rppd, ringcell):
         if isinstance(params, candidate.Params):
             return candidate
     raise TypeError(f"no primitive draws {params!r}")

@@ -61,17 +61,8 @@ def check(params):
                          "so that both ends of a unit are source")
     if p.dummies > DUMMIES_MAX:
         raise ValueError(f"dummies = {p.dummies} is above the limit of {DUMMIES_MAX}")
-    l_min = tech.L_MIN[p.model]
-    for name, low, high in (("w", W_MIN, tech.FINGER_W_MAX), ("l", l_min, tech.FINGER_L_MAX)):
-        value = getattr(p, name)
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ValueError(f"{name} = {value!r} is not a length in um")
-        if value < low - 1e-9:
-            raise ValueError(f"{name} = {value} um is below the minimum of {low:.2f} um for {p.model}")
-        if value > high + 1e-9:
-            raise ValueError(f"{name} = {value} um is above the kit's device range of {high} um a finger")
-        if abs(tech.snap(value) - value) > 1e-9:
-            raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
+    for name, low in (("w", W_MIN), ("l", tech.L_MIN[p.model])):
+        tech.check_finger(name, getattr(p, name), low, p.model)
 
     if not isinstance(p.tail_ua, (int, float)) or isinstance(p.tail_ua, bool) or not 0 < p.tail_ua:
         raise ValueError(f"tail_ua = {p.tail_ua!r}: the design current must be positive")

@@ -11,6 +11,14 @@ R = tech.RULES
 KINDS = ("ptap", "nwell")
 TAP_MIN = R["Cnt.a"] + 2 * R["Cnt.c"]
 PTAP_GAP = 0.80                     # n-well edge to the p+ ring around it
+# Magic grows ThickGateOx by TGO.a round an hv ring, and the strip must still meet TGO.f.
+TAP_MIN_HV = tech.snap(R["TGO.f"] - 2 * R["TGO.a"])
+# One row of contacts runs down the ring's middle, and our ring check flags any part of a
+# ring more than 0.24 um from a contact.
+TAP_MAX = 0.64
+# The contact row is centred, so an odd multiple of 5 nm puts its edges between grid
+# points, and snapping can leave a side too narrow for Magic to place any contact.
+TAP_GRID = 2 * tech.GRID
 
 
 @dataclass
@@ -26,6 +34,23 @@ def well_enclosure(oxide):
     return R["NW.e1"] if oxide == "hv" else R["NW.e"]
 
 
+def check_width(width, oxide, name="width"):
+    """Raise ValueError unless a ring of this width can be drawn in the oxide."""
+    if not isinstance(width, (int, float)) or isinstance(width, bool):
+        raise ValueError(f"{name} = {width!r} is not a length in um")
+    if oxide == "hv" and width < TAP_MIN_HV - 1e-9:
+        raise ValueError(f"{name} = {width} um is below the minimum of {TAP_MIN_HV:.2f} um "
+                         "for an hv ring's ThickGateOx (TGO.a, TGO.f)")
+    if width < TAP_MIN - 1e-9:
+        raise ValueError(f"{name} = {width} um is below the minimum of {TAP_MIN:.2f} um "
+                         "for one contact with its Activ enclosure (Cnt.a, Cnt.c)")
+    if width > TAP_MAX + 1e-9:
+        raise ValueError(f"{name} = {width} um is above the limit of {TAP_MAX} um for one row of contacts")
+    if abs(round(width / TAP_GRID) * TAP_GRID - width) > 1e-9:
+        raise ValueError(f"{name} = {width} um is not a multiple of {TAP_GRID:.2f} um, "
+                         "so its contact row would fall between grid points")
+
+
 def tap_ring(kind, inner, width=0.5, oxide="hv", net=None):
     """A contacted tap ring whose inner diffusion edge is the box `inner`.
 
@@ -36,10 +61,7 @@ def tap_ring(kind, inner, width=0.5, oxide="hv", net=None):
         raise ValueError(f"ring kind {kind!r} is not one of {', '.join(KINDS)}")
     if oxide not in ("lv", "hv"):
         raise ValueError(f"oxide {oxide!r} is not lv or hv")
-    width = tech.snap(width)
-    if width < TAP_MIN - 1e-9:
-        raise ValueError(f"ring width {width} um is below {TAP_MIN:.2f} um "
-                         "(one contact with its Activ enclosure, Cnt.a and Cnt.c)")
+    check_width(width, oxide)
     x0, y0, x1, y1 = (tech.snap(v) for v in inner)
     if x1 - x0 < 2 * R["Act.b"] or y1 - y0 < 2 * R["Act.b"]:
         raise ValueError(f"ring box {inner} is too small to leave an opening")

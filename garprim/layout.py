@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from garprim import tech
 from garprim.tech import Magic, snap
 
 
@@ -94,6 +95,79 @@ def ring(layer, x0, y0, x1, y1, width):
     ]
 
 
+def cut_array(width, height, level):
+    """(across, along, enclosure across, enclosure along) of the cuts that Magic centres in a via box."""
+    cut, space, large_space, border = tech.CUTS[level]
+    if min(width, height) > tech.LARGE_ARRAY_UM:
+        space = large_space
+    found = []
+    for length in (width, height):
+        count = max(int((length - 2 * border + space) / (cut + space) + 1e-9), 0)
+        found.append((count, round((length - count * cut - (count - 1) * space) / 2, 4)))
+    return found[0][0], found[1][0], found[0][1], found[1][1]
+
+
+def cut_count(width, height, level):
+    """Cuts that Magic places in a via box of one level."""
+    across, along, _, _ = cut_array(width, height, level)
+    return across * along
+
+
+def whole_pitches(length, level, space):
+    """Longest span of whole cuts at the given space, with the end cap at both ends, that fits in length."""
+    cut = tech.CUTS[level][0]
+    count = int((length - 2 * tech.CUT_ENDCAP + space) / (cut + space) + 1e-9)
+    if count < 1:
+        return None
+    return round(count * cut + (count - 1) * space + 2 * tech.CUT_ENDCAP, 4)
+
+
+def stack_span(width, height, levels):
+    """(width, height) of the stack box inside width by height that carries the most current, or None.
+
+    Magic centres each cut array and leaves what the pitch does not use as
+    enclosure, and it widens the space in boxes that are large on both sides.
+    The candidates are boxes of whole cut pitches at either space, and at the
+    plain space with one side held small. Those whose cuts Magic would leave
+    with less than the end cap on some side are dropped.
+    """
+    _, space, large_space, _ = tech.CUTS[levels[0]]
+    small = whole_pitches(tech.LARGE_ARRAY_UM, levels[0], space)
+    candidates = set()
+    for chosen in (space, large_space):
+        spans = (whole_pitches(width, levels[0], chosen), whole_pitches(height, levels[0], chosen))
+        if None in spans:
+            continue
+        candidates |= {spans, (min(spans[0], small), spans[1]), (spans[0], min(spans[1], small))}
+
+    def capacity(spans):
+        return min(cut_count(*spans, level) * tech.EM_MA_PER_CUT[level] for level in levels)
+
+    def clean(spans):
+        for level in levels:
+            across, along, enclosure_x, enclosure_y = cut_array(*spans, level)
+            if not across or not along:
+                return False
+            if level < 5 and min(enclosure_x, enclosure_y) < tech.CUT_ENDCAP - 1e-9:
+                return False
+        return True
+
+    valid = sorted((spans for spans in candidates if clean(spans)), key=lambda spans: (capacity(spans), spans[0] * spans[1], min(spans)))
+    return valid[-1] if valid else None
+
+
 def via_stack(x0, y0, x1, y1, bottom, top):
-    """Stacked vias from metal `bottom` up to metal `top` over one box (Magic draws the cuts)."""
-    return [box(Magic.via[level], x0, y0, x1, y1) for level in range(bottom, top)]
+    """Stacked vias from metal `bottom` up to metal `top`, centred in the given box.
+
+    The metals between the levels end at the stack box, so it is chosen by
+    stack_span() to give every cut the end cap on every side.
+    """
+    levels = list(range(bottom, top))
+    spans = stack_span(x1 - x0, y1 - y0, levels)
+    if spans is None:
+        raise ValueError(f"a via stack from metal {bottom} to metal {top} does not fit in "
+                         f"{x1 - x0:.3f} um by {y1 - y0:.3f} um")
+    cx, cy = tech.snap((x0 + x1) / 2), tech.snap((y0 + y1) / 2)
+    width, height = spans
+    return [box(Magic.via[level], cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
+            for level in levels]

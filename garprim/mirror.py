@@ -80,17 +80,8 @@ def check(params):
     if p.dummies > DUMMIES_MAX:
         raise ValueError(f"dummies = {p.dummies} is above the limit of {DUMMIES_MAX}")
     l_min = tech.L_MIN[p.model]
-    w_max, l_max = tech.FINGER_W_MAX, tech.FINGER_L_MAX
-    for name, low, high in (("w", W_MIN, w_max), ("cw", W_MIN, w_max), ("l", l_min, l_max), ("cl", l_min, l_max)):
-        value = getattr(p, name)
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ValueError(f"{name} = {value!r} is not a length in um")
-        if value < low - 1e-9:
-            raise ValueError(f"{name} = {value} um is below the minimum of {low:.2f} um for {p.model}")
-        if value > high + 1e-9:
-            raise ValueError(f"{name} = {value} um is above the kit's device range of {high} um a finger")
-        if abs(tech.snap(value) - value) > 1e-9:
-            raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
+    for name, low in (("w", W_MIN), ("cw", W_MIN), ("l", l_min), ("cl", l_min)):
+        tech.check_finger(name, getattr(p, name), low, p.model)
     if not isinstance(p.unit_ua, (int, float)) or not 0 < p.unit_ua:
         raise ValueError(f"unit_ua = {p.unit_ua!r}: the design current must be positive")
     region_ua = 2 * p.unit_ua / p.unit_fingers

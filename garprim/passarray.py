@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import math
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box, via_stack
+from garprim.layout import Cell, Label, box, cut_count, stack_span, via_stack
 
 M = tech.Magic
 R = tech.RULES
@@ -38,15 +38,19 @@ SLIT = 3.0                                        # gap between a plate's bars, 
 PLATE_END = 2.0                                   # joins a plate's bars beyond both row ends
 TRUNK_PITCH = 25.0                                # target pitch of a source and drain trunk pair
 BAND_MIN = 0.30                                   # a Via1 row with its Metal2 end caps
+TRUNK_MIN = 1.0
+STACK_INSET = 0.1                                 # trunk edge to its stack under a plate
+PLATE_STACK_GAP = 0.5                             # plate bar edge to the stack, for TV1.d
+STACK_LEVELS = (3, 4, 5)                          # Via3 to TopVia1, trunk up to plate
 W_NARROWEST = 2 * R["Cnt.c"] + 2 * BAND_MIN + BAND_GAP   # fits a source band and a drain band
 
 
 @dataclass(frozen=True)
 class Params:
-    w: float = 20.0          # finger width, um
+    w: float = 10.0          # finger width, um
     l: float = 0.4           # channel length, um
-    fingers: int = 1000      # active fingers, dummies not counted
-    rows: int = 4
+    fingers: int = 2000      # active fingers, dummies not counted
+    rows: int = 10
     current_ma: float = 150.0
 
     @property
@@ -58,27 +62,32 @@ class Params:
         return self.w * self.fingers
 
 
-def check(params):
-    """Raise ValueError naming the parameter and its limit; return nothing."""
+def limits(params):
+    """The parameter ranges on their own, before any strap is sized."""
     p = params
-    if not isinstance(p.fingers, int) or p.fingers < 1:
-        raise ValueError(f"fingers = {p.fingers}: at least 1 active finger is needed")
-    if not isinstance(p.rows, int) or p.rows < 1:
-        raise ValueError(f"rows = {p.rows}: at least 1 row is needed")
-    if p.l < tech.L_MIN[MODEL] - 1e-9:
-        raise ValueError(f"l = {p.l} um is below the kit's minimum of {tech.L_MIN[MODEL]} um for {MODEL}")
-    if p.w < W_NARROWEST - 1e-9:
-        raise ValueError(f"w = {p.w} um is below {W_NARROWEST:.2f} um, the narrowest finger that "
-                         f"takes a source band and a drain band (the kit's {MODEL} minimum is {tech.W_MIN} um)")
-    for name, value in (("w", p.w), ("l", p.l)):
-        if abs(tech.snap(value) - value) > 1e-9:
-            raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
+    for name in ("fingers", "rows"):
+        value = getattr(p, name)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise ValueError(f"{name} = {value!r}: a whole number of at least 1 is needed")
+    tech.check_length("l", p.l, tech.L_MIN[MODEL], tech.FINGER_L_MAX,
+                      f"the kit's minimum of {tech.L_MIN[MODEL]} um for {MODEL}",
+                      f"the kit's device range of {tech.FINGER_L_MAX} um a finger")
+    tech.check_length("w", p.w, W_NARROWEST, tech.FINGER_W_MAX,
+                      f"{W_NARROWEST:.2f} um, the narrowest finger that takes a source band and a drain band "
+                      f"(the kit's {MODEL} minimum is {tech.W_MIN} um)",
+                      f"the kit's device range of {tech.FINGER_W_MAX} um a finger")
     if p.fingers % p.rows:
         raise ValueError(f"fingers = {p.fingers} does not divide into rows = {p.rows}")
     if p.per_row % 2:
         raise ValueError(f"fingers per row = {p.per_row} must be even, so that both row ends are source")
-    if p.current_ma <= 0:
-        raise ValueError(f"current_ma = {p.current_ma}: the strap current must be positive")
+    current = p.current_ma
+    if not isinstance(current, (int, float)) or isinstance(current, bool) or not 0 < current < math.inf:
+        raise ValueError(f"current_ma = {p.current_ma!r}: the strap current must be positive")
+
+
+def check(params):
+    """Raise ValueError naming the parameter and its limit for every set that build() can't draw."""
+    straps(params)
 
 
 def gate_x(params, index):
@@ -122,46 +131,67 @@ class Straps:
 
 
 def straps(params):
-    """Size every strap from its share of the design current, or raise."""
-    check(params)
+    """Size every strap and via from its share of the design current, or raise."""
+    limits(params)
     p = params
     finger_ma = p.current_ma / p.fingers
     length = row_length(p)
 
+    # The plate is rounded down so that the gap between the plates holds TM1.b.
+    plate = tech.snap_down((array_height(p) - PLATE_GAP) / 2)
+    if plate < R["TM1.a"] + 2 * PLATE_STACK_GAP:
+        raise ValueError(f"w = {p.w} um with rows = {p.rows}: the array is {array_height(p):.2f} um tall, "
+                         f"too short for two TopMetal1 plates with their via stacks")
+
+    # trunks
     pairs = max(1, round(length / TRUNK_PITCH))
     slot = length / (2 * pairs)
     trunk_ma = p.current_ma / pairs
-    trunk = tech.snap_up(max(trunk_ma / tech.EM_MA_PER_UM[3], 1.0))
+    trunk = tech.snap_up(max(trunk_ma / tech.EM_MA_PER_UM[3], TRUNK_MIN))
     if slot - trunk < R["Mn.f"]:
         raise ValueError(f"current_ma = {p.current_ma}: a Metal3 trunk must be {trunk} um wide "
                          f"but only {slot - R['Mn.f']:.2f} um fit in a {slot:.2f} um slot")
 
-    band = tech.snap((p.w - 2 * R["Cnt.c"] - BAND_GAP) / 2)
-    # A band carries the fingers between two trunks of its kind halfway to each.
-    reach = 2 * slot / 2
-    band_ma = p.current_ma / p.rows * min(1.0, reach / length)
+    # bands; a band carries the fingers between two trunks of its kind halfway to each
+    band = tech.snap_down((p.w - 2 * R["Cnt.c"] - BAND_GAP) / 2)
+    band_ma = p.current_ma / p.rows * min(1.0, slot / length)
     if tech.em_limit_ma(2, band) < band_ma:
         raise ValueError(f"current_ma = {p.current_ma}: a {band} um Metal2 band carries "
                          f"{band_ma:.2f} mA, above its limit of {tech.em_limit_ma(2, band):.2f} mA "
                          f"(w = {p.w} um is too narrow)")
+    needed = math.ceil(trunk_ma / p.rows / tech.EM_MA_PER_CUT[2] - 1e-9)
+    if cut_count(trunk - 0.1, band - 0.1, 2) < needed:
+        raise ValueError(f"current_ma = {p.current_ma}: a trunk hands {trunk_ma / p.rows:.2f} mA to each band, "
+                         f"more than the Via2 under a {band} um band (w = {p.w} um) may carry")
 
-    # A region between two gates serves both; its Metal1 stripe carries the half
-    # of that current that enters beyond its band.
+    # A region between two gates serves both, so its stripe, contacts and Via1
+    # carry two fingers' current.
     stripe_ma = 2 * finger_ma
-    if tech.em_limit_ma(1, STRIPE) < stripe_ma:
-        raise ValueError(f"current_ma = {p.current_ma}: a Metal1 stripe carries {stripe_ma:.3f} mA, "
-                         f"above its limit of {tech.em_limit_ma(1, STRIPE):.2f} mA")
+    for what, limit in (("Metal1 stripe", tech.em_limit_ma(1, STRIPE)),
+                        ("contact column", contacts(p.w) * tech.EM_MA_PER_CUT["Cont"]),
+                        ("Via1 column", cut_count(STRIPE, band - 0.1, 1) * tech.EM_MA_PER_CUT[1])):
+        if limit < stripe_ma:
+            raise ValueError(f"current_ma = {p.current_ma}: a source or drain {what} carries "
+                             f"{stripe_ma:.3f} mA, above its limit of {limit:.2f} mA")
 
-    plate = tech.snap((array_height(p) - PLATE_GAP) / 2)
-    if plate < R["TM1.a"] + 2 * 0.5:
-        raise ValueError(f"w = {p.w} um with rows = {p.rows}: the array is {array_height(p):.2f} um tall, "
-                         f"too short for two TopMetal1 plates with their via stacks")
-    metal = sum(y1 - y0 for y0, y1 in plate_bars(0.0, plate))
-    plate_ma = p.current_ma
-    if tech.em_limit_ma(6, metal) < plate_ma:
+    # plates and the stacks under them
+    bars = plate_bars(0.0, plate)
+    metal = sum(y1 - y0 for y0, y1 in bars)
+    if tech.em_limit_ma(6, metal) < p.current_ma:
         raise ValueError(f"current_ma = {p.current_ma}: a {plate} um TopMetal1 plate carries at most "
                          f"{tech.em_limit_ma(6, metal):.1f} mA; add rows or lower the current")
-    return Straps(pairs, trunk, band, band_ma, trunk_ma, plate, plate_ma, stripe_ma)
+    stacks = [stack_span(trunk - 2 * STACK_INSET, y1 - y0 - 2 * PLATE_STACK_GAP, STACK_LEVELS) for y0, y1 in bars]
+    for level in (3, 4, 5):
+        cuts = sum(cut_count(*stack, level) for stack in stacks)
+        if cuts * tech.EM_MA_PER_CUT[level] < trunk_ma:
+            raise ValueError(f"current_ma = {p.current_ma}: the {cuts} cuts of {tech.Magic.via[level]} under "
+                             f"a trunk's plate carry less than its {trunk_ma:.1f} mA")
+    return Straps(pairs, trunk, band, band_ma, trunk_ma, plate, p.current_ma, stripe_ma)
+
+
+def contacts(width):
+    """Contact cuts in one column across a finger of the given width."""
+    return int((width - 2 * R["Cnt.c"] + R["Cnt.b"]) / (R["Cnt.a"] + R["Cnt.b"]) + 1e-9)
 
 
 def plate_bars(y0, y1):
@@ -205,7 +235,9 @@ def row_devices(params, y0):
         if index in (0, last):
             # dummy: a free end cap above, a contacted pad below tied to the tap strip
             shapes.append(box(M.poly, x, y0 - 0.37, x + l, y0 + w + R["Gat.c"]))
-            center = x + l / 2
+            # An odd-grid l puts x + l / 2 between grid points, so the centre is
+            # snapped before the pad is drawn at its full width.
+            center = tech.snap(x + l / 2)
             pad = (y0 - R["Cnt.e"] - R["Cnt.a"], y0 - R["Cnt.e"])
             shapes.append(box(M.poly_contact, center - R["Cnt.a"] / 2, pad[0],
                               center + R["Cnt.a"] / 2, pad[1]))
@@ -317,7 +349,8 @@ def build(name, params):
             cell.add([box(M.metal[6], -PLATE_END, bar[0], length + PLATE_END, bar[1])])
             for x0, x1, trunk_kind in trunk_spans(p, found):
                 if trunk_kind == kind:
-                    cell.add(via_stack(x0 + 0.1, bar[0] + 0.5, x1 - 0.1, bar[1] - 0.5, 3, 6))
+                    cell.add(via_stack(x0 + STACK_INSET, bar[0] + PLATE_STACK_GAP,
+                                       x1 - STACK_INSET, bar[1] - PLATE_STACK_GAP, 3, 6))
         # bars joined beyond both row ends
         for x0 in (-PLATE_END, length):
             cell.add([box(M.metal[6], x0, y0, x0 + PLATE_END, y1)])

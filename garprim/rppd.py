@@ -53,15 +53,8 @@ def check(params):
     """Raise ValueError naming the parameter and its limit; return nothing."""
     p = params
     for name, low, high in (("w", W_MIN, W_MAX), ("l", L_MIN, L_MAX)):
-        value = getattr(p, name)
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ValueError(f"{name} = {value!r} is not a length in um")
-        if value < low - 1e-9:
-            raise ValueError(f"{name} = {value} um is below the minimum of {low:.2f} um (SG13G2 Layout Rules, 6.3)")
-        if value > high + 1e-9:
-            raise ValueError(f"{name} = {value} um is above the limit of {high} um")
-        if abs(tech.snap(value) - value) > 1e-9:
-            raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
+        tech.check_length(name, getattr(p, name), low, high,
+                          f"the minimum of {low:.2f} um (SG13G2 Layout Rules, 6.3)", f"the limit of {high} um")
 
     if not isinstance(p.dummies, int) or isinstance(p.dummies, bool) or p.dummies < 1:
         raise ValueError(f"dummies = {p.dummies!r}: a whole number of at least 1 is needed")

@@ -1,5 +1,6 @@
 """SG13G2 layers, design rules and electrical limits used by the primitives."""
 
+import math
 import os
 
 # Grid and units
@@ -16,13 +17,42 @@ def um_text(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
+def check_length(name, value, low, high, low_text, high_text):
+    """Raise ValueError unless value is a length in um on the grid, from low to high.
+
+    The texts name each limit for the message, for example "the minimum of 0.13 um for sg13_lv_nmos".
+    """
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ValueError(f"{name} = {value!r} is not a length in um")
+    if value < low - 1e-9:
+        raise ValueError(f"{name} = {value} um is below {low_text}")
+    if value > high + 1e-9:
+        raise ValueError(f"{name} = {value} um is above {high_text}")
+    if abs(snap(value) - value) > 1e-9:
+        raise ValueError(f"{name} = {value} um is off the {GRID} um grid")
+
+
+def check_finger(name, value, low, model):
+    """check_length() for a MOS finger's width or length, up to the kit's device range."""
+    high = FINGER_W_MAX if name.endswith("w") else FINGER_L_MAX
+    check_length(name, value, low, high, f"the minimum of {low:.2f} um for {model}",
+                 f"the kit's device range of {high} um a finger")
+
+
+def snap_down(value):
+    """Round a length in um down to the layout grid."""
+    steps = value / GRID
+    if abs(steps - round(steps)) < 1e-6:
+        return round(round(steps) * GRID, 4)
+    return round(math.floor(steps) * GRID, 4)
+
+
 def snap_up(value):
     """Round a length in um up to the layout grid."""
     steps = value / GRID
-    whole = round(steps)
-    if abs(steps - whole) < 1e-6:
-        return round(whole * GRID, 4)
-    return round((int(steps) + 1) * GRID, 4)
+    if abs(steps - round(steps)) < 1e-6:
+        return round(round(steps) * GRID, 4)
+    return round(math.ceil(steps) * GRID, 4)
 
 
 # Magic layer names (ihp-sg13g2.tech, types section)
@@ -90,7 +120,10 @@ RULES = {
     # 5.7 ThickGateOxide
     "TGO.a": 0.27,
     "TGO.c": 0.34,
+    "TGO.e": 0.86,
+    "TGO.f": 0.86,
     # 5.8 GatPoly
+    "Gat.a": 0.13,
     "Gat.a1": 0.13,
     "Gat.a2": 0.13,
     "Gat.a3": 0.45,
@@ -133,10 +166,14 @@ RULES = {
     "Mn.f": 0.60,
     # 5.19 Via1 and 5.20 Via(n=2-4)
     "V1.a": 0.19,
+    "V1.b": 0.22,
     "V1.b1": 0.29,
     "V1.c": 0.01,
+    "V1.c1": 0.05,
     "Vn.a": 0.19,
+    "Vn.b": 0.22,
     "Vn.b1": 0.29,
+    "Vn.c1": 0.05,
     # 5.21 TopVia1 and 5.22 TopMetal1
     "TV1.a": 0.42,
     "TV1.b": 0.42,
@@ -178,6 +215,37 @@ L_MIN = {
     "sg13_hv_pmos": RULES["Gat.a4"],
 }
 W_MIN = RULES["Act.a"]
+
+# Cut arrays as the kit's Magic cifoutput draws them in a via box: cut, space,
+# the space of a large array, and the border left at each side. Magic centres
+# the array, so whatever the pitch leaves over becomes enclosure. Via1 to Via4
+# switch to the wider space in boxes more than LARGE_ARRAY_UM on both sides.
+CUTS = {
+    1: (RULES["V1.a"], RULES["V1.b"], RULES["V1.b1"], 0.005),
+    2: (RULES["Vn.a"], RULES["Vn.b"], RULES["Vn.b1"], 0.005),
+    3: (RULES["Vn.a"], RULES["Vn.b"], RULES["Vn.b1"], 0.005),
+    4: (RULES["Vn.a"], RULES["Vn.b"], RULES["Vn.b1"], 0.005),
+    5: (RULES["TV1.a"], RULES["TV1.b"], RULES["TV1.b"], RULES["TV1.c"]),
+}
+LARGE_ARRAY_UM = 1.42
+CUT_ENDCAP = RULES["Vn.c1"]
+
+# Narrowest box that Magic draws on each layer with its own shape or cut
+# (SG13G2 Layout Rules, 5.1 to 5.22); a via box must hold one cut and its border
+MIN_WIDTH = {
+    Magic.nwell: RULES["NW.a"],
+    Magic.poly: RULES["Gat.a"],
+    Magic.poly_contact: RULES["Cnt.a"],
+    Magic.metal[1]: RULES["M1.a"],
+    **{Magic.metal[level]: RULES["Mn.a"] for level in (2, 3, 4, 5)},
+    Magic.metal[6]: RULES["TM1.a"],
+    **{Magic.via[level]: CUTS[level][0] + 2 * CUTS[level][3] for level in CUTS},
+    **{layer[oxide]: RULES["Act.a"] for layer in (Magic.pdiff, Magic.ndiff, Magic.ntap, Magic.ptap)
+       for oxide in ("lv", "hv")},
+    **{layer[oxide]: RULES["Cnt.a"]
+       for layer in (Magic.pdiff_contact, Magic.ndiff_contact, Magic.ntap_contact, Magic.ptap_contact)
+       for oxide in ("lv", "hv")},
+}
 
 # The kit's cap_cmim range for each side, which its Magic generator clamps to
 CMIM_SIDE_MIN = 2.0

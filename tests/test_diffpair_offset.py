@@ -86,7 +86,7 @@ def schematic_point(folder):
     """The bench on the schematic at tt without mismatch: its offset in mV and the pair's Id / gm in V."""
     netlist = ROOT / "build" / "spice" / f"{CELL}.spice"
     if not netlist.is_file():
-        raise FileNotFoundError(f"{netlist} is missing: run `python3 -m garprim.build` first")
+        raise FileNotFoundError(f"{netlist} is missing: run `make` first")
     models = spice.models()
     gm = (".control\n"
           "let slope = abs(deriv(i(vdp) - i(vdn)))\n"

@@ -45,7 +45,11 @@ def test_port_on_metal1():
 
 @pytest.mark.parametrize("arguments, word", [
     ({"kind": "ntap"}, "ring kind"),
-    ({"width": 0.295}, "ring width 0.295"),
+    ({"width": 0.295, "oxide": "lv"}, "width = 0.295 um is below the minimum of 0.30"),
+    ({"width": 0.315}, "width = 0.315 um is below the minimum of 0.32"),
+    ({"width": 0.65}, "width = 0.65 um is above the limit of 0.64"),
+    ({"width": 0.505}, "width = 0.505 um is not a multiple of 0.01"),
+    ({"width": "0.5"}, "width = '0.5' is not a length"),
     ({"inner": (0, 0, 0.4, 5)}, "too small"),
     ({"oxide": "thick"}, "oxide"),
 ])
@@ -55,8 +59,10 @@ def test_just_past_each_limit_raises(arguments, word):
         guardring.tap_ring(**call)
 
 
-def test_narrowest_ring_builds():
-    guardring.tap_ring("ptap", (0, 0, 0.42, 0.42), width=guardring.TAP_MIN)
+@pytest.mark.parametrize("oxide, width", [("lv", guardring.TAP_MIN), ("hv", guardring.TAP_MIN_HV),
+                                          ("hv", guardring.TAP_MAX)])
+def test_narrowest_and_widest_rings_build(oxide, width):
+    guardring.tap_ring("ptap", (0, 0, 0.42, 0.42), width=width, oxide=oxide)
 
 
 def test_ring_cell_writes_gds_with_its_label(tmp_path):

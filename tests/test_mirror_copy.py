@@ -82,7 +82,7 @@ def circuit(cell, out_volts):
     bias = BIAS[cell]
     netlist = NETLISTS / f"{cell}.spice"
     if not netlist.is_file():
-        raise FileNotFoundError(f"{netlist} is missing: run `python3 -m garprim.build` first")
+        raise FileNotFoundError(f"{netlist} is missing: run `make` first")
     lines = [f"* {cell} at tt",
              f".lib {spice.models() / 'cornerMOSlv.lib'} mos_tt",
              f".lib {spice.models() / 'cornerMOShv.lib'} mos_tt",

@@ -5,7 +5,9 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
+from cases.passarray_sets import SETS
 from garprim import build, cells, passarray, tech
+from garprim.layout import box, cut_count
 from garprim.passarray import Params
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -144,18 +146,14 @@ def test_em_limit_narrow_and_wide():
     assert tech.em_limit_ma(6, 10.0) == pytest.approx(150.0)
 
 
-def test_current_beyond_the_straps_raises():
-    # the 2 mm array's plates carry 15 mA easily but not ten times its share
-    with pytest.raises(ValueError, match="current_ma"):
-        passarray.straps(Params(w=20.0, l=0.4, fingers=100, rows=1, current_ma=150.0))
-
-
 # Parameter limits
 
 
 @pytest.mark.parametrize("change, word", [
     ({"l": 0.395}, "l = 0.395"),
+    ({"l": 10.005}, "l = 10.005"),
     ({"w": 1.335}, "w = 1.335"),
+    ({"w": 10.005}, "w = 10.005"),
     ({"fingers": 0}, "fingers = 0"),
     ({"fingers": 9}, "divide"),
     ({"fingers": 6, "rows": 2}, "even"),
@@ -164,11 +162,51 @@ def test_current_beyond_the_straps_raises():
     ({"w": 5.002}, "grid"),
     ({"w": 2.0, "rows": 1}, "too short"),
     ({"fingers": "8"}, "fingers"),
+    ({"w": "5"}, "w = '5'"),
+    ({"current_ma": None}, "current_ma = None"),
+    ({"current_ma": float("inf")}, "current_ma = inf"),
+    ({"w": float("nan")}, "w = nan is not a length"),
 ])
 def test_just_past_each_limit_raises(change, word):
     params = Params(**{**SMALL.__dict__, **change})
     with pytest.raises(ValueError, match=re.escape(word)):
         passarray.build("array", params)
+
+
+# Each strap limit, with a set just inside it and the same set just past it
+STRAP_LIMITS = [
+    (Params(w=5.0, l=0.4, fingers=32, rows=8, current_ma=3.86), {"current_ma": 3.865}, "Metal3 trunk"),
+    (Params(w=3.28, l=0.63, fingers=128, rows=4, current_ma=20.32), {"current_ma": 20.33}, "Metal2 band"),
+    (Params(w=5.0, l=0.4, fingers=8, rows=2, current_ma=1.44), {"current_ma": 1.45}, "Metal1 stripe"),
+    (Params(w=6.46, l=0.4, fingers=8, rows=1, current_ma=1.0), {"w": 6.455}, "too short for two TopMetal1"),
+    (Params(w=6.46, l=0.4, fingers=224, rows=1, current_ma=39.6), {"current_ma": 39.65}, "TopMetal1 plate carries"),
+    (Params(w=10.0, l=10.0, fingers=8, rows=2, current_ma=1.0), {"w": 10.005}, "device range"),
+    (Params(w=10.0, l=10.0, fingers=8, rows=2, current_ma=1.0), {"l": 10.005}, "device range"),
+]
+
+
+@pytest.mark.parametrize("inside, change, word", STRAP_LIMITS, ids=[entry[2] for entry in STRAP_LIMITS])
+def test_strap_limits_refused_by_check(inside, change, word):
+    passarray.check(inside)
+    passarray.build("array", inside)
+    with pytest.raises(ValueError, match=re.escape(word)):
+        passarray.check(Params(**{**inside.__dict__, **change}))
+
+
+# The cuts carry more than the metal they join at every legal set, so these
+# limits are reached only with a lowered current a cut.
+@pytest.mark.parametrize("level, word", [("Cont", "contact column"), (1, "Via1 column"), (2, "Via2"),
+                                         (3, "via3"), (4, "via4"), (5, "via5")])
+def test_cut_limits_refused_by_check(monkeypatch, level, word):
+    monkeypatch.setitem(tech.EM_MA_PER_CUT, level, 1e-3)
+    with pytest.raises(ValueError, match=word):
+        passarray.check(SMALL)
+
+
+def test_stripe_binds_before_its_cuts():
+    stripe = tech.em_limit_ma(1, passarray.STRIPE)
+    assert passarray.contacts(passarray.W_NARROWEST) * tech.EM_MA_PER_CUT["Cont"] >= stripe
+    assert cut_count(passarray.STRIPE, passarray.BAND_MIN - 0.1, 1) * tech.EM_MA_PER_CUT[1] >= stripe
 
 
 def test_just_inside_limits_builds():
@@ -232,7 +270,7 @@ def test_garbled_gds_fails(tmp_path):
 def test_schematic_sizes_equal_layout():
     params = cells.CELLS["passarray_20mm"]
     main, dummy = passarray.devices(params)
-    assert main.params["w"] == "20000u" and main.params["ng"] == "1000"
+    assert main.params["w"] == "20000u" and main.params["ng"] == "2000"
     assert dummy.params["ng"] == str(2 * params.rows)
     cell = passarray.build("array", params)
     gates = sum(len(row[1]) for row in rows_of(params, cell))
@@ -254,14 +292,63 @@ def kit_fet_check(device):
 
 
 def test_kit_check_runs_and_flags_a_narrow_finger():
-    narrow = passarray.devices(Params(w=5.0, fingers=8, rows=2))[0]
+    narrow = passarray.devices(SMALL)[0]
     narrow = type(narrow)(narrow.name, narrow.model, narrow.pins, {**narrow.params, "w": "1u"})
     assert "too small" in kit_fet_check(narrow)
-    assert kit_fet_check(passarray.devices(Params(w=10.0, fingers=8, rows=2))[0]) == ""
+    wide = passarray.devices(SMALL)[0]
+    wide = type(wide)(wide.name, wide.model, wide.pins, {**wide.params, "w": "160.08u"})
+    assert "too big" in kit_fet_check(wide)
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: 20 um fingers exceed the kit's 10 um finger width (tests/misses.md)")
-@pytest.mark.parametrize("name", ["passarray_20mm", "passarray_2mm"])
+def mos_devices(name):
+    params = cells.CELLS[name]
+    return [device for device in cells.module(params).devices(params) if device.model in tech.MOS_MODELS]
+
+
+# every signed-off cell with MOS devices, pass arrays or not
+@pytest.mark.parametrize("name", [name for name in cells.SIGNED_OFF if mos_devices(name)])
 def test_fingers_within_kit_check(name):
-    for device in passarray.devices(cells.CELLS[name]):
-        assert kit_fet_check(device) == ""
+    for device in mos_devices(name):
+        assert kit_fet_check(device) == "", f"{name} {device.name}"
+
+
+# Fixed sets and drawn widths
+
+
+@pytest.mark.parametrize("name, params, expected", SETS, ids=[entry[0] for entry in SETS])
+def test_fixed_sets_are_refused_or_drawn(name, params, expected):
+    if expected == "built":
+        assert narrow_rectangles(passarray.build(name, params)) == []
+    else:
+        with pytest.raises(ValueError, match=re.escape(expected)):
+            passarray.check(params)
+
+
+def narrow_rectangles(cell):
+    """Rectangles narrower than their layer's minimum width, as text."""
+    return [f"{rect.layer} {min(rect.width, rect.height):.3f} um at ({rect.x0}, {rect.y0})"
+            for rect in cell.rects if min(rect.width, rect.height) < tech.MIN_WIDTH[rect.layer] - 1e-9]
+
+
+@pytest.mark.parametrize("per_row", [2, 12, 40])
+def test_no_rectangle_below_its_minimum_width(per_row):
+    steps = round((2.0 - 0.4) / tech.GRID)
+    found = []
+    for step in range(steps + 1):
+        l = tech.snap(0.4 + step * tech.GRID)
+        params = Params(w=5.0, l=l, fingers=2 * per_row, rows=2, current_ma=0.5)
+        found += [f"l = {l}: {text}" for text in narrow_rectangles(passarray.build("array", params))]
+    assert found == [], f"{len(found)} narrow rectangles, first {found[:4]}"
+
+
+def test_narrow_rectangle_is_found():
+    cell = passarray.build("array", SMALL)
+    cell.add([box(tech.Magic.poly_contact, 0, 0, 0.155, 0.16)])
+    assert narrow_rectangles(cell) == ["pc 0.155 um at (0.0, 0.0)"]
+
+
+def test_layer_without_a_width_fails():
+    cell = passarray.build("array", SMALL)
+    cell.add([box("nolayer", 0, 0, 1, 1)])
+    with pytest.raises(KeyError, match="nolayer"):
+        narrow_rectangles(cell)

@@ -1,32 +1,19 @@
 """Pass array on-resistance from sign-off against the device model plus a hand estimate of the straps."""
 
 import dataclasses
-import math
 from pathlib import Path
 
 import pytest
 
 import spice
 from garprim import cells, passarray, tech
+from garprim.layout import cut_count, stack_span
 from values import VALUES, layout_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
 LOAD_A = 0.1
 TOLERANCE = 0.35
-R = tech.RULES
-
-# Cut size and spacing as Magic places them in a via box, in um. Via boxes
-# wider than 1.42 um get the array spacing, and a single Via1 column over a
-# stripe keeps the plain spacing of 0.22 um (V1.b).
-CUTS = {
-    "Cont": (R["Cnt.a"], R["Cnt.b"]),
-    1: (R["V1.a"], 0.22),
-    2: (R["Vn.a"], R["Vn.b1"]),
-    3: (R["Vn.a"], R["Vn.b1"]),
-    4: (R["Vn.a"], R["Vn.b1"]),
-    5: (R["TV1.a"], R["TV1.b"]),
-}
 
 DECK = """\
 * sg13_hv_pmos channel resistance at {load} A, gate at 0 V
@@ -55,13 +42,6 @@ def bench_ron(path):
     if found[0] <= 0:
         raise ValueError(f"{path}: pass_ron at tt reads {found[0]}, which is not a resistance")
     return found[0]
-
-
-def cut_count(width, height, level):
-    size, space = CUTS[level]
-    across = max(1, math.floor((width + space) / (size + space)))
-    along = max(1, math.floor((height + space) / (size + space)))
-    return across * along
 
 
 def strap_parts(params):
@@ -93,9 +73,10 @@ def strap_parts(params):
     side["trunks"] = sheet[3] * height / (found.trunk * found.pairs) / 12
 
     # stacks on the port's bar
-    for level in (3, 4, 5):
-        count = cut_count(found.trunk - 0.2, bar - 1.0, level)
-        side[f"via{level}"] = cut[level] / (count * found.pairs)
+    stack = stack_span(found.trunk - 2 * passarray.STACK_INSET, bar - 2 * passarray.PLATE_STACK_GAP,
+                       passarray.STACK_LEVELS)
+    for level in passarray.STACK_LEVELS:
+        side[f"via{level}"] = cut[level] / (cut_count(*stack, level) * found.pairs)
 
     side["via2"] = cut[2] / (cut_count(found.trunk - 0.1, found.band - 0.1, 2) * found.pairs * rows)
 
@@ -109,7 +90,7 @@ def strap_parts(params):
     # drained by contacts along its whole width.
     side["stripes"] = sheet[1] * p.w / passarray.STRIPE / 12 / regions
 
-    side["contacts"] = cut["Cont"] / (cut_count(R["Cnt.a"], p.w - 2 * R["Cnt.c"], "Cont") * regions)
+    side["contacts"] = cut["Cont"] / (passarray.contacts(p.w) * regions)
 
     # the drain path mirrors the source path
     return {name: 2 * ohm for name, ohm in side.items()}
@@ -150,12 +131,12 @@ def test_ron_matches_hand_estimate(tmp_path):
 
 # Hand estimate
 
-def test_two_rows_strap_more_than_four():
+def test_half_the_rows_strap_more():
     # Half the rows doubles the plate length and halves its bars, which
     # outweighs the shorter trunks.
-    four = cells.CELLS["passarray_20mm"]
-    two = dataclasses.replace(four, rows=2)
-    assert strap_ohm(two) > strap_ohm(four)
+    ten = cells.CELLS["passarray_20mm"]
+    five = dataclasses.replace(ten, rows=5)
+    assert strap_ohm(five) > strap_ohm(ten)
 
 
 # Values reader

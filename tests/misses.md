@@ -4,8 +4,6 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 
 | case | what it shows | status |
 |---|---|---|
-| `tests/test_passarray.py::test_fingers_within_kit_check` (both pass arrays) | The kit's own xschem device check allows at most 10 um a finger and flags every pass-array finger ("finger width is too big, w/ng = 20.0, max. w/ng < 10.0u"). The plan draws 20 um fingers so that the regulator's array stays at about 1,000 fingers for the CI budget. Halving the finger doubles the device count of every regulator run. | open; xfail (strict) until the finger width is settled against the CI budget |
-| ring cells on their own | signoff's lvs refuses a schematic that holds no device, so a tap ring can't be signed off on its own and neither ring kind is listed as a signed-off cell. A trial run of both ring cells passed drc and pex. Both ring kinds are drawn, checked and matched by lvs inside each pass array, and the ring tests check closure and contacts on the generator's rectangles. | open; the rings are signed off only as part of the pass arrays |
 | ring check: contact gap limit | `garprim.ringcheck` flags a ring stretch with more than 0.48 um between contacts. Magic leaves up to 0.455 um where the pass array's n+ tap strips meet its n-well ring (over l from 0.40 to 0.70 um), and one missing contact leaves 0.52 um, so the limit sits between two figures of today's geometry with 0.025 um and 0.04 um to spare. A wider ring with one contact column, or a strip whose contacts start farther from the ring, would be flagged although it is contacted as well as today's. `tests/test_ringcheck.py` pins both ends. | open; a limit taken from the rule deck would need the rings redrawn to a fixed contact pitch |
 | ring check: what it does not look at | The ring's net is not checked, so a floating ring or one tied to the wrong supply passes. Neither are the Metal1 over the ring's contacts, whether the n-well ring shares the PMOS's well, or the latch-up distance. Only end fingers are checked for dummies, and a finger whose gate, source and drain share a signal net counts as one. A gate only partly under pSD, NWell or ThickGateOx is counted as lv or NMOS and shows only as a count mismatch. Counts are compared per model, so a wrong W or L is left to lvs. | open |
 | ring check on passives: what it looks at | A MIM unit is MIM 36/0, and an rppd body is PolyRes 128/0 under SalBlock and pSD, so another resistor kind is not recognised and shows only as a count mismatch against the netlist. Units or bodies less than 3 um apart count as one array or string, so two arrays drawn closer are checked as one. Only the outermost MIM units and the first and last body of a string must be dummies, and a dummy is any unit whose two plates, or body whose two heads, share one net, whichever net that is. `tests/test_ringcheck_passive.py` pins the 3 um grouping limit. | open |
@@ -15,7 +13,7 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | rppd `.mag` view | Magic writes no EXTBlock, so `garprim.rppd.add_extblock` adds it to the GDS after Magic. The `.mag` in `build/mag` has none, and only the GDS is signed off. | open |
 | pair offset: the fixed seeds | signoff draws its 30 samples with the same seeds in every run. Those seeds give 0.82 (EA pair) and 0.65 (comparator pair) of the Pelgrom estimate, where 300 samples come within 6 % of it (scratch `signoff sim --samples 300` runs), so both offset rows read low. `tests/test_diffpair_offset.py` accepts 0.6 to 1.4 of the estimate, which leaves the EA pair a small margin. The scaling with 1/sqrt(area) was seen once in a scratch run (2.19 for a quarter of the area) and is not repeated by a test. | open |
 | pair offset: bench conditions | Both offset rows run at tt only, with the drains held at a fixed voltage by ideal sources, so mismatch of the folding sources and the real drain voltages are not covered. The EA pair's gm (0.26 mS to 0.40 mS) and tail voltage (0.32 V to 0.33 V) at slow and fast come from scratch runs. | open until the regulator's benches |
-| pair ports | INP and INN are Metal1 pads inside the ring, and capmim's TOP is reachable only from TopMetal2 above the array. Nothing checks yet that the regulator's router can reach them. | open until the regulator's layout |
+| pair ports | INP and INN are Metal1 pads inside the ring, capmim's TOP is reachable only from TopMetal2 above the array, and the ring cells' D and G are pads inside their rings. Nothing checks yet that the regulator's router can reach them. | open until the regulator's layout |
 | MIM: perimeter counted twice | Magic's extraction adds 40 aF/um from the MIM edge to Metal5 as wiring, on top of the same term in the kit's model, which puts the cap_value figure 1.5 % (capmim_cc) and 2.6 % (capmim_filter) high. The hand-figure test includes the term, so it checks the figure against the tools, not against the silicon. Arrays of units near the 2 um minimum would exceed 15 % at slow for this reason although `capmim.check()` accepts them. | open |
 | MIM: sign and samples | The bench prints the magnitude of the error, so its sign is not seen, and the cap_value row has no mismatch samples. | open |
 | MIM: area over several cells | The recommended chip limit MIM.gR (174,800 um2) was found summed over every cell in one run: the eight random arrays together failed drc, and each passed alone. The signed-off arrays hold 4,096 um2 and 1,156 um2 of MIM, dummies included. | open |
@@ -25,3 +23,9 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | mirror bench: ideal bias | The bench feeds each reference and each cascode bias device from an ideal current source, so whether the regulator's real bias has the headroom is not checked. The fold mirror's VC is near 1.1 V at a 1.35 V supply. | open until the bias block is built |
 | mirror_sink_n below 0.6 V | The locked row starts at 0.6 V across the output. Below it the lv sink's copy error grows to -1.2 % at 0.4 V (tt) and -2.9 % (slow), and -4.7 % and -9.2 % at 0.3 V, so it can't be the input pair's tail, whose node sits at 0.19 V to 0.34 V. The fold mirror reaches -2.0 % at 0.3 V at slow. Figures from schematic sweeps outside the bench. | open; the tail source needs another arrangement |
 | mirror mismatch and stress | The copy-error row has no mismatch samples, and the sink's 0.3 um fingers match poorly. The sink's output cascode sees about 1.25 V from drain to source in the fast-corner bench, close to the 1.32 V thin-oxide limit, with no check until the stress check exists. | open until the stress check (`unbuilt:check/soa`) |
+| pass array: spacing over the parameter range | `tests/test_passarray.py` walks l from 0.4 um to 2 um at three finger counts and checks every drawn rectangle against its layer's minimum width, but not spacing, notches or enclosure. Those are seen only by the kit's DRC on the fixed and drawn sets. The plates' TM1.b gap of 1.635 um, where the plate height was rounded up, was found that way by the draw with seed 20261223. | open |
+| pass array: draw ranges | The random draws take at most 200 fingers, 8 rows and 40 mA, so the 2,000-finger, 150 mA array is checked only as itself. | open |
+| via stacks: one box each | `garprim.layout.stack_span` models Magic's cut arrays box by box. Magic chooses the wider space of a large array on the merged via layer, so two stack boxes that touch would be spaced as one, which the model does not follow. No primitive draws touching stacks today. | open |
+| ring width limit | Rings are held to 0.64 um because one row of contacts runs down the middle and our ring check flags any part of a ring more than 0.24 um from a contact. The limit comes from the ring check, not from the layout rules, and a wider ring would need a second contact row, which `tap_ring` does not draw. | open |
+| hv ring ThickGateOx gap | In an hv n-well cell the gap between the n-well ring's ThickGateOx and the p+ ring's is 0.88 um against 0.86 um for TGO.e. It is set by `guardring.PTAP_GAP`, is the same at every ring width, and holds with 0.02 um to spare. | open |
+| ring check: a ring without pSD | `tests/test_ringcell.py` removes the p+ ring's Activ and the ring check fails it. A ring with its Activ but without pSD is not tried. | open |
