@@ -1,17 +1,28 @@
 # garprim: build every signed-off primitive, then test and sign off
 
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all layout netlist signoff ringcheck test check clean
+.PHONY: all venv layout netlist signoff ringcheck test check clean
 
 all: layout netlist
 
-layout:
+# Debian's python3 refuses pip outside a virtual environment (PEP 668), so the
+# project and its test tools go into one under build/.
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+layout: venv
 	$(PYTHON) -m garprim.build --layout
 
-netlist:
+netlist: venv
 	$(PYTHON) -m garprim.build --schematic
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
@@ -19,10 +30,10 @@ signoff: all
 	signoff run signoff/garprim.toml -v
 
 # Guard rings, ring contacts and end dummies, which extraction can't see, on what `make` built
-ringcheck:
+ringcheck: venv
 	$(PYTHON) -m garprim.ringcheck --signed-off
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 check: signoff ringcheck test

@@ -9,7 +9,7 @@ The first block built from garprim is the 1.2 V linear regulator that sits besid
 | primitive | module | signed-off cells |
 |---|---|---|
 | p+ tap ring, n-well ring | `garprim/guardring.py` | used inside every other primitive |
-| sg13_hv_pmos pass-device array | `garprim/passarray.py` | `passarray_20mm`, `passarray_2mm` |
+| sg13_hv_pmos pass-device array | `garprim/passarray.py` | `passarray_20mm`, `passarray_2mm`, and the regression cells `passarray_oddl`, `passarray_stacks` |
 | cascoded current mirror (n or p, lv or hv) | `garprim/mirror.py` | `mirror_bias_p`, `mirror_fold_n`, `mirror_sink_n` |
 | common-centroid differential pair (ABBA) | `garprim/diffpair.py` | `diffpair_ea_n`, `diffpair_cmp_p` |
 | cap_cmim array with a ring of dummy units | `garprim/capmim.py` | `capmim_cc`, `capmim_filter` |
@@ -28,9 +28,19 @@ The design rules live in `garprim/tech.py`, each value with its rule name from t
 | netgen | LVS |
 | `garprim.ringcheck` (KLayout Python) | our own check of guard rings, ring contacts and end dummies (MOS fingers, MIM units, rppd bodies) on the GDS, which extraction cannot see |
 | `signoff` | the project's sign-off of every cell: DRC, LVS, extraction and the specification's rows at every corner |
-| Python 3.11 with pytest and numpy | the library and its tests |
+| Python 3.11 or later with pytest, numpy and klayout | the library and its tests, installed by `make` into `build/venv` |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Set-up
+
+The EDA tools above and the kit come with the machine. On a fresh Debian machine the rest is
+
+```
+apt-get install make patch rsync tcl python3-venv
+```
+
+and `make` creates a virtual environment in `build/venv` the first time it needs Python, and installs the project with its test extras there (`pip install -e '.[test]'`). Debian's own Python refuses `pip install` outside a virtual environment (PEP 668), so nothing is installed into it. `make clean` removes the environment with the rest of `build/`.
 
 ## Use
 
@@ -39,6 +49,8 @@ make          # every layout, symbol, schematic and netlist, from source
 make check    # the above, then signoff run signoff/garprim.toml, make ringcheck and pytest
 make ringcheck  # the guard-ring and dummy check on every signed-off cell that make has built
 ```
+
+`.ci/run` installs the Debian packages above where they are missing and then runs `make check`.
 
 Layouts go to `build/gds` and `build/mag`, netlists to `build/spice`. The generated symbols and schematics of the signed-off cells are committed under `xschem/`. The specification's limits are copies of the locked files under `signoff/`, and `signoff/pending` lists every row, cell, check and fault that is not met or built yet.
 
