@@ -26,7 +26,7 @@ BUS_UA_MAX = 1e3 * tech.em_limit_ma(2, BUS)
 
 
 @dataclass(frozen=True)
-class Params:
+class Params(tech.MosModel):
     model: str = "sg13_lv_nmos"
     w: float = 2.0             # finger width, um
     l: float = 1.0             # channel length, um
@@ -34,14 +34,6 @@ class Params:
     unit_fingers: int = 2      # fingers of one unit
     dummies: int = 1           # dummy fingers at each end of the row
     tail_ua: float = 20.0      # design tail current
-
-    @property
-    def polarity(self):
-        return self.model[-4]
-
-    @property
-    def oxide(self):
-        return self.model[5:7]
 
 
 def check(params):

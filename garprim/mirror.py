@@ -38,7 +38,7 @@ UNIT_UA_MAX = 1e3 * tech.em_limit_ma(2, BUS)       # the output bus on Metal2
 
 
 @dataclass(frozen=True)
-class Params:
+class Params(tech.MosModel):
     model: str = "sg13_lv_nmos"
     w: float = 2.0             # mirror finger width, um
     l: float = 1.0             # mirror channel length, um
@@ -49,14 +49,6 @@ class Params:
     unit_fingers: int = 2      # fingers of one unit, sharing its drain
     dummies: int = 1           # dummy fingers at each end of every strip
     unit_ua: float = 10.0      # design current of one unit
-
-    @property
-    def polarity(self):
-        return self.model[-4]
-
-    @property
-    def oxide(self):
-        return self.model[5:7]
 
     @property
     def ratio(self):

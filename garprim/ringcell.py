@@ -17,21 +17,13 @@ BAR_TO_BUS = 0.10                                  # gate bar to the drain bus
 
 
 @dataclass(frozen=True)
-class Params:
+class Params(tech.MosModel):
     kind: str = "ptap"             # "ptap" around an NMOS, "nwell" (inside a p+ ring) around a PMOS
     model: str = "sg13_lv_nmos"
     w: float = 1.0                 # finger width, um
     l: float = 0.13                # channel length, um
     fingers: int = 2               # active fingers, in pairs sharing a drain
     ring_width: float = 0.5        # um
-
-    @property
-    def polarity(self):
-        return self.model[-4]
-
-    @property
-    def oxide(self):
-        return self.model[5:7]
 
     @property
     def rail(self):

@@ -203,6 +203,18 @@ RULES = {
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
 
+
+class MosModel:
+    """Polarity ("n" or "p") and oxide ("lv" or "hv") of a parameter set's `model`."""
+
+    @property
+    def polarity(self):
+        return self.model[-4]
+
+    @property
+    def oxide(self):
+        return self.model[5:7]
+
 # The kit's device range for one finger, which its xschem device check enforces
 FINGER_W_MAX = 10.0
 FINGER_L_MAX = 10.0
