@@ -5,12 +5,12 @@ The plan's review found eight cases in which the library or the regulator, as
 planned, would fail or would let a fault pass unseen. The table below gives
 each case with the fix we made and the test or sign-off run that covers it.
 
-So far the library core and every primitive of the first release are built:
-the guard rings, the pass array, the cascoded mirror, the common-centroid
-pair, the MIM array, the rppd string and our own ring check. The runs made are
-the sign-off of the eleven primitive cells (drc, lvs, pex, the bench of every
-primitive row and the guard-ring fault), ``make ringcheck`` and the pytest
-suite. The regulator is not built, so most rows are still covered by parts
+So far the library core and every primitive of the first release but the
+device row are built: the guard rings, the pass array, the cascoded mirror,
+the common-centroid pair, the MIM array, the rppd string and our own ring
+check. The runs made are the sign-off of the fifteen primitive cells (drc,
+lvs, pex, the bench of every primitive row and the guard-ring fault), ``make
+ringcheck`` and the pytest suite. The regulator is not built, so most rows are still covered by parts
 that do not exist yet. Each of those parts is held by its row in
 ``signoff/pending``, named in the table.
 
@@ -132,20 +132,19 @@ Findings of the plan's review
        operating points at the two ends of the load range. The pass array
        has at most about 1,000 fingers. The sign-off run is timed once on two
        cores and the times go into the budget table.
-     - The pass array is drawn with 1,000 fingers of 20 um at L = 0.4 um in
-       four rows. A whole ``signoff run`` of the two pass arrays, held to two
-       cores with taskset, took 95 s of wall time, and the whole CI script on
-       eight cores took 102 s.
-       ``signoff extract`` of the 20 mm array alone took 70 s, and its
-       extracted netlist holds 1,008 devices and 31,988 wiring resistors.
-       With the three mirrors and the guard-ring fault added, the whole
-       ``signoff run`` held to two cores took 130 s of wall time.
-       With the pairs, MIM arrays and rppd strings added (eleven cells and
-       seven rows, two of them over 30 mismatch samples), it took 120 s.
-       Not built yet: the timed
-       sign-off run of the whole regulator on two cores, recorded in the
-       regulator's datasheet (``unbuilt:cell/ldo``,
-       ``unbuilt:fault/divider_short_vout``).
+     - Withdrawn with the second round (case 10), because 1,000 fingers
+       needed 20 um fingers outside the kit's device range. The pass array is
+       now 2,000 fingers of 10 um at L = 0.4 um in ten rows. ``signoff
+       extract`` of it alone, on one core, took 175 s, and its extracted
+       netlist holds 2,020 devices (the dummies included) and 54,365 wiring
+       resistors. The whole ``signoff run`` of the fifteen primitive cells,
+       held to two cores with taskset, took 261 s of wall time. signoff
+       reported 44 s for drc, 49 s for lvs, 202 s for pex and 245 s for the
+       benches, which overlap. Earlier runs with the
+       1,000-finger array took 95 s (two pass arrays), 130 s (with the
+       mirrors) and 120 s (eleven cells). Not built yet: the timed sign-off
+       run of the whole regulator on two cores, recorded in the regulator's
+       datasheet (``unbuilt:cell/ldo``).
    * - 8
      - Area (stretch row). An 8 pF C_C is 53 units of 10 um, 88 with the
        dummy ring, about 9,900 um2 against the 5,300 um2 we had planned. The
@@ -212,15 +211,95 @@ the pending row ``unbuilt:cell/ldo``.
      - Not built yet: the stb bench and the load-step run with the bond
        wire (``unbuilt:cell/ldo``).
 
+Second round: review of what landed
+-----------------------------------
+
+A further review of the plan's changes after the first landings moved the pass
+array to 2,000 fingers of 10 um, because the kit's device check refuses the
+20 um fingers of the first arrays and the Process Specification
+characterises the device at 10 um. Fix 7 above (at most about 1,000 pass
+fingers) is withdrawn with it, and its budget is replaced by case 10. All four
+cases concern the regulator, which is not built yet, and each is held by a
+pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - VREF detector on the filtered reference. While the ramp is held at
+       0 V, the clamp pulls the filter's middle node to about 0.32 V, so a
+       detector there never trips and the ramp never starts.
+     - high
+     - The detector senses the VREF port ahead of the first 50 kOhm, through
+       its own RC and with hysteresis.
+     - Not built yet: the sizing test of the trip points at slow and fast,
+       and the late-reference startup row (``unbuilt:study/sizing``,
+       ``unbuilt:cell/ldo``).
+   * - 10
+     - CI time. With the 2,000-finger array, every deck of the plan and the
+       faults with their extractions come to 70 to 80 minutes on two cores.
+     - high
+     - Extracted runs start from a nodeset, each deck sweeps its loads in one
+       run, KLU where it is faster, faults budgeted at 20 minutes.
+     - The primitives' share is measured: see case 7. Not built yet: the
+       timed sign-off run of the regulator (``unbuilt:cell/ldo``).
+   * - 11
+     - Divider fault voided. Under a layout fault only nets labelled in the
+       top cell can be probed, so the dc bench's probes of G and X void every
+       run of the shorted copy.
+     - high
+     - Every inner net that a bench probes is labelled on metal in the
+       regulator's top cell.
+     - Not built yet: the regulator's layout and the fault's spec:vout_lo
+       entry (``unbuilt:cell/ldo``, ``unbuilt:fault/divider_short_vout``).
+   * - 12
+     - Area. With the VREF detector and the hv cascodes the blocks come to
+       about 38,800 um2, and packing and routing add 10 to 15 %.
+     - medium (stretch row)
+     - The sizing script computes the area with a packing factor and names
+       what would bring it under 40,000 um2.
+     - Not built yet (``unbuilt:study/sizing``).
+
 Found while building
 --------------------
 
-The kit's own xschem device check allows at most 10 um a finger, and the pass
-array draws 20 um fingers because the plan keeps the regulator's array near
-1,000 fingers for the CI budget. The check flags both signed-off pass arrays.
-Halving the finger would double the devices in every regulator run, so this
-is left open as a listed miss (``tests/misses.md``) until the regulator's CI
-time is measured.
+The first pass arrays drew 20 um fingers, which the kit's own xschem device
+check refuses. Both are now drawn in 10 um fingers, every MOS primitive
+refuses a finger wider or longer than 10 um, and a test runs the kit's check
+on every MOS device of every signed-off cell.
+
+A random draw of twelve legal pass-array sets (seed 20261222, from the plan's
+second review) showed three defects, each now a fixed case in
+``tests/cases/passarray_sets.py``. Seven sets passed ``check()`` and then
+raised in the strap sizing, so ``check()`` now runs the whole sizing of the
+straps, plates and via stacks. When l is an odd multiple of 5 nm, the dummy
+gates' contact pads shrank to 0.155 um under snapping, and the gates floated;
+the pad is now drawn from a snapped centre, and a test walks l from 0.4 um to
+2 um and checks every rectangle against its layer's minimum width. The via
+stacks under the plates left Metal4 and Metal5 less than the end cap round
+their cuts; ``garprim.layout.via_stack`` now sizes the stack to whole cut
+pitches, from a model of Magic's cut arrays that ``tests/test_vias.py``
+compares with the cuts Magic writes. ``passarray_oddl`` and
+``passarray_stacks`` are signed off as regression cells for the last two. A
+draw of sixteen sets with seed 20261223 then failed TM1.b once, where the
+plate height was rounded up and the gap between the plates came out at
+1.635 um. The plate is now rounded down, and after that the same sixteen sets
+and a new draw of sixteen with seed 20261226 were clean in ``signoff run
+--only drc,lvs`` and in the ring check, as were the ten fixed sets that build.
+
+Each ring kind is now signed off around one small device (``guardring_ptap``
+and ``guardring_nwell``). A draw of eight ring cells (seed 20261231) was clean
+in drc and lvs, but seven failed our ring check: rings wider than 0.64 um
+leave parts more than 0.24 um from their single row of contacts, and a width
+that is an odd multiple of 5 nm let the contact row of one side snap away.
+The smallest hv rings also failed TGO.f. ``guardring.tap_ring`` now refuses
+all three, and the eight sets are fixed cases.
 
 Random draws of legal mirror parameter sets went through ``signoff run --only
 drc,lvs``: 12 sets with seed 20261222 and 16 with seed 20261223 (lengths drawn
@@ -244,6 +323,3 @@ the plan took 210.6 kOhm, because each unit's share of the serpentine's bends
 adds about 0.3 kOhm. The ratio, which is what the divider is for, is
 unaffected.
 
-The ring check reports the pass array's dummy gates as floating when l/2 is
-off the 5 nm grid (l = 0.445, 0.495 or 0.665 um), which is the defect that the
-pass array's repair takes up. The signed-off arrays draw l = 0.4 um and pass.

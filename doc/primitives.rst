@@ -12,8 +12,10 @@ and the end dummies, on the GDS.
 
 The signed-off instances are listed in ``garprim/cells.py``. Unless a figure
 says otherwise, it comes from ``signoff run signoff/garprim.toml`` on
-2026-12-23, at the change that added this datasheet (run held to two cores,
-120 s of wall time). Each figure was taken on the extracted layout with its
+2026-12-23 at the change that redrew the pass array in 10 um fingers (fifteen
+cells, held to two cores with taskset, 261 s of wall time). The mirror, pair,
+MIM and rppd figures are the same as in the earlier run at the change that
+added this datasheet. Each figure was taken on the extracted layout with its
 wiring. The corners are tt (1.5 V, 27 C), slow (ss with wcs passives, 1.35 V,
 85 C) and fast (ff with bcs passives, 1.6 V, -40 C).
 
@@ -23,9 +25,16 @@ Guard rings
 ``guardring.py`` draws closed, contacted tap rings: a p+ tap ring in the
 substrate, and an n+ tap ring whose n-well covers the whole enclosed box.
 ``device_rings()`` gives a MOS primitive its rings, a p+ ring for NMOS and an
-n-well ring inside a p+ ring for PMOS. Rings are not signed off on their own,
-because signoff's lvs needs a device in the schematic, so they are checked as
-part of every other cell.
+n-well ring inside a p+ ring for PMOS. A ring carries one row of contacts down
+its middle, so its width is held between 0.30 um (0.32 um for hv, where the
+ThickGateOx grown round it must meet TGO.f) and 0.64 um, on a 10 nm step so
+that the contact row stays on the grid.
+
+signoff's lvs needs a device in the schematic, so each ring kind is signed off
+around one small device drawn by ``ringcell.py``. The device is a row of
+fingers sharing the drain, with a dummy at each end tied to the rail, its
+source on the rail, its drain on a Metal2 bus (D) and its gate tapped beside
+the row (G).
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +46,23 @@ part of every other cell.
    * - ``inner``
      - the box that the ring's diffusion leaves free, in um
    * - ``width``
-     - ring width, at least one contact with its enclosure (0.30 um)
+     - ring width, 0.30 um (0.32 um for hv) to 0.64 um
    * - ``oxide``
      - ``lv`` or ``hv``, which sets the tap layers and the well enclosure
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ring and device
+     - Area
+   * - ``guardring_ptap``
+     - p+ tap ring (VSS) round an sg13_lv_nmos of two 1 um by 0.13 um fingers
+     - 27.5 um2
+   * - ``guardring_nwell``
+     - n-well ring (VDD) inside a p+ tap ring (VSS) round an sg13_hv_pmos of
+       two 1 um by 0.5 um fingers
+     - 105.3 um2
 
 Pass-device array
 -----------------
@@ -48,7 +71,10 @@ Pass-device array
 regions alternating, a dummy finger at each row end tied to VIN, and straps on
 Metal1, Metal2, Metal3 and two TopMetal1 plates sized from the design current
 against the electromigration limits. n+ tap strips between the rows tie the
-well within the latch-up distance.
+well within the latch-up distance. ``check()`` applies every limit that the
+straps and plates apply, so a set that it accepts is always drawn. The via
+stacks under the plates are sized to whole cut pitches, so that Metal4 and
+Metal5 enclose every cut by the end cap.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +82,7 @@ well within the latch-up distance.
    * - Parameter
      - Meaning
    * - ``w``, ``l``
-     - finger width and channel length, um
+     - finger width (1.34 um to 10 um) and channel length (0.4 um to 10 um)
    * - ``fingers``, ``rows``
      - active fingers, dummies not counted, and the number of rows (an even
        count per row)
@@ -73,16 +99,29 @@ Ports are VIN (source), G (gate), VOUT (drain) and VSS (p+ ring).
      - Area
      - ron at tt, slow, fast (limit 1.5 Ohm)
    * - ``passarray_20mm``
-     - 1,000 fingers of 20 um at 0.4 um, four rows, 150 mA
-     - 18,899 um2
-     - 0.590, 0.865, 0.428 Ohm
+     - 2,000 fingers of 10 um at 0.4 um, ten rows of 200, 150 mA
+     - 20,361 um2 (167 um by 122 um)
+     - 0.575, 0.846, 0.415 Ohm
    * - ``passarray_2mm``
-     - 100 fingers of 20 um at 0.4 um, two rows, 15 mA
-     - 2,415 um2
+     - 200 fingers of 10 um at 0.4 um, four rows, 15 mA
+     - 2,585 um2
+     - not measured
+   * - ``passarray_oddl``
+     - 164 fingers of 4.08 um at 0.665 um, two rows, 2.2 mA
+     - 1,607 um2
+     - not measured
+   * - ``passarray_stacks``
+     - 128 fingers of 9.74 um at 1.07 um, four rows, 22.8 mA
+     - 2,976 um2
      - not measured
 
-Both arrays still draw 20 um fingers, outside the kit's device range, and the
-repair that moves them to 10 um fingers is open (``tests/misses.md``).
+The last two are regression cells. ``passarray_oddl`` has l/2 off the 5 nm
+grid, which once shrank the dummy gates' contacts below Cnt.a and left them
+floating, and ``passarray_stacks`` once failed M4.c1, M5.c1 and V4.c1 under
+its plates. ``tests/test_passarray_ron.py`` estimates the 20 mm array's
+on-resistance at tt as 0.566 Ohm, the channel from one ngspice run of the bare
+device (0.514 Ohm) plus 52 mOhm of straps, most of it in the plates and
+trunks. That is 2 % below the bench.
 
 Cascoded current mirror
 -----------------------
