@@ -197,7 +197,7 @@ def devices(params):
 
     check(params)
     p = params
-    bulk = "VSS" if p.polarity == "n" else "VDD"
+    bulk = p.rail
     fingers = p.units * p.unit_fingers
 
     def mos(name, drain, gate, count):

@@ -236,7 +236,7 @@ class Plan:
 
 def plan(params):
     p = params
-    rail = "VSS" if p.polarity == "n" else "VDD"
+    rail = p.rail
     order = pattern(p.ref, p.out)
     mirror = strip(order, p.unit_fingers, p.dummies, {"R": rail, "O": rail}, {"R": "DR", "O": "DO"}, "IN", rail)
     cascodes = (strip("R" * p.ref, p.unit_fingers, p.dummies, {"R": "DR"}, {"R": "IN"}, "VC", "DR"),
@@ -354,7 +354,7 @@ def devices(params):
 
     check(params)
     p = params
-    rail = "VSS" if p.polarity == "n" else "VDD"
+    rail = p.rail
     f = p.unit_fingers
 
     def mos(name, drain, gate, source, width, length, fingers):

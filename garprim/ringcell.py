@@ -25,10 +25,6 @@ class Params(tech.MosModel):
     fingers: int = 2               # active fingers, in pairs sharing a drain
     ring_width: float = 0.5        # um
 
-    @property
-    def rail(self):
-        return "VSS" if self.polarity == "n" else "VDD"
-
 
 def check(params):
     """Raise ValueError naming the parameter and its limit; return nothing."""

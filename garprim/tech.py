@@ -205,7 +205,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
 
 
 class MosModel:
-    """Polarity ("n" or "p") and oxide ("lv" or "hv") of a parameter set's `model`."""
+    """Polarity ("n" or "p"), oxide ("lv" or "hv") and source rail of a parameter set's `model`."""
 
     @property
     def polarity(self):
@@ -214,6 +214,10 @@ class MosModel:
     @property
     def oxide(self):
         return self.model[5:7]
+
+    @property
+    def rail(self):
+        return "VSS" if self.polarity == "n" else "VDD"
 
 # The kit's device range for one finger, which its xschem device check enforces
 FINGER_W_MAX = 10.0
@@ -251,6 +255,9 @@ MIN_WIDTH = {
     Magic.metal[1]: RULES["M1.a"],
     **{Magic.metal[level]: RULES["Mn.a"] for level in (2, 3, 4, 5)},
     Magic.metal[6]: RULES["TM1.a"],
+    Magic.mim: RULES["MIM.a"],
+    # Vmim takes the TopVia1 rules (6.11), and Magic leaves 0.36 um round its cut
+    Magic.mim_contact: RULES["TV1.a"] + 2 * 0.36,
     **{Magic.via[level]: CUTS[level][0] + 2 * CUTS[level][3] for level in CUTS},
     **{layer[oxide]: RULES["Act.a"] for layer in (Magic.pdiff, Magic.ndiff, Magic.ntap, Magic.ptap)
        for oxide in ("lv", "hv")},

@@ -14,5 +14,13 @@ def region(rects):
     return found.merged()
 
 
+def narrow_rectangles(cell):
+    """Rectangles narrower than their layer's minimum width, as text; a layer without one raises KeyError."""
+    from garprim.tech import MIN_WIDTH
+
+    return [f"{rect.layer} {min(rect.width, rect.height):.3f} um at ({rect.x0}, {rect.y0})"
+            for rect in cell.rects if min(rect.width, rect.height) < MIN_WIDTH[rect.layer] - 1e-9]
+
+
 def point(x, y):
     return kdb.Region(kdb.Box(nm(x) - 1, nm(y) - 1, nm(x) + 1, nm(y) + 1))

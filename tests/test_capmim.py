@@ -11,7 +11,7 @@ import spice
 from cases.capmim_sets import SETS
 from garprim import build, capmim, cells, ringcheck, tech
 from garprim.capmim import Params
-from shapes import nm, point, region
+from shapes import narrow_rectangles, nm, point, region
 from values import VALUES, layout_figures
 
 M = tech.Magic
@@ -138,14 +138,11 @@ def test_ring_closed_around_the_array(params):
 
 
 def test_no_rectangle_below_its_minimum_width():
-    minimum = {M.metal[6]: R["TM1.a"], M.metal[5]: R["Mn.a"], M.mim: R["MIM.a"],
-               M.mim_contact: R["TV1.a"], M.via[5]: R["TV1.a"] + 2 * R["TV1.c"]}
-    for _, params, expected in SETS:
-        if expected != "built":
-            continue
-        for rect in capmim.build("cap", params).rects:
-            if rect.layer in minimum:
-                assert min(rect.width, rect.height) >= minimum[rect.layer] - 1e-9, rect
+    found = []
+    for case, params, expected in SETS:
+        if expected == "built":
+            found += [f"{case}: {text}" for text in narrow_rectangles(capmim.build("cap", params))]
+    assert found == [], found[:4]
 
 
 @pytest.mark.parametrize("side, width, inset, gap", [

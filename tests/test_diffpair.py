@@ -8,6 +8,7 @@ import pytest
 from cases.diffpair_sets import SETS
 from garprim import build, cells, diffpair, tech
 from garprim.diffpair import Params
+from shapes import narrow_rectangles
 
 M = tech.Magic
 R = tech.RULES
@@ -282,13 +283,11 @@ def test_fixed_sets_are_refused_or_drawn(name, params, expected):
 
 
 def test_no_rectangle_below_its_minimum_width():
-    minimum = {M.poly: R["Gat.a1"], M.metal[1]: R["M1.a"], M.metal[2]: R["Mn.a"]}
-    for _, params, expected in SETS:
-        if expected != "built":
-            continue
-        for rect in diffpair.build("pair", params).rects:
-            if rect.layer in minimum:
-                assert min(rect.width, rect.height) >= minimum[rect.layer] - 1e-9, rect
+    found = []
+    for case, params, expected in SETS:
+        if expected == "built":
+            found += [f"{case}: {text}" for text in narrow_rectangles(diffpair.build("pair", params))]
+    assert found == [], found[:4]
 
 
 def test_illegal_parameters_write_nothing(tmp_path):

@@ -7,6 +7,7 @@ import pytest
 from cases.mirror_sets import SETS
 from garprim import build, mirror, tech
 from garprim.mirror import Params
+from shapes import narrow_rectangles
 
 M = tech.Magic
 SMALL_N = Params(model="sg13_lv_nmos", w=1.0, l=0.5, ref=1, out=2, cw=1.0, cl=0.3)
@@ -218,13 +219,11 @@ def test_fixed_sets_are_refused_or_drawn(name, params, expected):
 
 
 def test_no_rectangle_below_its_minimum_width():
-    minimum = {M.poly: tech.RULES["Gat.a1"], M.metal[1]: tech.RULES["M1.a"], M.metal[2]: tech.RULES["Mn.a"]}
-    for _, params, expected in SETS:
-        if expected != "built":
-            continue
-        for rect in mirror.build("mirror", params).rects:
-            if rect.layer in minimum:
-                assert min(rect.width, rect.height) >= minimum[rect.layer] - 1e-9, rect
+    found = []
+    for case, params, expected in SETS:
+        if expected == "built":
+            found += [f"{case}: {text}" for text in narrow_rectangles(mirror.build("mirror", params))]
+    assert found == [], found[:4]
 
 
 def test_illegal_parameters_write_nothing(tmp_path):

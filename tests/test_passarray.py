@@ -6,6 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from cases.passarray_sets import SETS
+from shapes import narrow_rectangles
 from garprim import build, cells, passarray, tech
 from garprim.layout import box, cut_count
 from garprim.passarray import Params
@@ -322,12 +323,6 @@ def test_fixed_sets_are_refused_or_drawn(name, params, expected):
     else:
         with pytest.raises(ValueError, match=re.escape(expected)):
             passarray.check(params)
-
-
-def narrow_rectangles(cell):
-    """Rectangles narrower than their layer's minimum width, as text."""
-    return [f"{rect.layer} {min(rect.width, rect.height):.3f} um at ({rect.x0}, {rect.y0})"
-            for rect in cell.rects if min(rect.width, rect.height) < tech.MIN_WIDTH[rect.layer] - 1e-9]
 
 
 @pytest.mark.parametrize("per_row", [2, 12, 40])

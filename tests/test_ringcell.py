@@ -7,7 +7,7 @@ import pytest
 from cases.ringcell_sets import SETS
 from garprim import build, cells, guardring, ringcell, ringcheck, tech
 from garprim.ringcell import Params
-from shapes import nm, point, region
+from shapes import narrow_rectangles, nm, point, region
 
 M = tech.Magic
 R = tech.RULES
@@ -261,13 +261,12 @@ def test_fixed_sets_are_refused_or_drawn(name, params, expected):
 
 
 def test_no_rectangle_below_its_minimum_width():
-    minimum = {M.poly: R["Gat.a1"], M.metal[1]: R["M1.a"], M.metal[2]: R["Mn.a"]}
-    for _, params, expected in SETS:
+    for case, params, expected in SETS:
         if expected != "built":
             continue
-        for rect in ringcell.build("ring", params).rects:
-            if rect.layer in minimum:
-                assert min(rect.width, rect.height) >= minimum[rect.layer] - 1e-9, rect
+        cell = ringcell.build("ring", params)
+        assert narrow_rectangles(cell) == [], case
+        for rect in cell.rects:
             if rect.layer in (M.ptap_contact[params.oxide], M.ntap_contact[params.oxide]):
                 assert min(rect.width, rect.height) == pytest.approx(R["Cnt.a"]), rect
 
