@@ -1,0 +1,86 @@
+"""Soft start and VREF detector: the floor's ramp, the hold, and the detector's trip points."""
+
+from dataclasses import dataclass
+
+from design.ldo import kit
+from design.ldo.parts import find
+
+VREF = 0.637
+# Each threshold in V at tt, as a share of VREF: a reference that arrives 40 mV low, as the
+# first paper's bandgaps did, must still trip with margin, and hysteresis rides over noise
+RISE_AT_TT = 0.45
+FALL_AT_TT = 0.38
+
+
+@dataclass
+class Detector:
+    rise: float
+    fall: float
+    vin_minimum: float      # below this the comparator can't resolve VREF and the hold stays
+    tail_headroom: float
+    gate_current_a: float   # what the comparator's input draws from the VREF port
+    up: dict                # the detector's nets with VREF up
+    hold: dict              # and with VREF at 0 V
+
+
+@dataclass
+class Ramp:
+    current_a: float
+    slope_v_per_s: float
+    floor_top: float        # X's floor at release
+    release_s: float        # until the floor passes the lowest X of every corner and load
+    bottom: float           # VR at the end of the ramp
+    clamp_vgs: float
+    diode: float            # one diode under VR at the end of the ramp
+
+
+def threshold_units(unit_a_tt, condition_tt, serpentine_ohm):
+    """RTH1 and RTH2 in serpentine units for RISE_AT_TT and FALL_AT_TT at tt."""
+    current = find("MB14").units * unit_a_tt
+    step = serpentine_ohm(1, condition_tt)
+    first = round(FALL_AT_TT / current / step)
+    total = round(RISE_AT_TT / current / step)
+    return first, total - first
+
+
+def detector(condition, unit_a, rth1_ohm, rth2_ohm, folder=None):
+    current = find("MB14").units * unit_a
+    rise, fall = current * (rth1_ohm + rth2_ohm), current * rth1_ohm
+    side, tail = find("MD1").units * unit_a, find("MD5").units * unit_a
+    points = kit.operate(condition, {
+        "MD1": (find("MD1").device, 0.5, 0.0, side),
+        "whole": (find("MD1").device, 0.5, 0.0, tail),
+        "MD3": (find("MD3").device, None, 0.0, tail),
+        "MD5": (find("MD5").device, 0.3, 0.0, tail),
+    }, folder=folder)
+    # the comparator resolves only while its tail has headroom above an input at the rising trip
+    top = rise + points["MD1"]["vgs"]
+    gate = sum(points["MD1"].get(name, 0.0) for name in ("igs", "igd", "igb"))
+    # with VREF up MD2, on the lower gate, takes the whole tail and KD2 rises to its tail node
+    shared = points["whole"]["vgs"]
+    up = {"VREFS": VREF, "VTH": fall, "TH1": fall, "TD": fall + shared, "KD1": 0.05, "KD2": fall + shared,
+          "UPB": 0.0, "HOLDB": condition.vin}
+    hold = {"VREFS": 0.0, "VTH": rise, "TH1": fall, "TD": shared, "KD1": points["MD3"]["vgs"], "KD2": 0.0,
+            "UPB": condition.vin, "HOLDB": 0.0}
+    return Detector(rise, fall, top + points["MD5"]["vdss"], condition.vin - top - points["MD5"]["vdss"], gate,
+                    up, hold)
+
+
+def ramp(condition, unit_a, nb, x_low, cap_f, folder=None):
+    """VR falls from VIN at MR1's current into C_R; the floor on X is VR less MC1's gate voltage."""
+    clamp_a = find("MC1").units * unit_a
+    curves = kit.sweep(condition, {
+        "MR1": (find("MR1").device, 0.6, 0.0),
+        "MR2": (find("MR2").device, None, 0.0),
+        "MC1": (find("MC1").device, condition.vin - x_low, x_low),
+        "top": (find("MC1").device, 0.4, condition.vin - 0.45),
+    }, folder=folder)
+    current = curves["MR1"].at_vgs(nb)["ids"]
+    clamp = curves["MC1"].at_current(clamp_a)["vgs"]
+    slope = current / cap_f
+    # at release the clamp holds X against the mirror with VR at VIN
+    top = condition.vin - curves["top"].at_current(clamp_a)["vgs"]
+    release = (condition.vin - (x_low + clamp)) / slope
+    # at the end MR1 leaves the diodes a few nA; two diodes of MR2's size then stand under VR
+    diode = curves["MR2"].at_current(current / 10)["vgs"]
+    return Ramp(current, slope, top, release, 2 * diode, clamp, diode)
