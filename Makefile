@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv layout netlist signoff ringcheck test check clean
+.PHONY: all venv layout netlist signoff ringcheck sizing sizing-check test check clean
 
 all: layout netlist
 
@@ -33,7 +33,15 @@ signoff: all
 ringcheck: venv
 	$(PYTHON) -m garprim.ringcheck --signed-off
 
-test: venv
+# The regulator's sizing study rewrites its committed figures and design note
+sizing: venv
+	$(PYTHON) -m design.ldo.sizing
+
+# The same study into build/, failing on any check; a test compares it with the committed figures
+sizing-check: venv
+	$(PYTHON) -m design.ldo.sizing --json build/ldo/sizing.json --note build/ldo/ldo_sizing.rst
+
+test: venv sizing-check
 	$(PYTHON) -m pytest -q tests
 
 check: signoff ringcheck test

@@ -8,11 +8,13 @@ each case with the fix we made and the test or sign-off run that covers it.
 So far the library core and every primitive of the first release but the
 device row are built: the guard rings, the pass array, the cascoded mirror,
 the common-centroid pair, the MIM array, the rppd string and our own ring
-check. The runs made are the sign-off of the fifteen primitive cells (drc,
-lvs, pex, the bench of every primitive row and the guard-ring fault), ``make
-ringcheck`` and the pytest suite. The regulator is not built, so most rows are still covered by parts
-that do not exist yet. Each of those parts is held by its row in
-``signoff/pending``, named in the table.
+check. The regulator's sizing study is done as well (``doc/ldo_sizing.rst``).
+The runs made are the sign-off of the fifteen primitive cells (drc, lvs, pex,
+the bench of every primitive row and the guard-ring fault), ``make
+ringcheck``, ``make sizing`` and the pytest suite. Every sizing figure quoted
+below comes from ``make sizing``. The regulator itself is not built, so many
+rows are still covered in part by parts that do not exist yet. Each of those
+parts is held by its row in ``signoff/pending``, named in the table.
 
 Findings of the plan's review
 -----------------------------
@@ -36,9 +38,14 @@ Findings of the plan's review
        4 pF with the zero at f_u / 4, and the bias is constant-gm. The sizing
        script evaluates the full PSRR expression at slow and at the fast, hot,
        low-supply crossing and fails below 46 dB.
-     - Not built yet: the psrr bench at slow and 100 mA, a sizing test
-       against one ngspice AC run of the pass stage, and the crossing run
-       (``unbuilt:study/sizing``, ``unbuilt:cell/ldo``,
+     - The sizing study's ``psrr_10k`` check evaluates the closed loop at
+       every corner, crossing and load and fails below 46 dB. The worst is
+       50.5 dB at slow and 100 mA, and the fast, hot, low-supply crossing
+       gives 55.9 dB. ``tests/test_sizing_loop_ngspice.py::test_psrr_against_ngspice``
+       runs the kit's pass device with its gate network in one ngspice AC run
+       at slow and 100 mA and gets 50.5 dB as well, and a copy with the pass
+       device's gds doubled falls outside its 2 dB band. Not built yet: the
+       psrr bench and the crossing run (``unbuilt:cell/ldo``,
        ``unbuilt:study/crossings``).
    * - 2
      - Planted short in the divider. With single-unit segments, a short
@@ -58,10 +65,15 @@ Findings of the plan's review
        at least 10 mV outside the window. Its single-unit case stays inside
        (1.1851 V and 1.2133 V), and trial lvs runs showed that signoff's lvs
        does not catch it either, so it is listed in ``tests/misses.md`` as
-       caught by no check. Not built yet: the divider fault's lvs and
+       caught by no check. The sizing study tabulates the same shorts from
+       the kit's rppd model (``divider_segment_short``, 21.7 mV outside at
+       the nearest, RF2's fifth segment), and ``tests/test_divider_shorts.py``
+       now takes its figures from the study's divider module.
+       ``tests/test_sizing_bias_divider.py`` compares the study's VOUT at tt
+       (1.20001 V) with an operating point of the drawn string
+       (1.20002 V). Not built yet: the divider fault's lvs and
        spec:vout_lo entries (``unbuilt:fault/divider_short_lvs``,
-       ``unbuilt:fault/divider_short_vout``) and the sizing script's own
-       table (``unbuilt:study/sizing``).
+       ``unbuilt:fault/divider_short_vout``).
    * - 3
      - Quiescent current at the fast corner. A bias set by VGS/R rises by
        1.18 to 1.22 there, which takes a 216 uA tt budget to 254 to 263 uA
@@ -71,9 +83,13 @@ Findings of the plan's review
      - Constant-gm bias, which moves by 0.88 to 1.09 over the corners. The tt
        budget is at most 200 uA, and the sizing script tabulates Iq at every
        corner and crossing.
-     - Not built yet: the iq bench at fast, an operating-point run of the
-       bias cell at fast against the sizing figure, and the crossing runs
-       (``unbuilt:cell/ldo``, ``unbuilt:study/sizing``,
+     - The sizing study's ``quiescent_tt`` and ``quiescent`` checks give
+       172.8 uA at tt and 232.1 uA at the highest, the fast, hot crossing.
+       ``tests/test_sizing_bias_divider.py`` runs an operating point of the
+       bias cell with its start-up at fast: 4.637 uA through R_B against the
+       study's 4.594 uA, and the study's Iq of 160.1 uA against 161.5 uA
+       built from the operating point, both inside 3 %. Not built yet: the
+       iq bench at fast and the crossing runs (``unbuilt:cell/ldo``,
        ``unbuilt:study/crossings``).
    * - 4
      - Gate drive at fast, 1.6 V and 40 mA. X had to reach 1.35 V against a
@@ -84,9 +100,14 @@ Findings of the plan's review
      - The shunt is a PMOS from VIN to G. The light-load gate level is taken
        from the pass-device model at each corner. The follower's sink is
        sized to move 45 pF by 60 mV in 30 ns.
-     - Not built yet: the dc bench at tt and fast, 40 mA, printing G and X,
-       the headroom table of the sizing script, and the load step at slow
-       (``unbuilt:cell/ldo``, ``unbuilt:study/sizing``).
+     - The sizing study's headroom table holds X and G at every corner and
+       crossing and at both ends of the input range, with 63 mV to spare at
+       the tightest (slow, 1.35 V) against the 50 mV that the ``headroom``
+       check asks. Its ``slew`` check leaves the sink 12.6 uA above the need
+       at the tightest (fast, 100 mA). ``tests/test_sizing_checks.py`` drives
+       both checks past their limits. Not built yet: the dc bench at tt and
+       fast, 40 mA, printing G and X, and the load step at slow
+       (``unbuilt:cell/ldo``).
    * - 5
      - Thin-oxide stress rule. Counting every terminal pair flags the lv input
        pair's drain-to-bulk voltage (1.35 V to 1.45 V) in every tt and fast
@@ -98,10 +119,12 @@ Findings of the plan's review
        junctions against their 12 V rating. ``garprim.soa`` takes the maximum
        over time in the startup, loadstep and dropout transients as well as
        over the DC points.
-     - Not built yet: the soa tests (VDB of 1.45 V with VGD of 0.8 V passes,
-       VGD of 1.35 V fails, with the terminals given in both orders) and soa
-       on the fast start-up transient (``unbuilt:check/soa``,
-       ``unbuilt:cell/ldo``).
+     - The sizing study applies the rule at its DC points, the
+       late-reference state included (``thin_oxide``: 1.282 V at the
+       highest, MC1's VGD at ff_wcs and 40 mA). Not built yet: the soa tests
+       (VDB of 1.45 V with VGD of 0.8 V passes, VGD of 1.35 V fails, with the
+       terminals given in both orders) and soa on the fast start-up
+       transient (``unbuilt:check/soa``, ``unbuilt:cell/ldo``).
    * - 6
      - The own ring check passes a readable GDS in which it recognises no
        device, such as an empty top cell or a GDS read with a wrong device
@@ -156,20 +179,23 @@ Findings of the plan's review
      - ``capmim_cc`` draws 4.0 pF as 8 by 8 used units of 6.4 um in a ring of
        36 dummies, 6,028 um2 with its tap ring against the 6,300 um2 budget.
        ``tests/test_capmim.py`` compares its footprint with a hand figure of
-       units, gaps and rings. Not built yet: the regulator's area figure and
-       the stb bench (``unbuilt:study/sizing``, ``unbuilt:cell/ldo``).
+       units, gaps and rings. The sizing study needs 3.5 pF (7 by 8 units of
+       6.4 um) and puts the R_S pole at 72.2 MHz at the lowest. Not built
+       yet: the stb bench (``unbuilt:cell/ldo``).
 
 Watched figures
 ---------------
 
 Two figures of the plan's review hold with little margin and are watched
-rather than fixed. Both are hand figures, and neither is built yet. The load
-step at slow and 100 mA comes to 7 to 9 mV against the 10 mV limit, and the
-loadstep bench at slow will show it (``unbuilt:cell/ldo``). The phase margin
-with C_C at a tenth was 43 to 47 degrees with an 8 pF C_C, too close to the
-50 degree limit for the planted fault to fail reliably. With C_C near 4 pF it
-drops to about 22 degrees, so the fault now fails clearly. The
-``comp_cap_tenth`` fault will show it (``unbuilt:fault/comp_cap_tenth``).
+rather than fixed. The load step at slow and 100 mA came to 7 to 9 mV by hand
+against the 10 mV limit. The sizing study's estimate is 6.66 mV at the worst
+(slow, 40 mA) and 6.57 mV at slow and 100 mA, and the loadstep bench at slow
+will show the real figure (``unbuilt:cell/ldo``). The phase margin with C_C
+at a tenth was 43 to 47 degrees with an 8 pF C_C, too close to the 50 degree
+limit for the planted fault to fail reliably. With the study's 3.5 pF it is
+34.8 degrees at the highest of the specification's corners, so the fault
+should fail clearly. The ``comp_cap_tenth`` fault will show it
+(``unbuilt:fault/comp_cap_tenth``).
 
 Second review of the plan
 -------------------------
@@ -238,9 +264,13 @@ pending row.
      - high
      - The detector senses the VREF port ahead of the first 50 kOhm, through
        its own RC and with hysteresis.
-     - Not built yet: the sizing test of the trip points at slow and fast,
-       and the late-reference startup row (``unbuilt:study/sizing``,
-       ``unbuilt:cell/ldo``).
+     - The sizing study gives the rising and falling trips as 0.505 V and
+       0.428 V at slow and 0.370 V and 0.313 V at fast, and the hold draws
+       under 5 pA from VREF. Its ``detector_trip`` and
+       ``detector_hysteresis`` checks are driven past their limits in
+       ``tests/test_sizing_checks.py``. The study picks fast_hot as the
+       corner of the late-reference startup row. Not built yet: that row
+       (``unbuilt:cell/ldo``).
    * - 10
      - CI time. With the 2,000-finger array, every deck of the plan and the
        faults with their extractions come to 70 to 80 minutes on two cores.
@@ -264,7 +294,14 @@ pending row.
      - medium (stretch row)
      - The sizing script computes the area with a packing factor and names
        what would bring it under 40,000 um2.
-     - Not built yet (``unbuilt:study/sizing``).
+     - The sizing study finds 45,519 um2 of primitives with their rings and
+       52,347 um2 with 15 % for packing and routing, so the stretch row is
+       not met. Its note names what would save most: a pass array of 1,800
+       fingers, C_R at a third of the ramp current, 10 % for packing, and
+       rings shared by the single devices of a block, which waits for the
+       device-row primitive. The first three save 6,133 um2 and leave
+       46,213 um2, so the shared rings would have to save the other
+       6,213 um2 of the 10,426 um2 that the device rows take with packing.
 
 Found while building
 --------------------

@@ -1,49 +1,25 @@
-"""VOUT with one divider segment, or one unit, shorted, from the divider's own parameters."""
+"""VOUT with one divider segment, or one unit, shorted, from the study's divider figures."""
 
 import dataclasses
 
 import pytest
 
-from garprim import cells, rppd
+from design.ldo import divider, kit, spec
+from design.ldo.divider import DIVIDER, halves, segment_shorts, vout
 
-VREF = 0.637
 WINDOW = (1.164, 1.236)
 MARGIN = 0.010
 
 
-def halves(params):
-    """Unit counts of the segments in RF1 (VSENSE to FB) and RF2 (FB to VSS)."""
-    taps = dict(params.taps)
-    for name in ("VSENSE", "FB", "VSS"):
-        if name not in taps:
-            raise ValueError(f"the divider has no tap {name}")
-    top, middle, bottom = taps["VSENSE"], taps["FB"], taps["VSS"]
-    if not top < middle < bottom:
-        raise ValueError(f"taps VSENSE, FB and VSS are at boundaries {top}, {middle} and {bottom}, not in order")
-    return list(params.segments[top:middle]), list(params.segments[middle:bottom])
-
-
-def vout(rf1, rf2):
-    return VREF * (1 + rf1 / rf2)
-
-
-def segment_shorts(params):
-    """VOUT for each segment shorted in turn, as (half, position, units, volts)."""
-    upper, lower = halves(params)
-    found = []
-    for index, count in enumerate(upper):
-        found.append(("RF1", index, count, vout(sum(upper) - count, sum(lower))))
-    for index, count in enumerate(lower):
-        found.append(("RF2", index, count, vout(sum(upper), sum(lower) - count)))
-    return found
-
-
 def outside(volts):
-    """How far VOUT lies outside the window, in V; negative inside."""
-    return max(WINDOW[0] - volts, volts - WINDOW[1])
+    return divider.outside(volts, WINDOW)
 
 
-DIVIDER = cells.CELLS["rppd_divider"]
+def test_study_takes_the_same_window_and_margin():
+    limits = spec.load()
+    assert (spec.bound(limits, "vout_lo", "min"), spec.bound(limits, "vout_hi", "max")) == WINDOW
+    assert divider.MARGIN_V == MARGIN
+    assert divider.VREF == 0.637
 
 
 def test_divider_as_drawn_sits_in_the_window():
@@ -64,25 +40,20 @@ def test_segment_shorts_land_where_expected():
 
 
 def test_segment_shorts_as_drawn():
-    """The same with each segment's resistance from the kit's model, heads and bends included."""
-    def ohms(count):
-        length, bends = rppd.segment_size(DIVIDER, count)
-        weff = DIVIDER.w + 0.006
-        return 260 * ((bends + 1) * length + bends * (2 / 1.85 * weff + rppd.GAP)) / weff + 70 / DIVIDER.w
-
+    """The same with each segment's resistance from the kit's model at tt, heads and bends included."""
+    tt = kit.CONDITIONS["tt"]
     upper, lower = halves(DIVIDER)
-    rf1, rf2 = sum(map(ohms, upper)), sum(map(ohms, lower))
+    rf1, rf2 = divider.resistances(tt)
     for count in upper:
-        assert outside(vout(rf1 - ohms(count), rf2)) >= MARGIN
+        assert outside(vout(rf1 - divider.segment_ohm(count, tt), rf2)) >= MARGIN
     for count in lower:
-        assert outside(vout(rf1, rf2 - ohms(count))) >= MARGIN
+        assert outside(vout(rf1, rf2 - divider.segment_ohm(count, tt))) >= MARGIN
 
 
 def test_single_unit_short_stays_inside():
     # No output row can catch this; only lvs can, and it lets it through (tests/misses.md).
-    upper, lower = halves(DIVIDER)
-    low = vout(sum(upper) - 1, sum(lower))
-    high = vout(sum(upper), sum(lower) - 1)
+    shorts = divider.unit_shorts(DIVIDER)
+    low, high = shorts["RF1"], shorts["RF2"]
     assert (round(low, 4), round(high, 4)) == (1.1851, 1.2133)
     assert outside(low) < 0 and outside(high) < 0
 

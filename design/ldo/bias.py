@@ -3,6 +3,8 @@
 from dataclasses import dataclass
 import math
 
+from garprim import rppd
+
 from design.ldo import kit, parts, passives
 
 TARGET_A = parts.BIAS_UA * 1e-6
@@ -19,8 +21,15 @@ class Point:
     vdss_p: float
 
 
+def rb_params(length):
+    """R_B as garprim's rppd string draws it: one unit of length um."""
+    return rppd.Params(w=RB_WIDTH, l=length, segments=(1,), taps=(("A", 0), ("B", 1)))
+
+
 def rb_ohm(length, condition):
-    return passives.rppd_ohm(RB_WIDTH, length, 0, condition)
+    # the head legs add their squares to the drawn length
+    model_length, bends = rppd.segment_size(rb_params(length), 1)
+    return passives.rppd_ohm(RB_WIDTH, model_length, bends, condition)
 
 
 def root(function, low, high):

@@ -52,3 +52,25 @@ def check(key, about, limit, side, values, unit):
 
 def failures(found):
     return [item for item in found if not item.passed]
+
+
+def drift(committed, fresh, relative, place="document"):
+    """Places where two copies of the study's figures differ: numbers by more than relative, anything else at all."""
+    if isinstance(committed, bool) or isinstance(fresh, bool):
+        return [] if committed is fresh else [place]
+    if isinstance(committed, (int, float)) and isinstance(fresh, (int, float)):
+        if not (math.isfinite(committed) and math.isfinite(fresh)):
+            return [] if str(committed) == str(fresh) else [place]
+        return [] if abs(committed - fresh) <= relative * max(abs(committed), abs(fresh)) else [place]
+    if isinstance(committed, dict) and isinstance(fresh, dict):
+        found = [f"{place}.{key}" for key in sorted(set(committed) ^ set(fresh))]
+        for key in committed:
+            if key in fresh:
+                found += drift(committed[key], fresh[key], relative, f"{place}.{key}")
+        return found
+    if isinstance(committed, list) and isinstance(fresh, list):
+        if len(committed) != len(fresh):
+            return [place]
+        return [item for index, (one, other) in enumerate(zip(committed, fresh))
+                for item in drift(one, other, relative, f"{place}[{index}]")]
+    return [] if committed == fresh else [place]

@@ -1,6 +1,7 @@
 """Corners, ngspice runs and device curves of the kit's models for the regulator study."""
 
 from dataclasses import dataclass
+import functools
 import math
 import os
 from pathlib import Path
@@ -14,7 +15,8 @@ import numpy as np
 from design.ldo import spec
 
 KIT = "ihp-sg13g2"
-FAILED = re.compile(r"(?m)^\s*(Error\b|ERROR\b)|simulation\(s\) aborted|fatal error")
+# an instance line that ngspice can't parse is dropped with only a warning, so it counts as a failure
+FAILED = re.compile(r"(?m)^\s*(Error\b|ERROR\b)|simulation\(s\) aborted|fatal error|ignored!")
 
 # Every ngspice run is a batch run on one thread; a run that takes longer than
 # this many seconds is a hang, not a slow sweep (each takes well under 10 s).
@@ -39,7 +41,9 @@ class Condition:
         return f"{self.process}, {self.passives} passives, {self.vin:g} V, {self.temp:g} C"
 
 
-CORNERS = tuple(Condition(*entry) for entry in spec.corners(spec.load()))
+@functools.cache
+def corners():
+    return tuple(Condition(*entry) for entry in spec.corners(spec.load()))
 
 # The crossings of the plan. The passives crossings take the transistor
 # corner's temperature and supply; slow and cold with fast passives is the
@@ -51,7 +55,16 @@ CROSSINGS = (
     Condition("ff_wcs", "ff", "wcs", 1.6, -40.0),
 )
 
-CONDITIONS = {condition.name: condition for condition in CORNERS + CROSSINGS}
+
+
+def __getattr__(name):
+    # The limits file is read on first use, not on import, so that a garbled one
+    # fails inside the study's own error handling.
+    if name == "CORNERS":
+        return corners()
+    if name == "CONDITIONS":
+        return {condition.name: condition for condition in corners() + CROSSINGS}
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib")
 

@@ -47,12 +47,12 @@ BIAS = (
     Part("MB2", "bias", mos("sg13_lv_nmos", 10.0, 1.0, MIRROR_RATIO), 1,
          "four units: the beta multiplier's ratio, about ln 4 of n kT/q across R_B"),
     Part("MB3", "bias", UNIT_P, 1,
-         "hv PMOS unit from VIN at W/L = 20, so the folding sources keep their headroom near 0.15 V"),
+         "hv PMOS unit from VIN at W/L = 20, so the folding sources saturate at 0.14 V or less"),
     Part("MB4", "bias", UNIT_P, 1, "equal to MB3, so both branches carry one unit"),
     Part("MS1", "bias", mos("sg13_hv_nmos", 1.0, 0.45), 0,
          "start-up injector from PB to NB; hv, because PB sits near VIN"),
     Part("MS2", "bias", mos("sg13_hv_pmos", 0.3, 10.0), 0,
-         "start-up pull-up with its gate at VSS; the longest finger keeps its current near 0.5 uA"),
+         "start-up pull-up with its gate at VSS; the longest finger keeps its current under 1 uA"),
     Part("MS3", "bias", UNIT_N, 0,
          "start-up release, one unit at NB, which outweighs MS2 several times once the bias runs"),
     Part("MB5", "bias", UNIT_P, 1, "PMOS unit that feeds the follower sink's reference MB6"),
@@ -73,7 +73,7 @@ AMPLIFIER = (
          "input pair side, 60 um by 1 um, deep in weak inversion for gm at little current and a small offset"),
     Part("MA2", "amplifier", mos("sg13_lv_nmos", 5.0, 1.0, 12), PAIR_UNITS, "the other side of the pair"),
     Part("MA3", "amplifier", mos("sg13_lv_nmos", 10.0, 1.0, 2 * PAIR_UNITS), 2 * PAIR_UNITS,
-         "tail, eight NMOS units off NB; 0.1 V of saturation voltage fits the 0.19 V at slow and cold"),
+         "tail, eight NMOS units off NB; 0.1 V of saturation voltage under a tail node of 0.29 V or more"),
     Part("MA4", "amplifier", mos("sg13_hv_nmos", 10.0, 0.5, 4), PAIR_UNITS,
          "hv cascode on the pair's drain with its gate at VIN, so no thin-oxide device sees VIN with "
          "VREF absent; it holds the pair's drains a gate voltage below VIN"),
@@ -134,7 +134,7 @@ SOFT_START = (
     Part("MR1", "soft start", mos("sg13_lv_nmos", 0.3, 10.0), 0,
          "ramp sink off NB: its W/L, 1/330 of MB1's, gives a current of tens of nA"),
     Part("MR2", "soft start", mos("sg13_lv_nmos", 0.3, 10.0), 0,
-         "diode under VR, with MR3 it stops the ramp above 0.4 V, so MC1's gate-drain stays below 1.32 V"),
+         "diode under VR, with MR3 it stops the ramp two diode drops above VSS, so MC1's gate-drain stays below 1.32 V"),
     Part("MR3", "soft start", mos("sg13_lv_nmos", 0.3, 10.0), 0, "second diode under VR"),
 )
 
@@ -174,7 +174,7 @@ RESISTORS = (
     Resistor("RTH2", "detector", 0.5, "added to RTH1 for the rising threshold"),
     Resistor("RDET", "detector", 0.5, "the detector's own filter on the VREF port"),
 )
-FOLD_DROP_V = 0.21      # across the folding sources at tt: their saturation voltage and a margin
+FOLD_DROP_V = 0.20      # across the folding sources at tt: their saturation voltage and a margin
 
 # Drain, gate, source and bulk of every device, by net
 TERMINALS = {

@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from garprim import capmim, cells, rppd
+from garprim import capmim, cells, rppd, tech
 
 from design.ldo import (amplifier, bias, budgets, checks, compensation, divider, kit, loop, note,
                         passdevice, passives, softstart, spec, study)
@@ -40,7 +40,7 @@ DETECT_TAIL_MIN_V = 0.0     # the comparator's tail stays saturated at the risin
 SATURATION_MIN_V = 0.0      # every device that must be saturated is, at every corner and crossing
 RAMP_AT_TT_S = 30e-6
 DETECT_R_OHM = 100e3
-DETECT_SIDE = 8.0           # C_DET, one MIM unit
+DETECT_C_F = 0.1e-12        # C_DET, 10 ns with R_DET
 
 
 def serpentine_units(ohm, condition):
@@ -65,15 +65,25 @@ def other_ends(condition):
             for vin in study.INPUT_ENDS if abs(vin - condition.vin) > 1e-9]
 
 
-def unit_side(farad, passives_corner="typ"):
-    """Side of a square MIM unit of at least farad, on a 0.05 um step."""
-    area = passives.cmim_area_f(passives_corner) * 1e-12
-    side = capmim.SIDE_MIN
-    while area * side ** 2 + 40e-18 * 4 * side < farad:
-        side = round(side + 0.05, 2)
-    if side > capmim.SIDE_MAX:
-        raise ValueError(f"a {farad * 1e12:.3f} pF unit is above the kit's {capmim.SIDE_MAX} um side")
-    return side
+def smallest_array(farad, passives_corner="typ"):
+    """Square MIM units of at least farad in all, on a 0.05 um step, in the array of least area.
+
+    Small units waste less in the dummy ring than a few large ones, down to the
+    point where the gaps between units take over.
+    """
+    choices = []
+    for rows in range(1, 13):
+        for columns in (rows, rows + 1):
+            side = capmim.SIDE_MIN
+            params = capmim.Params(w=side, l=side, rows=rows, columns=columns, dummies=1)
+            while compensation.cc_farad(params, passives_corner) < farad and side <= capmim.SIDE_MAX:
+                side = round(side + 0.05, 2)
+                params = capmim.Params(w=side, l=side, rows=rows, columns=columns, dummies=1)
+            if side <= capmim.SIDE_MAX:
+                choices.append((budgets.footprint(capmim, params), rows * columns, params))
+    if not choices:
+        raise ValueError(f"no MIM array of at most 12 x 13 units reaches {farad * 1e12:.3f} pF")
+    return min(choices, key=lambda choice: choice[:2])[2]
 
 
 def run(workers):
@@ -105,8 +115,7 @@ def run(workers):
     rs_units, cc_units, _ = study.size_compensation([own[name] for name in corners])
     cc_params = compensation.cc_params(cc_units)
     fb_stage = study.stage(own["tt"], 0, rs_units, cc_params)
-    ff_side = unit_side(fb_stage.fb_c * fb_stage.rf2 / fb_stage.rf1)
-    ff_params = capmim.Params(w=ff_side, l=ff_side, rows=1, columns=1, dummies=1)
+    ff_params = smallest_array(fb_stage.fb_c * fb_stage.rf2 / fb_stage.rf1)
 
     # the loop at every condition, and with C_C at a tenth
     loops, tenth = {}, {}
@@ -128,11 +137,10 @@ def run(workers):
     x_low = min(follower.nodes["X"] for result in own.values() for follower in result["followers"])
     clamp_tt = softstart.ramp(tt, unit_tt.current, unit_tt.nb, x_low, 1e-12)
     ramp_f = clamp_tt.current_a * RAMP_AT_TT_S / (tt.vin - (x_low + clamp_tt.clamp_vgs))
-    ramp_side = unit_side(ramp_f / 4)
-    ramp_params = capmim.Params(w=ramp_side, l=ramp_side, rows=2, columns=2, dummies=1)
+    ramp_params = smallest_array(ramp_f)
     rth1, rth2 = softstart.threshold_units(unit_tt.current, tt, compensation.serpentine_ohm)
     rdet_units = serpentine_units(DETECT_R_OHM, tt)
-    detect_params = capmim.Params(w=DETECT_SIDE, l=DETECT_SIDE, rows=1, columns=1, dummies=1)
+    detect_params = smallest_array(DETECT_C_F)
     soft = {}
     for name, result in own.items():
         condition, point = result["condition"], result["bias"]
@@ -196,6 +204,7 @@ def assemble(found, limits, window, sizes, own, at_ends, loops, tenth, drops, so
     found["stress"] = stress_rows(own, soft)
     found["area"] = area_rows(sizes)
     found["startup"] = startup_rows(own, loops, soft)
+    found["startup_corner"] = startup_corner(found["startup"])
     found["checks"] = [dataclasses.asdict(item) | {"passed": item.passed}
                        for item in run_checks(found, limits, window, corners)]
     return found
@@ -223,10 +232,10 @@ def sizes_table(sizes, tt):
         {"name": "C_C", "kind": "cap_cmim", "size": f"{cc.rows} x {cc.columns} units of {cc.w:g} um",
          "value": f"{compensation.cc_farad(cc, 'typ') * 1e12:.3f} pF",
          "reason": "zero at a quarter of the lowest f_u"},
-        {"name": "C_FF", "kind": "cap_cmim", "size": f"one unit of {ff.w:g} um",
+        {"name": "C_FF", "kind": "cap_cmim", "size": f"{ff.rows} x {ff.columns} units of {ff.w:g} um",
          "value": f"{compensation.cc_farad(ff, 'typ') * 1e12:.3f} pF",
          "reason": "across RF1, so FB's capacitance puts no pole in the loop"},
-        {"name": "C_R", "kind": "cap_cmim", "size": f"2 x 2 units of {ramp.w:g} um",
+        {"name": "C_R", "kind": "cap_cmim", "size": f"{ramp.rows} x {ramp.columns} units of {ramp.w:g} um",
          "value": f"{compensation.cc_farad(ramp, 'typ') * 1e12:.3f} pF",
          "reason": f"the floor's release in {RAMP_AT_TT_S * 1e6:g} us at tt"},
         {"name": "R_TH", "kind": "rppd", "size": f"{sizes['rth_units'][0]} and {sizes['rth_units'][1]} units",
@@ -236,7 +245,7 @@ def sizes_table(sizes, tt):
         {"name": "R_DET", "kind": "rppd", "size": f"{sizes['rdet_units']} units",
          "value": f"{compensation.serpentine_ohm(sizes['rdet_units'], condition) / 1e3:.0f} kOhm",
          "reason": "the detector's own filter, 10 ns with C_DET"},
-        {"name": "C_DET", "kind": "cap_cmim", "size": f"one unit of {detect.w:g} um",
+        {"name": "C_DET", "kind": "cap_cmim", "size": f"{detect.rows} x {detect.columns} units of {detect.w:g} um",
          "value": f"{compensation.cc_farad(detect, 'typ') * 1e12:.3f} pF", "reason": "the detector's own filter"},
     ]
     return {"devices": table, "passives": passive}
@@ -357,11 +366,24 @@ def stress_rows(own, soft):
 def area_rows(sizes):
     serpentines = {"R_S": serpentine(sizes["rs_units"]), "R_CP": serpentine(sizes["rcp_units"]),
                    "R_TH": serpentine(sum(sizes["rth_units"])), "R_DET": serpentine(sizes["rdet_units"]),
-                   "R_B": rppd.Params(w=1.0, l=sizes["rb_length_um"], segments=(1,), taps=(("A", 0), ("B", 1)))}
+                   "R_B": bias.rb_params(sizes["rb_length_um"])}
     found = budgets.areas(sizes["cc"], sizes["ff"], sizes["ramp"], sizes["detect"], serpentines)
     blocks = sum(found.values())
+
+    # what each change would save, with the packing factor
+    drawn = cells.CELLS["passarray_20mm"]
+    rows = -(-sizes["regulating_fingers"] // drawn.per_row)
+    fewer = rows * drawn.per_row
+    trimmed = budgets.footprint(budgets.passarray_module(), dataclasses.replace(drawn, fingers=fewer, rows=rows))
+    third = smallest_array(compensation.cc_farad(sizes["ramp"], "typ") / 3)
+    savings = {
+        f"pass array at {fewer} fingers, the least that hold 1.2 V at slow and 100 mA":
+            (found["pass array"] - trimmed) * budgets.PACKING,
+        "C_R at a third of the ramp current": (found["C_R"] - budgets.footprint(capmim, third)) * budgets.PACKING,
+        "packing and routing at 10 % instead of 15 %": blocks * (budgets.PACKING - 1.10),
+    }
     return {"primitives_um2": found, "blocks_um2": blocks, "packing": budgets.PACKING,
-            "total_um2": blocks * budgets.PACKING}
+            "total_um2": blocks * budgets.PACKING, "savings_um2": savings}
 
 
 def startup_rows(own, loops, soft):
@@ -374,26 +396,31 @@ def startup_rows(own, loops, soft):
     rows = {}
     for name, result in own.items():
         ramp = soft[name]["ramp"]
-        worst = None
-        for index, (load, resistance) in enumerate(((0.04, 30.0), (0.1, 12.0))):
-            position = 0 if load == 0.04 else 2
+        overshoots, rises = {}, {}
+        for position, resistance in ((0, 30.0), (2, 12.0)):
             entry, follower = result["pass"][position], result["followers"][position]
             rise = entry.composite()[0] * follower.gain * ramp.slope_v_per_s
             answer = 1 / (2 * math.pi * loops[name][position]["margins"].unity_hz)
             lag = resistance * loop.LOAD_C
-            overshoot = rise * (lag * answer + answer ** 2 / 2) / loop.LOAD_C
-            if worst is None or overshoot > worst[1]:
-                worst = (f"{resistance:g} Ohm", overshoot, rise)
-        rows[name] = {"load": worst[0], "overshoot_mv": 1e3 * worst[1], "current_rise_ma_per_us": worst[2] * 1e-3}
+            load = f"{resistance:g} Ohm"
+            overshoots[load] = rise * (lag * answer + answer ** 2 / 2) / loop.LOAD_C
+            rises[load] = rise
+        load, overshoot = checks.worst(overshoots, "max")
+        rows[name] = {"load": load, "overshoot_mv": 1e3 * overshoot, "current_rise_ma_per_us": rises[load] * 1e-3}
     return rows
+
+
+def startup_corner(rows):
+    """The condition with the highest overshoot, where the late-reference startup row runs."""
+    return checks.worst({name: row["overshoot_mv"] for name, row in rows.items()}, "max")[0]
 
 
 def run_checks(found, limits, window, corners):
     own = list(found["loop"])
     loop_at = {f"{name}, {row['load_ma']:g} mA": row for name in own for row in found["loop"][name]}
-    corner_loops = {where: row for where, row in loop_at.items() if where.split(",")[0] in corners}
     drops = found["pass"]["dropout"]
-    quarter = max(drops, key=lambda name: drops[name]["quarter_mv"])
+    # the quarter array must miss the row at one corner at least, so the highest corner stands for all
+    quarter = checks.worst({name: row["quarter_mv"] for name, row in drops.items()}, "max")
     devices = found["sizes"]["devices"]
     soft = found["soft_start"]
     vref = softstart.VREF
@@ -411,7 +438,7 @@ def run_checks(found, limits, window, corners):
         checks.check("dropout", "dropout at 70 mA of the drawn array", spec.bound(limits, "dropout", "max"), "max",
                      {name: row["full_mv"] for name, row in drops.items()}, "mV"),
         checks.check("dropout_quarter_width", "dropout at 70 mA of a quarter of the array, highest corner",
-                     spec.bound(limits, "dropout", "max") + 1e-9, "min", {quarter: drops[quarter]["quarter_mv"]}, "mV"),
+                     spec.bound(limits, "dropout", "max") + 1e-9, "min", dict([quarter]), "mV"),
         checks.check("finger_width", "widest finger of any device", 10.0, "max",
                      {row["name"]: row["w_um"] for row in devices}, "um"),
         checks.check("finger_length", "longest finger of any device", 10.0, "max",
@@ -427,8 +454,8 @@ def run_checks(found, limits, window, corners):
                      {where: row["phase_margin_deg"] for where, row in loop_at.items()}, "deg"),
         checks.check("phase_margin_cc_tenth", "with C_C at a tenth, at the specification's corners",
                      CC_TENTH_MAX_DEG, "max",
-                     {f"{name}, load {index}": value for name in corners
-                      for index, value in enumerate(found["cc_tenth"][name])}, "deg"),
+                     {f"{name}, {row['load_ma']:g} mA": value for name in corners
+                      for row, value in zip(found["loop"][name], found["cc_tenth"][name])}, "deg"),
         checks.check("psrr_10k", "VIN to VOUT at 10 kHz, full small-signal model", PSRR_OWN_DB, "min",
                      {where: row["psrr_10k_db"] for where, row in loop_at.items()}, "dB"),
         checks.check("load_step", "dI / (2 pi f_u C_L) for 14.5 mA", spec.bound(limits, "load_step", "max"), "max",
@@ -469,7 +496,7 @@ def run_checks(found, limits, window, corners):
     return items
 
 
-L_MIN = {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
+L_MIN = tech.L_MIN
 
 
 def stretch(found, limits):
@@ -517,10 +544,7 @@ def main(argv=None):
              for entry in found["checks"]]
     stretched = stretch(found, limits)
     found["stretch"] = [dataclasses.asdict(item) | {"passed": item.passed} for item in stretched]
-    document = {"generated": "by design/ldo/sizing.py (make sizing); do not edit"} | plain(found)
-    if os.environ.get("SIZING_KEEP"):
-        import pickle
-        Path(os.environ["SIZING_KEEP"]).write_bytes(pickle.dumps(document))
+    document = {"generated": "generated by design/ldo/sizing.py (make sizing) from the kit's models; edit the study, not this file"} | plain(found)
     options.json.parent.mkdir(parents=True, exist_ok=True)
     options.json.write_text(json.dumps(document, indent=1) + "\n")
     options.note.parent.mkdir(parents=True, exist_ok=True)

@@ -6,8 +6,8 @@ from design.ldo import kit
 from design.ldo.parts import find
 
 VREF = 0.637
-# Each threshold in V at tt, as a share of VREF: a reference that arrives 40 mV low, as the
-# first paper's bandgaps did, must still trip with margin, and hysteresis rides over noise
+# Each threshold in V at tt: a reference that arrives 40 mV low, as the first paper's bandgaps
+# did, must still trip with margin at every corner, and the hysteresis rides over noise
 RISE_AT_TT = 0.45
 FALL_AT_TT = 0.38
 
@@ -37,10 +37,13 @@ class Ramp:
 def threshold_units(unit_a_tt, condition_tt, serpentine_ohm):
     """RTH1 and RTH2 in serpentine units for RISE_AT_TT and FALL_AT_TT at tt."""
     current = find("MB14").units * unit_a_tt
-    step = serpentine_ohm(1, condition_tt)
-    first = round(FALL_AT_TT / current / step)
-    total = round(RISE_AT_TT / current / step)
-    return first, total - first
+
+    def nearest(target_v, below_ohm):
+        # a serpentine's bends make its resistance not quite proportional to its units, so search
+        return min(range(1, 200), key=lambda units: abs(current * (below_ohm + serpentine_ohm(units, condition_tt))
+                                                        - target_v))
+    first = nearest(FALL_AT_TT, 0.0)
+    return first, nearest(RISE_AT_TT, serpentine_ohm(first, condition_tt))
 
 
 def detector(condition, unit_a, rth1_ohm, rth2_ohm, folder=None):

@@ -24,7 +24,10 @@ def load(path=LIMITS):
 
 
 def row(table, name):
-    found = [entry for entry in table.get("spec", []) if entry.get("name") == name]
+    entries = table.get("spec", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SpecError("the specification's rows are not an array of [[spec]] tables")
+    found = [entry for entry in entries if entry.get("name") == name]
     if len(found) != 1:
         raise SpecError(f"the specification holds {len(found)} rows named {name!r} where one is expected")
     return found[0]
@@ -41,7 +44,10 @@ def bound(table, name, side):
 def corners(table):
     """(name, process, passives, vdd, temp) of every corner, passives typ where the row gives none."""
     found = []
-    for entry in table.get("corner", []):
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SpecError("the specification's corners are not an array of [[corner]] tables")
+    for entry in entries:
         try:
             name, process, vdd, temp = entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])
         except (KeyError, TypeError, ValueError):

@@ -48,9 +48,14 @@ and `make` creates a virtual environment in `build/venv` the first time it needs
 make          # every layout, symbol, schematic and netlist, from source
 make check    # the above, then signoff run signoff/garprim.toml, make ringcheck and pytest
 make ringcheck  # the guard-ring and dummy check on every signed-off cell that make has built
+make sizing   # the regulator's sizing study: rewrites design/ldo/sizing.json and doc/ldo_sizing.rst
 ```
 
-`.ci/run` installs the Debian packages above where they are missing and then runs `make check`.
+`.ci/run` installs the Debian packages above where they are missing and then runs `make check`, which also runs the sizing study into `build/ldo` and fails on any of its checks.
+
+## Regulator sizing
+
+The regulator is sized in Python before it is drawn. `design/ldo/sizing.py` takes every device size, bias current, compensation value and budget from ngspice runs of the kit's models at the specification's corners and four crossings, and exits non-zero naming each check that misses its limit. `doc/ldo_sizing.rst` is the design note that it writes, with every table, and `design/ldo/sizing.json` holds the same figures for the benches that come later. Both are generated and committed; a test compares the committed figures with the run that `make check` makes.
 
 Layouts go to `build/gds` and `build/mag`, netlists to `build/spice`. The generated symbols and schematics of the signed-off cells are committed under `xschem/`. The specification's limits are copies of the locked files under `signoff/`, and `signoff/pending` lists every row, cell, check and fault that is not met or built yet.
 

@@ -8,7 +8,6 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | ring check: what it does not look at | The ring's net is not checked, so a floating ring or one tied to the wrong supply passes. Neither are the Metal1 over the ring's contacts, whether the n-well ring shares the PMOS's well, or the latch-up distance. Only end fingers are checked for dummies, and a finger whose gate, source and drain share a signal net counts as one. A gate only partly under pSD, NWell or ThickGateOx is counted as lv or NMOS and shows only as a count mismatch. Counts are compared per model, so a wrong W or L is left to lvs. | open |
 | ring check on passives: what it looks at | A MIM unit is MIM 36/0, and an rppd body is PolyRes 128/0 under SalBlock and pSD, so another resistor kind is not recognised and shows only as a count mismatch against the netlist. Units or bodies less than 3 um apart count as one array or string, so two arrays drawn closer are checked as one. Only the outermost MIM units and the first and last body of a string must be dummies, and a dummy is any unit whose two plates, or body whose two heads, share one net, whichever net that is. `tests/test_ringcheck_passive.py` pins the 3 um grouping limit. | open |
 | divider: single-unit short | A short across one unit moves VOUT to 1.1851 V (RF1) or 1.2133 V (RF2), inside the 1.164 V to 1.236 V window, so no output row catches it (`tests/test_divider_shorts.py::test_single_unit_short_stays_inside`). signoff's lvs lets it through as well: after merging series resistors it allows bent resistors 1 % plus 2 w a bend, about 13 % on RF1. In trial lvs runs a schematic with one five-unit segment cut to four units, and one with a segment's l raised by 24 %, both matched the layout. Inside a segment the units are one poly serpentine with no metal on it, so the short can only come from a poly defect. | open; caught by no check |
-| divider: resistance against the plan | The drawn divider is 240.6 kOhm at tt (5.0 uA at 1.2 V), where the plan took 210.6 kOhm and 5.7 uA from 2.6 kOhm units, because each unit's share of the bends adds about 0.3 kOhm. The ratio is unaffected. Figures from the rppd bench's rf1_kohm and rf2_kohm. | open until the regulator's sizing takes the drawn figure |
 | divider: sign of the systematic error | `tests/test_rppd_ratio.py` compares the nominal ratio error at tt (+0.0141 %) with a hand figure (+0.0149 %) in a 30 % band, so a reversed sign is caught only because the figure is not near zero by chance. The mean over the 30 sign-off samples can be held only to 3 sigma / sqrt(30). | open |
 | rppd `.mag` view | Magic writes no EXTBlock, so `garprim.rppd.add_extblock` adds it to the GDS after Magic. The `.mag` in `build/mag` has none, and only the GDS is signed off. | open |
 | pair offset: the fixed seeds | signoff draws its 30 samples with the same seeds in every run. Those seeds give 0.82 (EA pair) and 0.65 (comparator pair) of the Pelgrom estimate, where 300 samples come within 6 % of it (scratch `signoff sim --samples 300` runs), so both offset rows read low. `tests/test_diffpair_offset.py` accepts 0.6 to 1.4 of the estimate, which leaves the EA pair a small margin. The scaling with 1/sqrt(area) was seen once in a scratch run (2.19 for a quarter of the area) and is not repeated by a test. | open |
@@ -29,3 +28,9 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | ring width limit | Rings are held to 0.64 um because one row of contacts runs down the middle and our ring check flags any part of a ring more than 0.24 um from a contact. The limit comes from the ring check, not from the layout rules, and a wider ring would need a second contact row, which `tap_ring` does not draw. | open |
 | hv ring ThickGateOx gap | In an hv n-well cell the gap between the n-well ring's ThickGateOx and the p+ ring's is 0.88 um against 0.86 um for TGO.e. It is set by `guardring.PTAP_GAP`, is the same at every ring width, and holds with 0.02 um to spare. | open |
 | ring check: a ring without pSD | `tests/test_ringcell.py` removes the p+ ring's Activ and the ring check fails it. A ring with its Activ but without pSD is not tried. | open |
+| sizing: the soft start at the crossings | The floor's release is checked against 20 us to 40 us at tt, slow and fast only, where the plan asks for it. At the crossings it comes to 16.2 us (fast_hot) and 38.3 us (slow_cold), so at fast and hot the floor falls faster than the band, and no check sees it. Figures from `make sizing`. | open until the crossing runs (`unbuilt:study/crossings`) |
+| sizing: C_C at a tenth at the crossings | `phase_margin_cc_tenth` holds 40 degrees at the specification's corners, where the planted fault runs. At the ff_wcs crossing the margin with C_C at a tenth is 40.3 degrees, so a fault run there would fail the 50 degree row by less than at the corners. | open |
+| sizing: what the study estimates | The junction capacitances are taken at zero bias, each inner node carries a 5 fF wiring allowance, the boosters' and the detector's logic are estimated from single devices, the bias core takes MB3 and MB4 as an exact copy (about 1 % low at fast against an operating point of the cell), and the single devices' areas come from one ring cell each. The loop model puts all of the follower's gate capacitance between G and VIN, although MF3's drain and MF1's source junction (tens of fF against about 25 pF at the pass gate) go to VSS. | open until the regulator's block benches |
+| sizing: slew at the corners only | The follower's sink is checked against the 60 mV in 30 ns need at tt, slow and fast. At the crossings it is tabulated but not checked. | open until the crossing runs |
+| sizing: detector trip spread | The detector's threshold is a bias current in an rppd string, so it follows the bias's temperature law: the rising trip runs from 0.30 V (slow_cold) to 0.56 V (fast_hot) for 0.45 V at tt. The upper end is held below VREF less 50 mV by a check; a low trip only releases the hold earlier, which no check judges. | open until the detector bench |
+| sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the phase margin with ngspice within 5 degrees. Its planted case, C_C halved, moves the margin by 6.2 degrees, so the tolerance catches it with about 1 degree to spare. | open |
