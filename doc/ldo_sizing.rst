@@ -14,9 +14,28 @@ is 67.2 degrees (fast_hot, 40 mA), the worst PSRR at 10 kHz 50.5 dB
 70 mA 103.9 mV (slow) and the load-step estimate 6.66 mV
 (slow, 40 mA).
 
-The conditions are the specification's corners (tt, slow and fast) and four crossings:
-slow_cold (ss, wcs passives, 1.35 V, -40 C), fast_hot (ff, bcs, 1.35 V, 85 C), ss_bcs (ss,
-bcs, 1.35 V, -40 C) and ff_wcs (ff, wcs, 1.6 V, -40 C).
+The conditions are the specification's corners (tt, slow and fast) and four crossings of the
+plan, each with its transistor corner, passives corner, supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Process, passives, VIN, temperature
+   * - tt
+     - tt, typ passives, 1.5 V, 27 C
+   * - slow
+     - ss, wcs passives, 1.35 V, 85 C
+   * - fast
+     - ff, bcs passives, 1.6 V, -40 C
+   * - slow_cold
+     - ss, wcs passives, 1.35 V, -40 C
+   * - fast_hot
+     - ff, bcs passives, 1.35 V, 85 C
+   * - ss_bcs
+     - ss, bcs passives, 1.35 V, -40 C
+   * - ff_wcs
+     - ff, wcs passives, 1.6 V, -40 C
 
 Output voltage and divider
 --------------------------
@@ -192,8 +211,8 @@ The pass device is 2000 fingers of sg13_hv_pmos, 10 um by
 ngspice operating points of the bare device at slow and 1.35 V show that
 1460 fingers carry 100 mA with VOUT at 1.164 V and 1740 with
 VOUT at 1.2 V, in both cases with the gate no lower than the follower's sink can pull it. The drawn
-array has 260 fingers more than the second figure, for the
-wiring that the layout will add.
+array, the signed-off passarray_20mm, has 260 fingers more than the
+second figure, which covers what the extracted wiring adds beyond the 0.2 Ohm allowance.
 
 The small-signal figures at each load come from ngspice operating points of the device
 with its wiring (VSD is across the device and the wiring).
@@ -928,7 +947,7 @@ for its type.
      - the detector's own filter
 
 The constant-gm bias sets the unit current with R_B. Its current follows 1/R_B squared and the
-square of the temperature, so it is lowest at slow and cold and highest at fast and hot. The
+square of the temperature, so it is lowest at slow_cold and highest at fast_hot. The
 start-up branch's release device must outweigh its pull-up several times once the bias runs,
 so that the start-up turns off.
 
@@ -2105,19 +2124,19 @@ device-row primitive exists.
    * - Primitive
      - Area (um2)
    * - pass array
-     - 20205
+     - 20,205
    * - C_C
-     - 5451
+     - 5,451
    * - C_FF
      - 666
    * - C_R
-     - 2628
+     - 2,628
    * - C_DET
      - 500
    * - reference filter C
-     - 2092
+     - 2,092
    * - divider
-     - 1638
+     - 1,638
    * - reference filter R
      - 737
    * - input pair
@@ -2135,11 +2154,11 @@ device-row primitive exists.
    * - R_B
      - 329
    * - device rows
-     - 9066
+     - 9,066
 
-That is 45519 um2 of blocks and 52347 um2 with packing, against
+That is 45,519 um2 of blocks and 52,347 um2 with packing, against
 the 40,000 um2 stretch row, which is therefore not met. The changes below would save the
-figures given (packing included), and together they leave 46213 um2.
+figures given (packing included), and together they leave 46,213 um2.
 
 .. list-table::
    :header-rows: 1
@@ -2147,15 +2166,15 @@ figures given (packing included), and together they leave 46213 um2.
    * - Change
      - Saving (um2)
    * - pass array at 1800 fingers, the least that hold 1.2 V at slow and 100 mA
-     - 2239
+     - 2,239
    * - C_R at a third of the ramp current
-     - 1619
+     - 1,619
    * - packing and routing at 10 % instead of 15 %
-     - 2276
+     - 2,276
 
 The rest would have to come from the device rows, the largest item that no limit fixes. They
-hold 1141 um2 of gate inside 10426 um2 with packing,
-so rings shared by all devices of a block would have to save 6213 um2 of that.
+hold 1,141 um2 of gate inside 10,426 um2 with
+packing, so rings shared by all devices of a block would have to save 6,213 um2 of that.
 The figure waits for the device-row primitive.
 
 Checks

@@ -24,6 +24,10 @@ def fixed(value, places=1):
     return f"{value:.{places}f}"
 
 
+def area_text(value):
+    return f"{value:,.0f}"
+
+
 def heading(text, mark="-"):
     return f"{text}\n{mark * len(text)}\n"
 
@@ -73,8 +77,8 @@ The pass device is {passing['fingers']} fingers of sg13_hv_pmos, {number(passing
 ngspice operating points of the bare device at slow and 1.35 V show that
 {passing['fingers_for_floor']} fingers carry 100 mA with VOUT at 1.164 V and {passing['fingers_to_regulate']} with
 VOUT at 1.2 V, in both cases with the gate no lower than the follower's sink can pull it. The drawn
-array has {passing['fingers'] - passing['fingers_to_regulate']} fingers more than the second figure, for the
-wiring that the layout will add.
+array, the signed-off passarray_20mm, has {passing['fingers'] - passing['fingers_to_regulate']} fingers more than the
+second figure, which covers what the extracted wiring adds beyond the 0.2 Ohm allowance.
 
 The small-signal figures at each load come from ngspice operating points of the device
 with its wiring (VSD is across the device and the wiring).
@@ -104,7 +108,7 @@ for its type.
        [6, 8, 12, 5, 5, 5, 6, 53])}
 {table(["Passive", "Kind", "Size", "Value at tt", "Reason"], passives, [8, 8, 24, 16, 44])}
 The constant-gm bias sets the unit current with R_B. Its current follows 1/R_B squared and the
-square of the temperature, so it is lowest at slow and cold and highest at fast and hot. The
+square of the temperature, so it is lowest at slow_cold and highest at fast_hot. The
 start-up branch's release device must outweigh its pull-up several times once the bias runs,
 so that the start-up turns off.
 
@@ -229,8 +233,8 @@ def budgets_part(d):
     stress = [[where, row["device"], row["pair"].upper(), fixed(row["volts"], 3), fixed(row["junction_v"], 2)]
               for where, row in d["stress"].items()]
     area = d["area"]
-    parts = [[name, fixed(value, 0)] for name, value in area["primitives_um2"].items()]
-    savings = [[name, fixed(value, 0)] for name, value in area["savings_um2"].items()]
+    parts = [[name, area_text(value)] for name, value in area["primitives_um2"].items()]
+    savings = [[name, area_text(value)] for name, value in area["savings_um2"].items()]
     left = area["total_um2"] - sum(area["savings_um2"].values())
     drawn = {"MA1", "MA2", "MA10", "MA11", "MA12", "MA13"}
     gate = sum(row["w_um"] * row["l_um"] * row["fingers"] for row in d["sizes"]["devices"] if row["name"] not in drawn)
@@ -253,14 +257,14 @@ packing and routing. The single devices are stood in for by ring cells, one ring
 device-row primitive exists.
 
 {table(["Primitive", "Area (um2)"], parts)}
-That is {fixed(area['blocks_um2'], 0)} um2 of blocks and {fixed(area['total_um2'], 0)} um2 with packing, against
+That is {area_text(area['blocks_um2'])} um2 of blocks and {area_text(area['total_um2'])} um2 with packing, against
 the 40,000 um2 stretch row, which is therefore not met. The changes below would save the
-figures given (packing included), and together they leave {fixed(left, 0)} um2.
+figures given (packing included), and together they leave {area_text(left)} um2.
 
 {table(["Change", "Saving (um2)"], savings)}
 The rest would have to come from the device rows, the largest item that no limit fixes. They
-hold {fixed(gate, 0)} um2 of gate inside {fixed(area['primitives_um2']['device rows'] * area['packing'], 0)} um2 with packing,
-so rings shared by all devices of a block would have to save {fixed(left - 40000.0, 0)} um2 of that.
+hold {area_text(gate)} um2 of gate inside {area_text(area['primitives_um2']['device rows'] * area['packing'])} um2 with
+packing, so rings shared by all devices of a block would have to save {area_text(left - 40000.0)} um2 of that.
 The figure waits for the device-row primitive.
 """
 
@@ -304,10 +308,10 @@ is {fixed(phase['value'], 1)} degrees ({phase['where']}), the worst PSRR at 10 k
 70 mA {fixed(drop['value'], 1)} mV ({drop['where']}) and the load-step estimate {fixed(step['value'], 2)} mV
 ({step['where']}).
 
-The conditions are the specification's corners (tt, slow and fast) and four crossings:
-slow_cold (ss, wcs passives, 1.35 V, -40 C), fast_hot (ff, bcs, 1.35 V, 85 C), ss_bcs (ss,
-bcs, 1.35 V, -40 C) and ff_wcs (ff, wcs, 1.6 V, -40 C).
-""",
+The conditions are the specification's corners (tt, slow and fast) and four crossings of the
+plan, each with its transistor corner, passives corner, supply and temperature.
+
+{table(["Condition", "Process, passives, VIN, temperature"], [[name, label] for name, label in d["conditions"].items()])}""",
         divider_part(d), pass_part(d), sizes_part(d), amplifier_part(d), loop_part(d), headroom_part(d),
         soft_start_part(d), budgets_part(d), checks_part(d),
         f"""{heading("What the study leaves out")}

@@ -91,7 +91,8 @@ def run(workers):
     window = (spec.bound(limits, "vout_lo", "min"), spec.bound(limits, "vout_hi", "max"))
     tt, slow = kit.CONDITIONS["tt"], kit.CONDITIONS["slow"]
     corners = [condition.name for condition in kit.CORNERS]
-    found = {"divider": divider.figures(kit.CONDITIONS.values(), window)}
+    found = {"conditions": {name: condition.label for name, condition in kit.CONDITIONS.items()},
+             "divider": divider.figures(kit.CONDITIONS.values(), window)}
     vout = found["divider"]["vout_v"]
 
     # bias unit and the resistors sized from it
