@@ -40,10 +40,10 @@ Findings of the plan's review
        low-supply crossing and fails below 46 dB.
      - The sizing study's ``psrr_10k`` check evaluates the closed loop at
        every corner, crossing and load and fails below 46 dB. The worst is
-       50.5 dB at slow and 100 mA, and the fast, hot, low-supply crossing
-       gives 55.9 dB. ``tests/test_sizing_loop_ngspice.py::test_psrr_against_ngspice``
+       49.4 dB at slow and 100 mA, and the fast, hot, low-supply crossing
+       gives 54.8 dB. ``tests/test_sizing_loop_ngspice.py::test_psrr_against_ngspice``
        runs the kit's pass device with its gate network in one ngspice AC run
-       at slow and 100 mA and gets 50.5 dB as well, and a copy with the pass
+       at slow and 100 mA and gets 49.4 dB as well, and a copy with the pass
        device's gds doubled falls outside its 2 dB band. Not built yet: the
        psrr bench and the crossing run (``unbuilt:cell/ldo``,
        ``unbuilt:study/crossings``).
@@ -179,21 +179,22 @@ Findings of the plan's review
      - ``capmim_cc`` draws 4.0 pF as 8 by 8 used units of 6.4 um in a ring of
        36 dummies, 6,028 um2 with its tap ring against the 6,300 um2 budget.
        ``tests/test_capmim.py`` compares its footprint with a hand figure of
-       units, gaps and rings. The sizing study needs 3.5 pF (7 by 8 units of
-       6.4 um) and puts the R_S pole at 72.2 MHz at the lowest. Not built
+       units, gaps and rings. The sizing study needs 4.0 pF (8 by 8 units of
+       6.4 um, the array of ``capmim_cc``) and puts the R_S pole at 82.1 MHz
+       at the lowest. Not built
        yet: the stb bench (``unbuilt:cell/ldo``).
 
 Watched figures
 ---------------
 
 Two figures of the plan's review hold with little margin and are watched
-rather than fixed. The load step at slow and 100 mA came to 7 to 9 mV by hand
-against the 10 mV limit. The sizing study's estimate is 6.66 mV at the worst
-(slow, 40 mA) and 6.57 mV at slow and 100 mA, and the loadstep bench at slow
+rather than fixed. The plan's review put the load step at slow and 100 mA at
+7 to 9 mV against the 10 mV limit. The sizing study's estimate is 7.44 mV at
+the worst (slow, 40 mA) and 7.39 mV at slow and 100 mA, and the loadstep bench at slow
 will show the real figure (``unbuilt:cell/ldo``). The phase margin with C_C
 at a tenth was 43 to 47 degrees with an 8 pF C_C, too close to the 50 degree
-limit for the planted fault to fail reliably. With the study's 3.5 pF it is
-34.8 degrees at the highest of the specification's corners, so the fault
+limit for the planted fault to fail reliably. With the study's 4.0 pF it is
+35.0 degrees at the highest of the specification's corners, so the fault
 should fail clearly. The ``comp_cap_tenth`` fault will show it
 (``unbuilt:fault/comp_cap_tenth``).
 
@@ -265,7 +266,7 @@ pending row.
      - The detector senses the VREF port ahead of the first 50 kOhm, through
        its own RC and with hysteresis.
      - The sizing study gives the rising and falling trips as 0.505 V and
-       0.428 V at slow and 0.370 V and 0.313 V at fast, and the hold draws
+       0.429 V at slow and 0.371 V and 0.314 V at fast, and the hold draws
        under 5 pA from VREF. Its ``detector_trip`` and
        ``detector_hysteresis`` checks are driven past their limits in
        ``tests/test_sizing_checks.py``. The study picks fast_hot as the
@@ -294,14 +295,17 @@ pending row.
      - medium (stretch row)
      - The sizing script computes the area with a packing factor and names
        what would bring it under 40,000 um2.
-     - The sizing study finds 45,519 um2 of primitives with their rings and
-       52,347 um2 with 15 % for packing and routing, so the stretch row is
-       not met. Its note names what would save most: a pass array of 1,800
-       fingers, C_R at a third of the ramp current, 10 % for packing, and
-       rings shared by the single devices of a block, which waits for the
-       device-row primitive. The first three save 6,133 um2 and leave
-       46,213 um2, so the shared rings would have to save the other
-       6,213 um2 of the 10,426 um2 that the device rows take with packing.
+     - The sizing study finds 46,076 um2 of primitives with their rings and
+       52,988 um2 with 15 % for packing and routing, so the stretch row is
+       not met. Its note names what would save most: C_R at a third of the
+       ramp current, 10 % for packing, and rings shared by the single
+       devices of a block, which waits for the device-row primitive. The
+       first two save 3,922 um2 and leave 49,065 um2, so the shared rings
+       would have to save the other 9,065 um2, 87 % of the 10,426 um2 that
+       the device rows take with packing. We expect the row to stay unmet.
+       The pass array can't shrink, because 1,900 of its 2,000 fingers are
+       needed to hold 1.2 V at slow and 100 mA and it is drawn in rows of
+       200.
 
 Found while building
 --------------------

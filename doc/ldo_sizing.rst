@@ -7,11 +7,11 @@ sweep, one thread a run, and writes this note and design/ldo/sizing.json. Every 
 comes from the run that wrote this file. This note is generated, so edit the study, not the
 note.
 
-In short, the pass device is 2000 fingers of 10 um by 0.4 um, C_C is 3.498 pF
-(7 x 8 units of 6.4 um) and R_S is 49.5 kOhm (9 units of 0.5 um by 10 um). The worst phase margin
-is 67.2 degrees (fast_hot, 40 mA), the worst PSRR at 10 kHz 50.5 dB
+In short, the pass device is 2000 fingers of 10 um by 0.4 um, C_C is 3.998 pF
+(8 x 8 units of 6.4 um) and R_S is 44.1 kOhm (8 units of 0.5 um by 10 um). The worst phase margin
+is 67.1 degrees (fast_hot, 40 mA), the worst PSRR at 10 kHz 49.4 dB
 (slow, 100 mA), the highest quiescent current 232.1 uA (fast_hot), the dropout at
-70 mA 103.9 mV (slow) and the load-step estimate 6.66 mV
+70 mA 103.9 mV (slow) and the load-step estimate 7.44 mV
 (slow, 40 mA).
 
 The conditions are the specification's corners (tt, slow and fast) and four crossings of the
@@ -209,9 +209,9 @@ Pass device
 The pass device is 2000 fingers of sg13_hv_pmos, 10 um by
 0.4 um, as the pass array draws it, with 0.2 Ohm of wiring split between source and drain.
 ngspice operating points of the bare device at slow and 1.35 V show that
-1460 fingers carry 100 mA with VOUT at 1.164 V and 1740 with
+1620 fingers carry 100 mA with VOUT at 1.164 V and 1900 with
 VOUT at 1.2 V, in both cases with the gate no lower than the follower's sink can pull it. The drawn
-array, the signed-off passarray_20mm, has 260 fingers more than the
+array, the signed-off passarray_20mm, has 100 fingers more than the
 second figure, which covers what the extracted wiring adds beyond the 0.2 Ohm allowance.
 
 The small-signal figures at each load come from ngspice operating points of the device
@@ -912,13 +912,13 @@ for its type.
      - 0.2 V across the folding sources at tt
    * - R_S
      - rppd
-     - 9 units of 0.5 um by 10 um
-     - 49.5 kOhm
+     - 8 units of 0.5 um by 10 um
+     - 44.1 kOhm
      - A_mid for a load step of 8 mV at the lowest f_u
    * - C_C
      - cap_cmim
-     - 7 x 8 units of 6.4 um
-     - 3.498 pF
+     - 8 x 8 units of 6.4 um
+     - 3.998 pF
      - zero at a quarter of the lowest f_u
    * - C_FF
      - cap_cmim
@@ -1337,296 +1337,296 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 40
      - 0.297
      - 19.6
-     - 23.7
-     - 0.92
-     - 4.54
-     - 5.15
-     - 71.0
-     - 23.0
+     - 21.1
+     - 0.90
+     - 4.57
+     - 4.61
+     - 71.4
+     - 24.4
      - 109
-     - 89
-     - 77.6
-     - 4.48
+     - 101
+     - 76.5
+     - 5.01
    * - tt
      - 70
      - 0.390
      - 54.5
-     - 23.7
-     - 0.92
-     - 5.99
-     - 6.74
-     - 71.3
-     - 20.6
+     - 21.1
+     - 0.90
+     - 6.04
+     - 6.03
+     - 72.3
+     - 22.0
      - 105
-     - 88
-     - 74.9
-     - 3.42
+     - 100
+     - 73.8
+     - 3.83
    * - tt
      - 100
      - 0.447
      - 110.7
-     - 23.7
-     - 0.92
-     - 6.91
-     - 7.74
-     - 71.4
-     - 19.4
+     - 21.1
+     - 0.90
+     - 6.96
+     - 6.92
+     - 72.8
+     - 20.7
      - 103
-     - 88
-     - 72.1
-     - 2.98
+     - 100
+     - 71.0
+     - 3.34
    * - slow
      - 40
      - 0.213
      - 171.8
-     - 22.3
-     - 0.75
-     - 3.02
-     - 3.47
-     - 73.9
-     - 24.5
+     - 19.8
+     - 0.74
+     - 3.04
+     - 3.10
+     - 74.1
+     - 25.9
      - 90
-     - 74
-     - 61.9
-     - 6.66
+     - 84
+     - 60.8
+     - 7.44
    * - slow
      - 70
      - 0.232
      - 430.8
-     - 22.3
-     - 0.75
-     - 3.32
-     - 3.78
-     - 78.4
-     - 23.7
+     - 19.8
+     - 0.74
+     - 3.35
+     - 3.37
+     - 79.2
+     - 25.0
      - 87
-     - 73
-     - 55.5
-     - 6.11
+     - 83
+     - 54.4
+     - 6.84
    * - slow
      - 100
      - 0.218
      - 749.5
-     - 22.3
-     - 0.75
-     - 3.14
-     - 3.51
-     - 84.0
-     - 24.2
+     - 19.8
+     - 0.74
+     - 3.16
+     - 3.12
+     - 85.2
+     - 25.4
      - 85
-     - 72
-     - 50.5
-     - 6.57
+     - 82
+     - 49.4
+     - 7.39
    * - fast
      - 40
      - 0.342
      - 8.8
-     - 25.1
-     - 1.14
-     - 5.60
-     - 6.27
-     - 69.3
-     - 22.7
+     - 22.3
+     - 1.12
+     - 5.64
+     - 5.62
+     - 69.7
+     - 24.0
      - 122
-     - 107
-     - 82.3
-     - 3.68
+     - 122
+     - 81.3
+     - 4.11
    * - fast
      - 70
      - 0.459
      - 19.8
-     - 25.1
-     - 1.14
-     - 7.56
-     - 8.34
-     - 69.2
-     - 20.2
+     - 22.3
+     - 1.12
+     - 7.61
+     - 7.47
+     - 70.3
+     - 21.5
      - 120
-     - 106
-     - 81.4
-     - 2.77
+     - 121
+     - 80.3
+     - 3.09
    * - fast
      - 100
      - 0.544
      - 37.0
-     - 25.1
-     - 1.14
-     - 9.00
-     - 9.84
-     - 68.8
-     - 18.7
+     - 22.3
+     - 1.12
+     - 9.06
+     - 8.82
+     - 70.2
+     - 20.0
      - 118
-     - 106
-     - 80.2
-     - 2.35
+     - 120
+     - 79.2
+     - 2.62
    * - slow_cold
      - 40
      - 0.268
      - 135.4
-     - 21.4
-     - 0.77
-     - 3.76
-     - 4.34
-     - 75.3
-     - 22.5
+     - 19.0
+     - 0.76
+     - 3.78
+     - 3.87
+     - 75.7
+     - 23.7
      - 86
-     - 79
-     - 65.3
-     - 5.32
+     - 90
+     - 64.2
+     - 5.96
    * - slow_cold
      - 70
      - 0.302
      - 364.2
-     - 21.4
-     - 0.77
-     - 4.25
-     - 4.89
-     - 78.3
-     - 21.1
+     - 19.0
+     - 0.76
+     - 4.28
+     - 4.35
+     - 79.2
+     - 22.2
      - 83
-     - 78
-     - 59.0
-     - 4.72
+     - 89
+     - 57.9
+     - 5.30
    * - slow_cold
      - 100
      - 0.296
      - 661.1
-     - 21.4
-     - 0.77
-     - 4.18
-     - 4.76
-     - 82.2
-     - 21.0
+     - 19.0
+     - 0.76
+     - 4.21
+     - 4.23
+     - 83.4
+     - 22.0
      - 82
-     - 78
-     - 54.1
-     - 4.85
+     - 88
+     - 53.0
+     - 5.45
    * - fast_hot
      - 40
      - 0.228
      - 162.9
-     - 23.3
-     - 1.12
-     - 3.37
-     - 3.85
-     - 67.2
-     - 26.1
+     - 20.7
+     - 1.10
+     - 3.39
+     - 3.46
+     - 67.1
+     - 27.6
      - 113
-     - 98
-     - 66.6
-     - 6.00
+     - 111
+     - 65.5
+     - 6.66
    * - fast_hot
      - 70
      - 0.256
      - 409.7
-     - 23.3
-     - 1.12
-     - 3.82
-     - 4.30
-     - 71.3
-     - 25.2
+     - 20.7
+     - 1.10
+     - 3.85
+     - 3.86
+     - 71.8
+     - 26.6
      - 108
-     - 98
-     - 60.5
-     - 5.37
+     - 111
+     - 59.4
+     - 5.97
    * - fast_hot
      - 100
      - 0.251
      - 715.0
-     - 23.3
-     - 1.12
+     - 20.7
+     - 1.10
+     - 3.80
      - 3.77
-     - 4.20
-     - 75.8
-     - 25.4
+     - 76.7
+     - 26.7
      - 106
-     - 96
-     - 55.9
-     - 5.49
+     - 110
+     - 54.8
+     - 6.12
    * - ss_bcs
      - 40
      - 0.268
      - 135.4
-     - 21.0
-     - 1.14
-     - 3.68
-     - 4.21
-     - 69.1
-     - 24.9
+     - 18.7
+     - 1.12
+     - 3.70
+     - 3.79
+     - 69.0
+     - 26.1
      - 100
-     - 98
-     - 68.5
-     - 5.48
+     - 111
+     - 67.4
+     - 6.09
    * - ss_bcs
      - 70
      - 0.302
      - 364.2
-     - 21.0
-     - 1.14
-     - 4.16
-     - 4.71
-     - 72.6
-     - 23.5
+     - 18.7
+     - 1.12
+     - 4.19
+     - 4.23
+     - 73.0
+     - 24.7
      - 97
-     - 96
-     - 62.2
-     - 4.90
+     - 110
+     - 61.1
+     - 5.46
    * - ss_bcs
      - 100
      - 0.296
      - 661.1
-     - 21.0
-     - 1.14
-     - 4.09
-     - 4.59
-     - 76.5
-     - 23.4
+     - 18.7
+     - 1.12
+     - 4.12
+     - 4.12
+     - 77.2
+     - 24.5
      - 96
-     - 95
-     - 57.3
-     - 5.02
+     - 109
+     - 56.2
+     - 5.61
    * - ff_wcs
      - 40
      - 0.342
      - 8.8
-     - 25.6
-     - 0.77
-     - 5.73
-     - 6.65
-     - 73.7
-     - 20.3
+     - 22.8
+     - 0.76
+     - 5.77
+     - 5.92
+     - 74.8
+     - 21.6
      - 104
-     - 87
-     - 79.2
-     - 3.47
+     - 99
+     - 78.2
+     - 3.90
    * - ff_wcs
      - 70
      - 0.459
      - 19.8
-     - 25.6
-     - 0.77
-     - 7.74
-     - 9.01
-     - 71.9
-     - 17.8
+     - 22.8
+     - 0.76
+     - 7.79
+     - 8.02
+     - 73.8
+     - 19.1
      - 103
-     - 86
-     - 78.3
-     - 2.56
+     - 99
+     - 77.2
+     - 2.88
    * - ff_wcs
      - 100
      - 0.544
      - 37.0
-     - 25.6
-     - 0.77
-     - 9.21
-     - 10.73
-     - 70.3
-     - 16.3
+     - 22.8
+     - 0.76
+     - 9.27
+     - 9.57
+     - 72.7
+     - 17.5
      - 101
-     - 86
-     - 77.1
-     - 2.15
+     - 98
+     - 76.0
+     - 2.41
 
 With C_C at a tenth the phase margin must fall below 50 degrees by a clear margin (to 40 degrees
 or lower at the specification's corners), so that the planted fault is caught. The columns are
@@ -1640,33 +1640,33 @@ the three loads.
      - 70 mA (deg)
      - 100 mA (deg)
    * - tt
-     - 26.4
-     - 29.9
-     - 32.0
+     - 26.2
+     - 29.8
+     - 32.1
    * - slow
-     - 27.2
+     - 27.0
      - 31.3
-     - 34.8
+     - 35.0
    * - fast
-     - 24.1
+     - 24.0
      - 27.6
-     - 29.7
+     - 29.8
    * - slow_cold
-     - 31.1
-     - 34.7
+     - 30.8
+     - 34.6
      - 37.5
    * - fast_hot
-     - 17.4
-     - 21.0
-     - 24.2
+     - 17.5
+     - 21.2
+     - 24.5
    * - ss_bcs
-     - 20.8
-     - 23.9
-     - 26.5
+     - 20.7
+     - 24.0
+     - 26.7
    * - ff_wcs
-     - 35.1
-     - 38.5
-     - 40.3
+     - 35.0
+     - 38.7
+     - 40.8
 
 Headroom at X and G
 -------------------
@@ -1818,63 +1818,63 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 30.1
      - 1.094
      - 0.300
-     - 0.452
-     - 0.382
-     - 0.974
+     - 0.453
+     - 0.384
+     - 0.976
      - 0.96
    * - slow
      - 25.8
      - 29.6
      - 0.944
      - 0.277
-     - 0.505
-     - 0.428
-     - 1.059
+     - 0.506
+     - 0.429
+     - 1.060
      - 0.38
    * - fast
      - 39.1
      - 24.8
      - 1.197
      - 0.327
-     - 0.370
-     - 0.313
-     - 0.849
+     - 0.371
+     - 0.314
+     - 0.850
      - 2.11
    * - slow_cold
      - 17.1
      - 38.3
      - 0.882
      - 0.485
-     - 0.298
-     - 0.252
-     - 0.852
+     - 0.299
+     - 0.253
+     - 0.853
      - 0.25
    * - fast_hot
      - 45.4
      - 16.2
      - 1.029
      - 0.133
-     - 0.556
-     - 0.471
-     - 1.031
+     - 0.557
+     - 0.472
+     - 1.032
      - 4.80
    * - ss_bcs
      - 20.6
      - 25.8
      - 0.874
      - 0.494
-     - 0.304
-     - 0.257
-     - 0.871
+     - 0.305
+     - 0.258
+     - 0.872
      - 0.28
    * - ff_wcs
      - 33.2
      - 35.8
      - 1.205
      - 0.318
-     - 0.362
-     - 0.306
-     - 0.827
+     - 0.363
+     - 0.307
+     - 0.828
      - 2.07
 
 For a start with the reference already up, VOUT lags the pass current by the load's time constant
@@ -1891,31 +1891,31 @@ late-reference startup row will run.
      - Pass current rise (mA/us)
    * - tt
      - 30 Ohm
-     - 5.2
+     - 5.9
      - 5.63
    * - slow
      - 30 Ohm
-     - 4.2
+     - 4.7
      - 3.05
    * - fast
      - 30 Ohm
-     - 7.1
+     - 7.9
      - 9.23
    * - slow_cold
      - 30 Ohm
-     - 2.9
+     - 3.3
      - 2.62
    * - fast_hot
      - 30 Ohm
-     - 8.7
+     - 9.7
      - 6.95
    * - ss_bcs
      - 30 Ohm
-     - 4.4
+     - 4.8
      - 3.81
    * - ff_wcs
      - 30 Ohm
-     - 4.7
+     - 5.2
      - 6.48
 
 Budgets
@@ -2126,7 +2126,7 @@ device-row primitive exists.
    * - pass array
      - 20,205
    * - C_C
-     - 5,451
+     - 6,019
    * - C_FF
      - 666
    * - C_R
@@ -2144,7 +2144,7 @@ device-row primitive exists.
    * - mirror under X
      - 765
    * - R_S
-     - 157
+     - 147
    * - R_CP
      - 219
    * - R_TH
@@ -2156,26 +2156,26 @@ device-row primitive exists.
    * - device rows
      - 9,066
 
-That is 45,519 um2 of blocks and 52,347 um2 with packing, against
+That is 46,076 um2 of blocks and 52,988 um2 with packing, against
 the 40,000 um2 stretch row, which is therefore not met. The changes below would save the
-figures given (packing included), and together they leave 46,213 um2.
+figures given (packing included), and together they leave 49,065 um2.
 
 .. list-table::
    :header-rows: 1
 
    * - Change
      - Saving (um2)
-   * - pass array at 1800 fingers, the least that hold 1.2 V at slow and 100 mA
-     - 2,239
    * - C_R at a third of the ramp current
      - 1,619
    * - packing and routing at 10 % instead of 15 %
-     - 2,276
+     - 2,304
 
 The rest would have to come from the device rows, the largest item that no limit fixes. They
 hold 1,141 um2 of gate inside 10,426 um2 with
-packing, so rings shared by all devices of a block would have to save 6,213 um2 of that.
-The figure waits for the device-row primitive.
+packing, so rings shared by all devices of a block would have to save 9,065 um2 of that,
+87 % of their area. We
+expect the stretch row to stay unmet unless a part of the plan changes. The figure for shared rings waits for the
+device-row primitive.
 
 Checks
 ------
@@ -2215,7 +2215,7 @@ printed and never fail it.
      - drawn fingers against those that carry 100 mA at slow with VOUT at 1.164 V
      - 2000 fingers
      - slow
-     - >= 1460
+     - >= 1620
      - pass
    * - dropout
      - dropout at 70 mA of the drawn array
@@ -2255,31 +2255,31 @@ printed and never fail it.
      - pass
    * - rs_pole
      - R_S against the capacitance at X
-     - 72.22 MHz
+     - 82.13 MHz
      - slow, 100 mA
      - >= 60
      - pass
    * - phase_margin
      - worst over every unity-gain crossing
-     - 67.15 deg
+     - 67.13 deg
      - fast_hot, 40 mA
      - >= 50
      - pass
    * - phase_margin_cc_tenth
      - with C_C at a tenth, at the specification's corners
-     - 34.84 deg
+     - 34.98 deg
      - slow, 100 mA
      - <= 40
      - pass
    * - psrr_10k
      - VIN to VOUT at 10 kHz, full small-signal model
-     - 50.52 dB
+     - 49.38 dB
      - slow, 100 mA
      - >= 46
      - pass
    * - load_step
      - dI / (2 pi f_u C_L) for 14.5 mA
-     - 6.655 mV
+     - 7.44 mV
      - slow, 40 mA
      - <= 10
      - pass
@@ -2339,7 +2339,7 @@ printed and never fail it.
      - pass
    * - detector_trip
      - rising trip of the VREF detector
-     - 0.5558 V
+     - 0.5573 V
      - fast_hot
      - <= 0.587
      - pass
@@ -2351,7 +2351,7 @@ printed and never fail it.
      - pass
    * - detector_tail
      - comparator tail's headroom at the rising trip
-     - 0.2915 V
+     - 0.2902 V
      - slow
      - >= 0
      - pass
@@ -2369,13 +2369,13 @@ printed and never fail it.
      - pass
    * - area
      - regulator area from the primitives with packing
-     - 5.235e+04 um2
+     - 5.299e+04 um2
      - all blocks
      - <= 4e+04
      - fail (stretch)
    * - gain_margin
      - worst over every -180 degree crossing
-     - 16.32 dB
+     - 17.52 dB
      - all loads
      - >= 10
      - pass (stretch)

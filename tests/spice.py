@@ -8,7 +8,8 @@ import subprocess
 
 from garprim import tech
 
-FAILED = re.compile(r"(?m)^\s*Error\b|simulation\(s\) aborted")
+# ngspice drops an instance line that it can't parse with only a warning
+FAILED = re.compile(r"(?m)^\s*Error\b|simulation\(s\) aborted|ignored!")
 
 
 def models():

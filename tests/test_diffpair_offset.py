@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 
 import spice
-from garprim import cells, tech
+from garprim import cells
 from values import VALUES, layout_figures
+from design.ldo.budgets import mismatch_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "diffpair.sp"
@@ -36,20 +37,6 @@ def agrees(bench, estimate):
 
 
 # Kit mismatch parameters
-
-
-def mismatch_parameters(model):
-    """delvto_mm, factuo_mm, dw_mm and dl_mm of a device from the kit's model file."""
-    path = Path(tech.pdk_root()) / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
-    text = path.read_text()
-    stem = "sg13g2_" + model.removeprefix("sg13_")
-    found = {}
-    for name in ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm"):
-        match = re.search(rf"(?mi)^\.param\s+{stem}_{name}\s*=\s*(\S+)", text)
-        if not match:
-            raise ValueError(f"{path} has no {stem}_{name}")
-        found[name] = float(match[1])
-    return found
 
 
 def pelgrom(params, id_over_gm):

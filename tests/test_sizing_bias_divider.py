@@ -114,8 +114,7 @@ def divider_deck(condition, params=divider.DIVIDER):
 
 def simulate(folder, name, deck, wanted):
     code, log = spice.run(folder, name, deck)
-    # ngspice drops an instance line that it can't parse with only a warning
-    if spice.failed(code, log) or "ignored!" in log:
+    if spice.failed(code, log):
         raise RuntimeError(f"ngspice failed on {deck.splitlines()[0]!r}:\n{log[-2000:]}")
     found = {}
     for key in wanted:

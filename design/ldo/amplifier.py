@@ -6,7 +6,6 @@ from design.ldo import kit, parts
 from design.ldo.parts import find
 
 VREF = 0.637
-SATURATION_MARGIN = 0.05
 
 
 @dataclass

@@ -5,7 +5,7 @@ import math
 
 from garprim import rppd
 
-from design.ldo import kit, parts, passives
+from design.ldo import divider, kit, parts
 
 TARGET_A = parts.BIAS_UA * 1e-6
 RB_WIDTH = 1.0
@@ -27,9 +27,7 @@ def rb_params(length):
 
 
 def rb_ohm(length, condition):
-    # the head legs add their squares to the drawn length
-    model_length, bends = rppd.segment_size(rb_params(length), 1)
-    return passives.rppd_ohm(RB_WIDTH, model_length, bends, condition)
+    return divider.segment_ohm(1, condition, rb_params(length))
 
 
 def root(function, low, high):

@@ -33,37 +33,37 @@ class Follower:
     @property
     def gain(self):
         """Low-frequency gain from X to G."""
-        p = self.points
-        one, two = p["MF1"], p["MF2"]
-        a11 = p["MF4"]["gds"] + one["gds"]
-        b = one["gm"] + one["gmb"] + one["gds"]
-        c = one["gds"] - two["gm"]
-        d = b + two["gds"] + p["MF3"]["gds"]
+        a11, b, c, d = node_terms(self.points)
         # vG / vX from the two node equations with vX driving MF1's gate
-        return one["gm"] * (a11 - c) / (a11 * d - b * c)
+        return self.points["MF1"]["gm"] * (a11 - c) / (a11 * d - b * c)
 
 
 def amps(name, unit_a):
     return find(name).units * unit_a
 
 
-def poles(points, gate_c, drain_c):
-    """The two natural frequencies of the follower loaded by gate_c, in Hz, and its damping."""
-    p = points
-    one, two = p["MF1"], p["MF2"]
-    a11 = p["MF4"]["gds"] + one["gds"]
+def node_terms(points):
+    """Conductance terms of the node equations at D1 and G."""
+    one, two = points["MF1"], points["MF2"]
+    a11 = points["MF4"]["gds"] + one["gds"]
     b = one["gm"] + one["gmb"] + one["gds"]
     c = one["gds"] - two["gm"]
-    d = b + two["gds"] + p["MF3"]["gds"]
+    d = b + two["gds"] + points["MF3"]["gds"]
+    return a11, b, c, d
+
+
+def poles(points, gate_c, drain_c):
+    """The two natural frequencies of the follower loaded by gate_c, in Hz, and its damping."""
+    a11, b, c, d = node_terms(points)
     roots = np.roots([drain_c * gate_c, a11 * gate_c + d * drain_c, a11 * d - b * c])
     natural = math.sqrt((a11 * d - b * c) / (drain_c * gate_c))
     damping = (a11 * gate_c + d * drain_c) / (2 * natural * drain_c * gate_c)
     return tuple(float(abs(root)) / (2 * math.pi) for root in roots), damping
 
 
-def evaluate(condition, unit_a, pass_point, vin=None, folder=None):
+def evaluate(condition, unit_a, pass_point, folder=None):
     """The follower holding G at pass_point.gate, with the pass device's gate capacitance."""
-    vin = condition.vin if vin is None else vin
+    vin = condition.vin
     gate = pass_point.gate
     first, sink = amps("MF1", unit_a), amps("MF3", unit_a)
     nodes = {"G": gate, "D1": vin - 0.5}

@@ -12,6 +12,8 @@ import tempfile
 
 import numpy as np
 
+from garprim import tech
+
 from design.ldo import spec
 
 KIT = "ihp-sg13g2"
@@ -45,6 +47,7 @@ class Condition:
 def corners():
     return tuple(Condition(*entry) for entry in spec.corners(spec.load()))
 
+
 # The crossings of the plan. The passives crossings take the transistor
 # corner's temperature and supply; slow and cold with fast passives is the
 # case where a bias set by VGS/R would be worst (design review, finding 3).
@@ -53,8 +56,7 @@ CROSSINGS = (
     Condition("fast_hot", "ff", "bcs", 1.35, 85.0),
     Condition("ss_bcs", "ss", "bcs", 1.35, -40.0),
     Condition("ff_wcs", "ff", "wcs", 1.6, -40.0),
-)
-
+    )
 
 
 def __getattr__(name):
@@ -66,15 +68,12 @@ def __getattr__(name):
         return {condition.name: condition for condition in corners() + CROSSINGS}
     raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
+
 MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib")
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = Path(root) / KIT
-    if not path.is_dir():
-        raise FileNotFoundError(f"{KIT} kit not found under PDK_ROOT={root}")
-    return path
+    return Path(tech.pdk_root())
 
 
 def models():

@@ -264,8 +264,10 @@ figures given (packing included), and together they leave {area_text(left)} um2.
 {table(["Change", "Saving (um2)"], savings)}
 The rest would have to come from the device rows, the largest item that no limit fixes. They
 hold {area_text(gate)} um2 of gate inside {area_text(area['primitives_um2']['device rows'] * area['packing'])} um2 with
-packing, so rings shared by all devices of a block would have to save {area_text(left - 40000.0)} um2 of that.
-The figure waits for the device-row primitive.
+packing, so rings shared by all devices of a block would have to save {area_text(left - 40000.0)} um2 of that,
+{fixed(100 * (left - 40000.0) / (area['primitives_um2']['device rows'] * area['packing']), 0)} % of their area. We
+expect the stretch row to stay unmet unless a part of the plan changes. The figure for shared rings waits for the
+device-row primitive.
 """
 
 

@@ -11,7 +11,6 @@ FINGER_W = 10.0
 FINGER_L = 0.4
 WIRING_OHM = 0.2            # source and drain wiring together, split evenly
 LOADS_A = (0.04, 0.07, 0.1)
-GATE_FLOOR = 0.15           # the gate level the plan allows the driver to reach
 
 
 def device(fingers):
@@ -37,9 +36,9 @@ class Point:
         return self.gm / divisor, self.gds / divisor
 
 
-def table(condition, fingers, vout, vin=None, folder=None):
-    """Operating points at LOADS_A with VOUT held at vout and VIN at the condition's (or vin)."""
-    vin = condition.vin if vin is None else vin
+def table(condition, fingers, vout, folder=None):
+    """Operating points at LOADS_A with VOUT held at vout and VIN at the condition's."""
+    vin = condition.vin
     half = WIRING_OHM / 2
     entries = {f"load{index}": (device(fingers), vin - vout - WIRING_OHM * load, half * load, load)
                for index, load in enumerate(LOADS_A)}
@@ -69,7 +68,7 @@ def currents(condition, counts, gate, vout, vin, folder=None):
     return {count: kit.printed(log, f"i{count}") for count in counts}
 
 
-def minimum_fingers(condition, load, vout, gate=GATE_FLOOR, counts=range(1000, 2401, 20), folder=None):
+def minimum_fingers(condition, load, vout, gate, counts=range(1000, 2401, 20), folder=None):
     """Smallest finger count that carries load with VOUT at vout and the gate at its floor."""
     found = currents(condition, list(counts), gate, vout, condition.vin, folder)
     enough = [count for count, amps in found.items() if amps >= load]

@@ -7,10 +7,6 @@ from design.ldo import kit
 TNOM = 27.0
 
 
-def _number(text):
-    return float(re.sub(r"(?i)u$", "e-6", text))
-
-
 def section_params(path, section):
     """The .param values of one .LIB section of a corner file."""
     text = path.read_text() if path.is_file() else None

@@ -16,12 +16,11 @@ import sys
 
 import numpy as np
 
-from garprim import capmim, cells, rppd, tech
+from garprim import capmim, cells, tech
 
-from design.ldo import (amplifier, bias, budgets, checks, compensation, divider, kit, loop, note,
-                        passdevice, passives, softstart, spec, study)
+from design.ldo import (bias, budgets, checks, compensation, divider, kit, loop, note, parts, passdevice,
+                        softstart, spec, study)
 from design.ldo.parts import find
-from design.ldo import parts
 
 ROOT = Path(__file__).resolve().parents[2]
 JSON_PATH = ROOT / "design" / "ldo" / "sizing.json"
@@ -48,16 +47,6 @@ def serpentine_units(ohm, condition):
     while compensation.serpentine_ohm(units, condition) < ohm:
         units += 1
     return units
-
-
-def serpentine(units):
-    """The rppd string that draws a serpentine resistor, in segments of at most the primitive's limit."""
-    segments = []
-    while units > 0:
-        segments.append(min(units, rppd.SEGMENT_UNITS_MAX))
-        units -= segments[-1]
-    return rppd.Params(w=compensation.RS_UNIT.w, l=compensation.RS_UNIT.l, segments=tuple(segments),
-                       taps=(("A", 0), ("B", len(segments))))
 
 
 def other_ends(condition):
@@ -100,11 +89,7 @@ def run(workers):
     unit_tt = bias.core(tt, bias.rb_ohm(rb_length, tt))
     rcp_units = serpentine_units(parts.FOLD_DROP_V / (find("MB12").units * unit_tt.current), tt)
 
-    # pass device
-    floor_fingers, _ = passdevice.minimum_fingers(slow, 0.1, window[0])
-    regulating_fingers, _ = passdevice.minimum_fingers(slow, 0.1, vout)
     fingers = study.FINGERS
-
     jobs = [(condition, rb_length, rcp_units, fingers, vout) for condition in kit.CONDITIONS.values()]
     ends = [(condition, rb_length, rcp_units, fingers, vout)
             for corner in kit.CORNERS for condition in other_ends(corner)]
@@ -112,8 +97,13 @@ def run(workers):
     own = {result["condition"].name: result for result in results[:len(jobs)]}
     at_ends = {result["condition"].name: result for result in results[len(jobs):]}
 
+    # fingers that carry 100 mA at slow with the gate at the follower's floor there
+    gate = max(follower.floor for follower in own["slow"]["followers"])
+    floor_fingers, _ = passdevice.minimum_fingers(slow, 0.1, window[0], gate)
+    regulating_fingers, _ = passdevice.minimum_fingers(slow, 0.1, vout, gate)
+
     # compensation from the specification's corners
-    rs_units, cc_units, _ = study.size_compensation([own[name] for name in corners])
+    rs_units, cc_units = study.size_compensation([own[name] for name in corners])
     cc_params = compensation.cc_params(cc_units)
     fb_stage = study.stage(own["tt"], 0, rs_units, cc_params)
     ff_params = smallest_array(fb_stage.fb_c * fb_stage.rf2 / fb_stage.rf1)
@@ -219,50 +209,50 @@ def sizes_table(sizes, tt):
         table.append({"name": part.name, "block": part.block, "model": device.model, "w_um": device.w,
                       "l_um": device.l, "fingers": device.fingers, "current_ua": part.units * parts.BIAS_UA,
                       "reason": part.reason})
-    cc, ff, ramp, detect = sizes["cc"], sizes["ff"], sizes["ramp"], sizes["detect"]
+
+    def mim(name, params, reason):
+        return {"name": name, "kind": "cap_cmim", "size": f"{params.rows} x {params.columns} units of {params.w:g} um",
+                "value": f"{compensation.cc_farad(params, 'typ') * 1e12:.3f} pF", "reason": reason}
+
+    def kilohm(units, places):
+        return f"{compensation.serpentine_ohm(units, condition) / 1e3:.{places}f}"
+
     passive = [
         {"name": "R_B", "kind": "rppd", "size": f"1 um by {sizes['rb_length_um']:g} um",
          "value": f"{bias.rb_ohm(sizes['rb_length_um'], condition) / 1e3:.2f} kOhm",
          "reason": "one bias unit, 5 uA, at tt"},
         {"name": "R_CP", "kind": "rppd", "size": f"{sizes['rcp_units']} units of 0.5 um by 10 um",
-         "value": f"{compensation.serpentine_ohm(sizes['rcp_units'], condition) / 1e3:.1f} kOhm",
+         "value": f"{kilohm(sizes['rcp_units'], 1)} kOhm",
          "reason": f"{parts.FOLD_DROP_V:g} V across the folding sources at tt"},
         {"name": "R_S", "kind": "rppd", "size": f"{sizes['rs_units']} units of 0.5 um by 10 um",
-         "value": f"{compensation.serpentine_ohm(sizes['rs_units'], condition) / 1e3:.1f} kOhm",
+         "value": f"{kilohm(sizes['rs_units'], 1)} kOhm",
          "reason": "A_mid for a load step of 8 mV at the lowest f_u"},
-        {"name": "C_C", "kind": "cap_cmim", "size": f"{cc.rows} x {cc.columns} units of {cc.w:g} um",
-         "value": f"{compensation.cc_farad(cc, 'typ') * 1e12:.3f} pF",
-         "reason": "zero at a quarter of the lowest f_u"},
-        {"name": "C_FF", "kind": "cap_cmim", "size": f"{ff.rows} x {ff.columns} units of {ff.w:g} um",
-         "value": f"{compensation.cc_farad(ff, 'typ') * 1e12:.3f} pF",
-         "reason": "across RF1, so FB's capacitance puts no pole in the loop"},
-        {"name": "C_R", "kind": "cap_cmim", "size": f"{ramp.rows} x {ramp.columns} units of {ramp.w:g} um",
-         "value": f"{compensation.cc_farad(ramp, 'typ') * 1e12:.3f} pF",
-         "reason": f"the floor's release in {RAMP_AT_TT_S * 1e6:g} us at tt"},
+        mim("C_C", sizes["cc"], "zero at a quarter of the lowest f_u"),
+        mim("C_FF", sizes["ff"], "across RF1, so FB's capacitance puts no pole in the loop"),
+        mim("C_R", sizes["ramp"], f"the floor's release in {RAMP_AT_TT_S * 1e6:g} us at tt"),
         {"name": "R_TH", "kind": "rppd", "size": f"{sizes['rth_units'][0]} and {sizes['rth_units'][1]} units",
-         "value": f"{compensation.serpentine_ohm(sizes['rth_units'][0], condition) / 1e3:.0f} and "
-                  f"{compensation.serpentine_ohm(sizes['rth_units'][1], condition) / 1e3:.0f} kOhm",
+         "value": f"{kilohm(sizes['rth_units'][0], 0)} and {kilohm(sizes['rth_units'][1], 0)} kOhm",
          "reason": "the detector's falling and rising thresholds"},
         {"name": "R_DET", "kind": "rppd", "size": f"{sizes['rdet_units']} units",
-         "value": f"{compensation.serpentine_ohm(sizes['rdet_units'], condition) / 1e3:.0f} kOhm",
-         "reason": "the detector's own filter, 10 ns with C_DET"},
-        {"name": "C_DET", "kind": "cap_cmim", "size": f"{detect.rows} x {detect.columns} units of {detect.w:g} um",
-         "value": f"{compensation.cc_farad(detect, 'typ') * 1e12:.3f} pF", "reason": "the detector's own filter"},
+         "value": f"{kilohm(sizes['rdet_units'], 0)} kOhm", "reason": "the detector's own filter, 10 ns with C_DET"},
+        mim("C_DET", sizes["detect"], "the detector's own filter"),
     ]
     return {"devices": table, "passives": passive}
 
 
 def loop_row(entry, result):
     stage, margins = entry["stage"], entry["margins"]
-    follower = result["followers"][[e.load for e in result["pass"]].index(entry["load_a"])]
-    gm_pass, gds_pass = result["pass"][[e.load for e in result["pass"]].index(entry["load_a"])].composite()
+    index = [point.load for point in result["pass"]].index(entry["load_a"])
+    follower = result["followers"][index]
+    gm_pass, gds_pass = result["pass"][index].composite()
     a_mid = stage.gm_ea * stage.r_s
     zero = 1 / (2 * math.pi * stage.r_s * stage.c_c)
     return {
         "load_ma": 1e3 * entry["load_a"], "gm_pass_s": gm_pass, "gds_pass_s": gds_pass,
         "output_pole_khz": (gds_pass + 1 / (stage.rf1 + stage.rf2)) / (2 * math.pi * loop.LOAD_C) / 1e3,
         "beta": stage.rf2 / (stage.rf1 + stage.rf2), "a_mid": a_mid, "zero_mhz": zero / 1e6,
-        "plan_unity_mhz": compensation.plan_unity_hz(gm_pass, follower.gain, a_mid) / 1e6,
+        "plan_unity_mhz": compensation.plan_unity_hz(stage.rf2 / (stage.rf1 + stage.rf2), gm_pass, follower.gain,
+                                                     a_mid) / 1e6,
         "unity_mhz": margins.unity_hz / 1e6, "crossings": len(margins.crossings_hz),
         "phase_margin_deg": margins.phase_margin, "gain_margin_db": margins.gain_margin_db,
         "gate_pole_mhz": follower.gate_pole_hz / 1e6,
@@ -365,6 +355,7 @@ def stress_rows(own, soft):
 
 
 def area_rows(sizes):
+    serpentine = compensation.serpentine
     serpentines = {"R_S": serpentine(sizes["rs_units"]), "R_CP": serpentine(sizes["rcp_units"]),
                    "R_TH": serpentine(sum(sizes["rth_units"])), "R_DET": serpentine(sizes["rdet_units"]),
                    "R_B": bias.rb_params(sizes["rb_length_um"])}
@@ -384,7 +375,8 @@ def area_rows(sizes):
         "packing and routing at 10 % instead of 15 %": blocks * (budgets.PACKING - 1.10),
     }
     return {"primitives_um2": found, "blocks_um2": blocks, "packing": budgets.PACKING,
-            "total_um2": blocks * budgets.PACKING, "savings_um2": savings}
+            "total_um2": blocks * budgets.PACKING,
+            "savings_um2": {change: saving for change, saving in savings.items() if saving > 0}}
 
 
 def startup_rows(own, loops, soft):

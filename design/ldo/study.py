@@ -1,13 +1,11 @@
 """The regulator study at every condition: operating points, then compensation, then the loop."""
 
 from concurrent.futures import ProcessPoolExecutor
-import dataclasses
 import math
 
 from garprim import cells
 
-from design.ldo import amplifier, bias, compensation, divider, driver, kit, loop, passdevice, passives
-from design.ldo.parts import find
+from design.ldo import amplifier, bias, compensation, divider, driver, loop, passdevice, passives
 
 FINGERS = cells.CELLS["passarray_20mm"].fingers
 INPUT_ENDS = (1.35, 1.6)
@@ -32,7 +30,7 @@ def run_jobs(jobs, workers):
         return list(pool.map(at_condition, jobs))
 
 
-def stage(result, index, rs_units, cc_params, ff_c=0.0, cc_scale=1.0, fingers=None):
+def stage(result, index, rs_units, cc_params, ff_c=0.0, cc_scale=1.0):
     """The loop's small-signal values at one condition and load."""
     condition = result["condition"]
     amp, follower, entry = result["amplifiers"][index], result["followers"][index], result["pass"][index]
@@ -63,14 +61,13 @@ def stage(result, index, rs_units, cc_params, ff_c=0.0, cc_scale=1.0, fingers=No
 def size_compensation(results):
     """R_S in rppd units and C_C in MIM units from the plan's f_u and zero rules."""
     needed = compensation.needed_unity_hz()
-    tt = next(result for result in results if result["condition"].name == "tt")
-    base = compensation.serpentine_ohm(1, tt["condition"])
     units = 1
     for result in results:
         condition = result["condition"]
+        feedback = compensation.beta(condition)
         for amp, follower, entry in zip(result["amplifiers"], result["followers"], result["pass"]):
             gm_pass, _ = entry.composite()
-            a_mid = needed * 2 * math.pi * loop.LOAD_C / (compensation.BETA * gm_pass * follower.gain)
+            a_mid = needed * 2 * math.pi * loop.LOAD_C / (feedback * gm_pass * follower.gain)
             ohm = a_mid / amp.gm
             while compensation.serpentine_ohm(units, condition) < ohm:
                 units += 1
@@ -78,13 +75,14 @@ def size_compensation(results):
     for result in results:
         condition = result["condition"]
         r_s = compensation.serpentine_ohm(units, condition)
+        feedback = compensation.beta(condition)
         for amp, follower, entry in zip(result["amplifiers"], result["followers"], result["pass"]):
             gm_pass, _ = entry.composite()
-            unity = compensation.plan_unity_hz(gm_pass, follower.gain, amp.gm * r_s)
+            unity = compensation.plan_unity_hz(feedback, gm_pass, follower.gain, amp.gm * r_s)
             farad = compensation.ZERO_RATIO / (2 * math.pi * r_s * unity)
             while compensation.cc_farad(compensation.cc_params(cc_units), condition.passives) < farad:
                 cc_units += 1
-    return units, cc_units, base
+    return units, cc_units
 
 
 def loop_figures(result, rs_units, cc_params, **options):

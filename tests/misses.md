@@ -29,8 +29,8 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | hv ring ThickGateOx gap | In an hv n-well cell the gap between the n-well ring's ThickGateOx and the p+ ring's is 0.88 um against 0.86 um for TGO.e. It is set by `guardring.PTAP_GAP`, is the same at every ring width, and holds with 0.02 um to spare. | open |
 | ring check: a ring without pSD | `tests/test_ringcell.py` removes the p+ ring's Activ and the ring check fails it. A ring with its Activ but without pSD is not tried. | open |
 | sizing: the soft start at the crossings | The floor's release is checked against 20 us to 40 us at tt, slow and fast only, where the plan asks for it. At the crossings it comes to 16.2 us (fast_hot) and 38.3 us (slow_cold), so at fast and hot the floor falls faster than the band, and no check sees it. Figures from `make sizing`. | open until the crossing runs (`unbuilt:study/crossings`) |
-| sizing: C_C at a tenth at the crossings | `phase_margin_cc_tenth` holds 40 degrees at the specification's corners, where the planted fault runs. At the ff_wcs crossing the margin with C_C at a tenth is 40.3 degrees, so a fault run there would fail the 50 degree row by less than at the corners. | open |
+| sizing: C_C at a tenth at the crossings | `phase_margin_cc_tenth` holds 40 degrees at the specification's corners, where the planted fault runs. At the ff_wcs crossing the margin with C_C at a tenth is 40.8 degrees, so a fault run there would fail the 50 degree row by less than at the corners. | open |
 | sizing: what the study estimates | The junction capacitances are taken at zero bias, each inner node carries a 5 fF wiring allowance, the boosters' and the detector's logic are estimated from single devices, the bias core takes MB3 and MB4 as an exact copy (about 1 % low at fast against an operating point of the cell), and the single devices' areas come from one ring cell each. The loop model puts all of the follower's gate capacitance between G and VIN, although MF3's drain and MF1's source junction (tens of fF against about 25 pF at the pass gate) go to VSS. | open until the regulator's block benches |
 | sizing: slew at the corners only | The follower's sink is checked against the 60 mV in 30 ns need at tt, slow and fast. At the crossings it is tabulated but not checked. | open until the crossing runs |
 | sizing: detector trip spread | The detector's threshold is a bias current in an rppd string, so it follows the bias's temperature law: the rising trip runs from 0.30 V (slow_cold) to 0.56 V (fast_hot) for 0.45 V at tt. The upper end is held below VREF less 50 mV by a check; a low trip only releases the hold earlier, which no check judges. | open until the detector bench |
-| sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the phase margin with ngspice within 5 degrees. Its planted case, C_C halved, moves the margin by 6.2 degrees, so the tolerance catches it with about 1 degree to spare. | open |
+| sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the phase margin with ngspice within 5 degrees. Its planted case, C_C halved, puts the study's margin at 64.3 degrees against ngspice's 71.2 degrees at tt and 70 mA, 6.9 degrees apart, so the tolerance catches it with about 2 degrees to spare. | open |
