@@ -1,5 +1,6 @@
-"""Rectangles of a garprim cell as klayout regions, in nm."""
+"""Rectangles of a garprim cell as klayout regions in nm, and checks that every primitive's tests share."""
 
+import pytest
 import klayout.db as kdb
 
 
@@ -24,3 +25,23 @@ def narrow_rectangles(cell):
 
 def point(x, y):
     return kdb.Region(kdb.Box(nm(x) - 1, nm(y) - 1, nm(x) + 1, nm(y) + 1))
+
+
+def narrow_in_sets(build, sets):
+    """narrow_rectangles of every set that is meant to build, each named by its case."""
+    found = []
+    for case, params, expected in sets:
+        if expected == "built":
+            found += [f"{case}: {text}" for text in narrow_rectangles(build("cell", params))]
+    return found
+
+
+def assert_refused_and_nothing_written(name, params, folder):
+    """Both views of an illegal set raise ValueError and leave the folder empty."""
+    from garprim import build
+
+    with pytest.raises(ValueError):
+        build.layout(name, params, str(folder))
+    with pytest.raises(ValueError):
+        build.schematic(name, params, str(folder / "x"), str(folder))
+    assert list(folder.iterdir()) == []

@@ -11,7 +11,7 @@ import spice
 from cases.capmim_sets import SETS
 from garprim import build, capmim, cells, ringcheck, tech
 from garprim.capmim import Params
-from shapes import narrow_rectangles, nm, point, region
+from shapes import assert_refused_and_nothing_written, narrow_in_sets, nm, point, region
 from values import VALUES, layout_figures
 
 M = tech.Magic
@@ -138,10 +138,7 @@ def test_ring_closed_around_the_array(params):
 
 
 def test_no_rectangle_below_its_minimum_width():
-    found = []
-    for case, params, expected in SETS:
-        if expected == "built":
-            found += [f"{case}: {text}" for text in narrow_rectangles(capmim.build("cap", params))]
+    found = narrow_in_sets(capmim.build, SETS)
     assert found == [], found[:4]
 
 
@@ -304,11 +301,7 @@ def test_fixed_sets_are_refused_or_drawn(name, params, expected):
 
 def test_illegal_parameters_write_nothing(tmp_path):
     bad = dataclasses.replace(SMALL, w=1.0)
-    with pytest.raises(ValueError):
-        build.layout("cap", bad, str(tmp_path))
-    with pytest.raises(ValueError):
-        build.schematic("cap", bad, str(tmp_path / "x"), str(tmp_path))
-    assert list(tmp_path.iterdir()) == []
+    assert_refused_and_nothing_written("cap", bad, tmp_path)
 
 
 # Bench deck

@@ -8,7 +8,7 @@ import pytest
 from cases.diffpair_sets import SETS
 from garprim import build, cells, diffpair, tech
 from garprim.diffpair import Params
-from shapes import narrow_rectangles
+from shapes import assert_refused_and_nothing_written, narrow_in_sets
 
 M = tech.Magic
 R = tech.RULES
@@ -283,20 +283,13 @@ def test_fixed_sets_are_refused_or_drawn(name, params, expected):
 
 
 def test_no_rectangle_below_its_minimum_width():
-    found = []
-    for case, params, expected in SETS:
-        if expected == "built":
-            found += [f"{case}: {text}" for text in narrow_rectangles(diffpair.build("pair", params))]
+    found = narrow_in_sets(diffpair.build, SETS)
     assert found == [], found[:4]
 
 
 def test_illegal_parameters_write_nothing(tmp_path):
     bad = dataclasses.replace(SMALL_N, units=3)
-    with pytest.raises(ValueError):
-        build.layout("pair", bad, str(tmp_path))
-    with pytest.raises(ValueError):
-        build.schematic("pair", bad, str(tmp_path / "x"), str(tmp_path))
-    assert list(tmp_path.iterdir()) == []
+    assert_refused_and_nothing_written("pair", bad, tmp_path)
 
 
 # Views

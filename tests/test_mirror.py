@@ -7,7 +7,7 @@ import pytest
 from cases.mirror_sets import SETS
 from garprim import build, mirror, tech
 from garprim.mirror import Params
-from shapes import narrow_rectangles
+from shapes import assert_refused_and_nothing_written, narrow_in_sets
 
 M = tech.Magic
 SMALL_N = Params(model="sg13_lv_nmos", w=1.0, l=0.5, ref=1, out=2, cw=1.0, cl=0.3)
@@ -219,20 +219,13 @@ def test_fixed_sets_are_refused_or_drawn(name, params, expected):
 
 
 def test_no_rectangle_below_its_minimum_width():
-    found = []
-    for case, params, expected in SETS:
-        if expected == "built":
-            found += [f"{case}: {text}" for text in narrow_rectangles(mirror.build("mirror", params))]
+    found = narrow_in_sets(mirror.build, SETS)
     assert found == [], found[:4]
 
 
 def test_illegal_parameters_write_nothing(tmp_path):
     bad = dataclasses.replace(SMALL_N, l=0.1)
-    with pytest.raises(ValueError):
-        build.layout("mirror", bad, str(tmp_path))
-    with pytest.raises(ValueError):
-        build.schematic("mirror", bad, str(tmp_path / "x"), str(tmp_path))
-    assert list(tmp_path.iterdir()) == []
+    assert_refused_and_nothing_written("mirror", bad, tmp_path)
 
 
 # Views

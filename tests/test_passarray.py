@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from cases.passarray_sets import SETS
-from shapes import narrow_rectangles
+from shapes import assert_refused_and_nothing_written, narrow_rectangles
 from garprim import build, cells, passarray, tech
 from garprim.layout import box, cut_count
 from garprim.passarray import Params
@@ -215,11 +215,7 @@ def test_just_inside_limits_builds():
 
 
 def test_illegal_parameters_write_nothing(tmp_path):
-    with pytest.raises(ValueError):
-        build.layout("array", Params(w=5.0, l=0.3, fingers=8, rows=2), str(tmp_path))
-    with pytest.raises(ValueError):
-        build.schematic("array", Params(w=5.0, l=0.3, fingers=8, rows=2), str(tmp_path / "x"), str(tmp_path))
-    assert list(tmp_path.iterdir()) == []
+    assert_refused_and_nothing_written("array", Params(w=5.0, l=0.3, fingers=8, rows=2), tmp_path)
 
 
 # Views agree

@@ -7,7 +7,7 @@ import pytest
 from cases.ringcell_sets import SETS
 from garprim import build, cells, guardring, ringcell, ringcheck, tech
 from garprim.ringcell import Params
-from shapes import narrow_rectangles, nm, point, region
+from shapes import assert_refused_and_nothing_written, narrow_rectangles, nm, point, region
 
 M = tech.Magic
 R = tech.RULES
@@ -273,11 +273,7 @@ def test_no_rectangle_below_its_minimum_width():
 
 def test_illegal_parameters_write_nothing(tmp_path):
     bad = dataclasses.replace(SMALL_N, kind="nwell")
-    with pytest.raises(ValueError):
-        build.layout("ring", bad, str(tmp_path))
-    with pytest.raises(ValueError):
-        build.schematic("ring", bad, str(tmp_path / "x"), str(tmp_path))
-    assert list(tmp_path.iterdir()) == []
+    assert_refused_and_nothing_written("ring", bad, tmp_path)
 
 
 # Views

@@ -7,7 +7,7 @@ import pytest
 from cases.rppd_sets import SETS
 from garprim import build, cells, rppd, tech
 from garprim.rppd import Params
-from shapes import nm, point, region
+from shapes import assert_refused_and_nothing_written, nm, point, region
 
 M = tech.Magic
 R = tech.RULES
@@ -297,11 +297,7 @@ def test_no_rectangle_below_its_minimum_width():
 
 def test_illegal_parameters_write_nothing(tmp_path):
     bad = Params(w=0.4)
-    with pytest.raises(ValueError):
-        build.layout("string", bad, str(tmp_path))
-    with pytest.raises(ValueError):
-        build.schematic("string", bad, str(tmp_path / "x"), str(tmp_path))
-    assert list(tmp_path.iterdir()) == []
+    assert_refused_and_nothing_written("string", bad, tmp_path)
 
 
 # Views and EXTBlock
