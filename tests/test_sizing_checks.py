@@ -407,7 +407,7 @@ def test_main_exits_2_on_garbled_limits(tmp_path, monkeypatch, capsys, committed
 
 
 def test_command_exits_2_on_garbled_limits(tmp_path):
-    # kit.py reads the limits as it is imported, so the whole command must be run
+    # the whole command, imports included, so a limits file read outside main() would show here
     script = ("import runpy, sys\n"
               "from design.ldo import spec\n"
               "real_load = spec.load\n"
