@@ -41,6 +41,7 @@ Vsweep sweep vss 0.6
 .nodeset v(in_sink)=0.5
 
 .control
+set num_threads=1
 op
 let top = v(vdd)
 set top = "$&top"

@@ -6,6 +6,7 @@ Vss vss 0 0
 Iload vout 0 100m
 
 .control
+set num_threads=1
 op
 let ron = (v(vin) - v(vout)) / 0.1
 echo "ron_ohm = $&ron"

@@ -12,6 +12,7 @@ Va a vss 0.637
 Vb b vss 0
 
 .control
+set num_threads=1
 op
 let drawn = 38 / 43
 let ratio = (v(vsense) - v(fb)) / (v(fb) - v(vss))

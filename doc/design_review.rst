@@ -5,11 +5,11 @@ The plan's review found eight cases in which the library or the regulator, as
 planned, would fail or would let a fault pass unseen. The table below gives
 each case with the fix we made and the test or sign-off run that covers it.
 
-So far the library core and every primitive of the first release but the
-device row are built: the guard rings, the pass array, the cascoded mirror,
-the common-centroid pair, the MIM array, the rppd string and our own ring
-check. The regulator's sizing study is done as well (``doc/ldo_sizing.rst``).
-The runs made are the sign-off of the fifteen primitive cells (drc, lvs, pex,
+So far the library core and every primitive of the first release are built:
+the guard rings, the pass array, the cascoded mirror, the common-centroid
+pair, the MIM array, the rppd string, the device row and our own ring check.
+The regulator's sizing study is done as well (``doc/ldo_sizing.rst``). The
+runs made are the sign-off of the nineteen primitive cells (drc, lvs, pex,
 the bench of every primitive row and the guard-ring fault), ``make
 ringcheck``, ``make sizing`` and the pytest suite. Every sizing figure quoted
 below comes from ``make sizing``. The regulator itself is not built, so many
@@ -299,7 +299,7 @@ pending row.
        52,988 um2 with 15 % for packing and routing, so the stretch row is
        not met. Its note names what would save most: C_R at a third of the
        ramp current, 10 % for packing, and rings shared by the single
-       devices of a block, which waits for the device-row primitive. The
+       devices of a block, which waits for the blocks' layout. The
        first two save 3,922 um2 and leave 49,065 um2, so the shared rings
        would have to save the other 9,065 um2, 87 % of the 10,426 um2 that
        the device rows take with packing. We expect the row to stay unmet.

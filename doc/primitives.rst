@@ -6,9 +6,9 @@ set of parameters and writes its xschem symbol and schematic from the same
 set, so the layout and the netlist can't drift apart. ``check()`` refuses a
 parameter set that the module can't draw, and names the parameter and the
 limit. Every MOS finger stays inside the kit's device range (at most 10 um
-wide and 10 um long). Every primitive sits inside a p+ tap ring on VSS, and
-every PMOS also inside an n-well ring, and ``garprim.ringcheck`` checks both,
-and the end dummies, on the GDS.
+wide and 10 um long). Every primitive sits inside a p+ tap ring on VSS (on B
+for a device row's NMOS), and every PMOS also inside an n-well ring, and
+``garprim.ringcheck`` checks both, and the end dummies, on the GDS.
 
 The signed-off instances are listed in ``garprim/cells.py``. Unless a figure
 says otherwise, it comes from ``signoff run signoff/garprim.toml`` on
@@ -235,6 +235,91 @@ every run, and those read low: scratch runs of 300 samples
 (``signoff sim --samples 300``) gave 1.18 mV and 1.46 mV, within 6 % of the
 estimates. At tt the EA pair has a gm of 0.31 mS at 16 uA a side, and its tail
 sits at 0.32 V to 0.33 V over the corners (scratch ``signoff sim`` runs).
+
+Device row
+----------
+
+``mos.py`` draws one device of any of the four kit MOS types in one row,
+for the regulator's follower, boosters, bias devices and switches, which
+neither the mirror nor the pair fits. The fingers share diffusion with
+sources and drains alternating. Every source stripe drops on Metal1 to a
+source bus on Metal2 just below the row, and every drain stripe runs past it
+to a drain bus below that. The gates join on a poly bar above the row with a
+contacted Metal1 strap along its length. One or more dummy fingers at each
+end have their gates contacted beside the bar and tied on Metal1 to the
+source region outside them. An NMOS row sits in a p+ tap ring, and a PMOS row
+in an n-well ring inside a p+ tap ring.
+
+An odd finger count is allowed, and then one end of the row is a drain. The
+dummy beside it still has its gate on the source beyond it, so it is an off
+device from D to S, and the schematic holds it as a device of its own (MD2)
+so that lvs compares it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``model``
+     - sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos
+   * - ``w``, ``l``
+     - finger width (0.30 um to 10 um) and length (the kit's minimum for the
+       model to 10 um)
+   * - ``fingers``
+     - active fingers, 1 to 64
+   * - ``dummies``
+     - dummy fingers at each end, 1 to 4
+   * - ``current_ua``
+     - design drain current, for the straps
+
+The straps follow the electromigration limits at 105 C in the SG13G2 Process
+Specification, section 2.15. A region between two fingers carries two
+fingers' share of the design current. Its Metal1 stripe widens from 0.26 um
+once that share passes the 0.36 mA of a narrow line, and ``check()`` refuses
+the set when the stripe no longer fits between its neighbours (for example
+above 1,400 uA for 4 fingers at l = 0.5 um) or when the contacts across the
+finger (0.3 mA each) can't carry it. The buses grow from 0.30 um at 2 mA an
+um, and a bus grows by one Via1 row at a time until every stripe's landing
+carries its region.
+
+The ports are D, G and S on metal, and B, the ring that holds the bulk. A
+PMOS row also has VSS, its outer p+ ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device, fingers, design current
+     - Area
+     - Current against a bare device at tt, slow, fast (own row
+       ``mos_current``, 0.95 to 1.05)
+   * - ``mos_lvn``
+     - sg13_lv_nmos, 4 of 2 by 0.5 um, 20 uA
+     - 65.2 um2
+     - 0.985, 0.989, 0.979
+   * - ``mos_lvp``
+     - sg13_lv_pmos, 4 of 4 by 0.5 um, 40 uA
+     - 151.5 um2
+     - 0.994, 0.995, 0.992
+   * - ``mos_hvn``
+     - sg13_hv_nmos, 8 of 5 by 0.5 um, 70 uA
+     - 139.9 um2
+     - 0.980, 0.985, 0.973
+   * - ``mos_hvp``
+     - sg13_hv_pmos, 2 of 10 by 1 um, 30 uA
+     - 273.5 um2
+     - 0.998, 0.998, 0.997
+
+The areas and ratios come from ``signoff run signoff/garprim.toml`` on
+2026-12-23 at the change that added the device row. The bench
+(``benches/mos.sp``) holds each extracted row and a bare kit device
+of the same W, L and ng at the same terminal voltages, |VGS| = |VDS| of 0.9 V
+for lv and 1.3 V for hv with source and bulk joined, and prints the ratio of
+the two drain currents. The rows carry 0.93 mA (mos_lvn) to 2.3 mA (mos_hvn)
+at tt there, well above their design currents, so the ratio shows the
+wiring's drop at its largest. On the schematic netlist the bench reads 945.5 uA
+for mos_lvn at tt, four times one finger's 236.4 uA from an ngspice operating
+point of the bare device (``tests/test_mos_current.py``).
 
 MIM capacitor array
 -------------------

@@ -1,6 +1,6 @@
 """The primitive instances that are built and signed off."""
 
-from garprim import capmim, diffpair, mirror, passarray, ringcell, rppd
+from garprim import capmim, diffpair, mirror, mos, passarray, ringcell, rppd
 
 CELLS = {
     # the regulator's pass device: 20 mm at L = 0.4 um in 10 um fingers, the kit's widest
@@ -42,6 +42,12 @@ CELLS = {
     # each ring kind around one small device, because lvs needs a device to match
     "guardring_ptap": ringcell.Params(kind="ptap", model="sg13_lv_nmos", w=1.0, l=0.13, fingers=2, ring_width=0.5),
     "guardring_nwell": ringcell.Params(kind="nwell", model="sg13_hv_pmos", w=1.0, l=0.5, fingers=2, ring_width=0.5),
+    # single devices of the regulator, one of each type: a booster-sized lv NMOS, the
+    # lv PMOS shunt's size, an hv cascode or sink and an hv PMOS bias unit
+    "mos_lvn": mos.Params(model="sg13_lv_nmos", w=2.0, l=0.5, fingers=4, dummies=1, current_ua=20.0),
+    "mos_lvp": mos.Params(model="sg13_lv_pmos", w=4.0, l=0.5, fingers=4, dummies=1, current_ua=40.0),
+    "mos_hvn": mos.Params(model="sg13_hv_nmos", w=5.0, l=0.5, fingers=8, dummies=1, current_ua=70.0),
+    "mos_hvp": mos.Params(model="sg13_hv_pmos", w=10.0, l=1.0, fingers=2, dummies=1, current_ua=30.0),
 }
 
 SIGNED_OFF = list(CELLS)
@@ -49,7 +55,7 @@ SIGNED_OFF = list(CELLS)
 
 def module(params):
     """The primitive module that draws these parameters."""
-    for candidate in (passarray, mirror, diffpair, capmim, rppd, ringcell):
+    for candidate in (passarray, mirror, diffpair, capmim, rppd, ringcell, mos):
         if isinstance(params, candidate.Params):
             return candidate
     raise TypeError(f"no primitive draws {params!r}")

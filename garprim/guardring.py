@@ -86,18 +86,18 @@ def tap_ring(kind, inner, width=0.5, oxide="hv", net=None):
     return Ring(kind, shapes, (x0, y0, x1, y1), outer, port)
 
 
-def device_rings(polarity, inner, oxide, width=0.5, well_net="VDD"):
+def device_rings(polarity, inner, oxide, width=0.5, well_net="VDD", ptap_net="VSS"):
     """Rings of a MOS primitive: a p+ tap ring for NMOS, and for PMOS an n-well ring inside one.
 
     Returns the shapes and the port labels of the rings.
     """
     if polarity == "n":
-        ptap = tap_ring("ptap", inner, width=width, oxide=oxide, net="VSS")
+        ptap = tap_ring("ptap", inner, width=width, oxide=oxide, net=ptap_net)
         return ptap.shapes, [ptap.port]
     nwell = tap_ring("nwell", inner, width=width, oxide=oxide, net=well_net)
     ox0, oy0, ox1, oy1 = nwell.outer
     ptap = tap_ring("ptap", (ox0 - PTAP_GAP, oy0 - PTAP_GAP, ox1 + PTAP_GAP, oy1 + PTAP_GAP),
-                    width=width, oxide=oxide, net="VSS")
+                    width=width, oxide=oxide, net=ptap_net)
     return nwell.shapes + ptap.shapes, [nwell.port, ptap.port]
 
 

@@ -306,9 +306,21 @@ def device_at(devices, gate):
     return None
 
 
-def is_dummy(nets):
-    ids = {net[0] if net else None for net in nets.values()}
-    return len(ids) == 1 and None not in ids
+def is_dummy(nets, neighbour=None):
+    """Gate, source and drain on one net; or, beside an inner finger with another gate, the gate on one side.
+
+    The second kind is the dummy at the drain end of an odd-fingered device row,
+    whose gate is tied to the source beyond it.
+    """
+    if None in nets.values():
+        return False
+    ids = {net[0] for net in nets.values()}
+    if len(ids) == 1:
+        return True
+    if neighbour is None or neighbour["G"] is None:
+        return False
+    gate = nets["G"][0]
+    return gate in (nets["S"][0], nets["D"][0]) and neighbour["G"][0] != gate
 
 
 def net_name(net):
@@ -346,15 +358,16 @@ def dummy_problems(layers, gates, devices, dbu):
     models = {(center(gate).x, center(gate).y): model for model, found in gates.items() for gate in found.each()}
     problems = []
     for strip, inside in rows(layers, all_gates(gates)):
-        ends = [inside[0]] if len(inside) == 1 else [inside[0], inside[-1]]
-        for gate in ends:
+        ends = [(inside[0], None)] if len(inside) == 1 else [(inside[0], inside[1]), (inside[-1], inside[-2])]
+        for gate, inner in ends:
             spot = center(gate)
             where = (f"end finger of the row at {at(strip.bbox().p1, dbu)}, "
                      f"{models[(spot.x, spot.y)]} gate at {at(spot, dbu)}")
             nets = device_at(devices, gate)
+            neighbour = device_at(devices, inner) if inner is not None else None
             if nets is None:
                 problems.append(f"{where}, has no extracted device")
-            elif not is_dummy(nets):
+            elif not is_dummy(nets, neighbour):
                 problems.append(f"{where}, is not a dummy (gate {net_name(nets['G'])}, "
                                 f"source {net_name(nets['S'])}, drain {net_name(nets['D'])})")
     return problems

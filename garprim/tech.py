@@ -156,12 +156,14 @@ RULES = {
     "M1.a": 0.16,
     "M1.b": 0.18,
     "M1.c1": 0.05,
+    "M1.d": 0.09,    # um2
     "M1.e": 0.22,
     "M1.f": 0.60,    # the kit's KLayout deck applies it from 5 um of width, not 10
     # 5.17 Metal(n=2-5)
     "Mn.a": 0.20,
     "Mn.b": 0.21,
     "Mn.c1": 0.05,
+    "Mn.d": 0.144,   # um2
     "Mn.e": 0.24,
     "Mn.f": 0.60,
     # 5.19 Via1 and 5.20 Via(n=2-4)

@@ -14,6 +14,7 @@ The first block built from garprim is the 1.2 V linear regulator that sits besid
 | common-centroid differential pair (ABBA) | `garprim/diffpair.py` | `diffpair_ea_n`, `diffpair_cmp_p` |
 | cap_cmim array with a ring of dummy units | `garprim/capmim.py` | `capmim_cc`, `capmim_filter` |
 | rppd string in strapped segments, with taps | `garprim/rppd.py` | `rppd_divider`, `rppd_filter` |
+| device row: one MOS device (n or p, lv or hv) with dummies at both ends | `garprim/mos.py` | `mos_lvn`, `mos_lvp`, `mos_hvn`, `mos_hvp` |
 
 The design rules live in `garprim/tech.py`, each value with its rule name from the SG13G2 Layout Rules. The signed-off instances and their parameters are listed in `garprim/cells.py`, and `doc/primitives.rst` is a short datasheet of each primitive.
 

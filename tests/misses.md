@@ -5,7 +5,7 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | case | what it shows | status |
 |---|---|---|
 | ring check: contact gap limit | `garprim.ringcheck` flags a ring stretch with more than 0.48 um between contacts. Magic leaves up to 0.455 um where the pass array's n+ tap strips meet its n-well ring (over l from 0.40 to 0.70 um), and one missing contact leaves 0.52 um, so the limit sits between two figures of today's geometry with 0.025 um and 0.04 um to spare. A wider ring with one contact column, or a strip whose contacts start farther from the ring, would be flagged although it is contacted as well as today's. `tests/test_ringcheck.py` pins both ends. | open; a limit taken from the rule deck would need the rings redrawn to a fixed contact pitch |
-| ring check: what it does not look at | The ring's net is not checked, so a floating ring or one tied to the wrong supply passes. Neither are the Metal1 over the ring's contacts, whether the n-well ring shares the PMOS's well, or the latch-up distance. Only end fingers are checked for dummies, and a finger whose gate, source and drain share a signal net counts as one. A gate only partly under pSD, NWell or ThickGateOx is counted as lv or NMOS and shows only as a count mismatch. Counts are compared per model, so a wrong W or L is left to lvs. | open |
+| ring check: what it does not look at | The ring's net is not checked, so a floating ring or one tied to the wrong supply passes. Neither are the Metal1 over the ring's contacts, whether the n-well ring shares the PMOS's well, or the latch-up distance. Only end fingers are checked for dummies, and a finger whose gate, source and drain share a signal net counts as one, as does one whose gate is on one of its diffusions beside an inner finger with another gate (see the diode-connected end finger below). A gate only partly under pSD, NWell or ThickGateOx is counted as lv or NMOS and shows only as a count mismatch. Counts are compared per model, so a wrong W or L is left to lvs. | open |
 | ring check on passives: what it looks at | A MIM unit is MIM 36/0, and an rppd body is PolyRes 128/0 under SalBlock and pSD, so another resistor kind is not recognised and shows only as a count mismatch against the netlist. Units or bodies less than 3 um apart count as one array or string, so two arrays drawn closer are checked as one. Only the outermost MIM units and the first and last body of a string must be dummies, and a dummy is any unit whose two plates, or body whose two heads, share one net, whichever net that is. `tests/test_ringcheck_passive.py` pins the 3 um grouping limit. | open |
 | divider: single-unit short | A short across one unit moves VOUT to 1.1851 V (RF1) or 1.2133 V (RF2), inside the 1.164 V to 1.236 V window, so no output row catches it (`tests/test_divider_shorts.py::test_single_unit_short_stays_inside`). signoff's lvs lets it through as well: after merging series resistors it allows bent resistors 1 % plus 2 w a bend, about 13 % on RF1. In trial lvs runs a schematic with one five-unit segment cut to four units, and one with a segment's l raised by 24 %, both matched the layout. Inside a segment the units are one poly serpentine with no metal on it, so the short can only come from a poly defect. | open; caught by no check |
 | divider: sign of the systematic error | `tests/test_rppd_ratio.py` compares the nominal ratio error at tt (+0.0141 %) with a hand figure (+0.0149 %) in a 30 % band, so a reversed sign is caught only because the figure is not near zero by chance. The mean over the 30 sign-off samples can be held only to 3 sigma / sqrt(30). | open |
@@ -34,3 +34,6 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | sizing: slew at the corners only | The follower's sink is checked against the 60 mV in 30 ns need at tt, slow and fast. At the crossings it is tabulated but not checked. | open until the crossing runs |
 | sizing: detector trip spread | The detector's threshold is a bias current in an rppd string, so it follows the bias's temperature law: the rising trip runs from 0.30 V (slow_cold) to 0.56 V (fast_hot) for 0.45 V at tt. The upper end is held below VREF less 50 mV by a check; a low trip only releases the hold earlier, which no check judges. | open until the detector bench |
 | sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the phase margin with ngspice within 5 degrees. Its planted case, C_C halved, puts the study's margin at 64.3 degrees against ngspice's 71.2 degrees at tt and 70 mA, 6.9 degrees apart, so the tolerance catches it with about 2 degrees to spare. | open |
+| mos current: swapped source and drain | `tests/test_mos_current.py::test_planted_fault_is_refused` plants mos_lvn with its source and drain swapped, once on the device line of the netlist and once on the bench's instance line. Both copies carry 945.52 uA at tt, exactly the clean row's current, because the kit's device is symmetric and the bulk stays on the low rail, so the swap only renames the terminals. The hand comparison can't fail there, and both cases are marked xfail. In an even-finger row the swap changes nothing electrically, because every dummy has its gate and both diffusions on one net, whichever net that is, and signoff's lvs drops such dummies and lets source and drain trade places. In an odd-finger row a swap would turn the drain-end dummy on, but no signed-off row has an odd finger count. | open; no current figure at these voltages can see it |
+| ring check: diode-connected end finger | `garprim.ringcheck.is_dummy` counts an end finger as a dummy when its gate is on one of its own diffusions and differs from the inner neighbour's gate, which is how the drain-end dummy of an odd-finger row is tied. The extractor names source and drain arbitrarily (in a three-finger test row the tied dummy's gate came out on its drain terminal), so the rule can't tell the outer diffusion from the inner one. A diode-connected end finger, its gate on the drain it shares with the row, next to a device with another gate therefore passes. `tests/test_ringcheck_mos.py::test_diode_connected_end_finger_passes` pins it. | open; the check would need each diffusion's place along the row |
+| mos: DRC of the draw in the test | `tests/test_mos.py` runs the kit's DRC only on the sets whose rows are under 50 um, which are five edge sets and two of the 39 built draws (draw_20261224_12 and 20), because l drawn up to 10 um makes most rows hundreds of um long. The other draws were clean in one DRC run outside the test, so a change that breaks only long rows would go unseen by the tests. Only draw_20261224_01 is refused, by its single contact, and the stripe limit is reached only by the fixed edge sets. | open |
