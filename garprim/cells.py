@@ -42,8 +42,8 @@ CELLS = {
     # each ring kind around one small device, because lvs needs a device to match
     "guardring_ptap": ringcell.Params(kind="ptap", model="sg13_lv_nmos", w=1.0, l=0.13, fingers=2, ring_width=0.5),
     "guardring_nwell": ringcell.Params(kind="nwell", model="sg13_hv_pmos", w=1.0, l=0.5, fingers=2, ring_width=0.5),
-    # single devices of the regulator, one of each type: a booster-sized lv NMOS, the
-    # lv PMOS shunt's size, an hv cascode or sink and an hv PMOS bias unit
+    # one device row of each type at sizes the regulator's single devices take, with their
+    # design currents of 20 uA to 70 uA; the hv PMOS has the size of the bias unit MB3
     "mos_lvn": mos.Params(model="sg13_lv_nmos", w=2.0, l=0.5, fingers=4, dummies=1, current_ua=20.0),
     "mos_lvp": mos.Params(model="sg13_lv_pmos", w=4.0, l=0.5, fingers=4, dummies=1, current_ua=40.0),
     "mos_hvn": mos.Params(model="sg13_hv_nmos", w=5.0, l=0.5, fingers=8, dummies=1, current_ua=70.0),

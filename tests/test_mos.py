@@ -39,7 +39,7 @@ WIDE_CASES = [pytest.param(WIDEST_STRIPE, id="widest_stripe")] + ROW_CASES
 
 # The kit's two decks take about 10 s a cell whatever its size, most of it loading
 # the decks, so the sets that run DRC here are picked by row length to keep their
-# number to seven and the file's DRC time under two minutes on one core.
+# number to eight and the file's DRC time near two minutes on one core.
 DRC_ROW_MAX = 50.0
 DRC_DECKS = ("ihp-sg13g2.drc", os.path.join("rule_decks", "sg13g2_maximal.drc"))
 

@@ -36,4 +36,4 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the phase margin with ngspice within 5 degrees. Its planted case, C_C halved, puts the study's margin at 64.3 degrees against ngspice's 71.2 degrees at tt and 70 mA, 6.9 degrees apart, so the tolerance catches it with about 2 degrees to spare. | open |
 | mos current: swapped source and drain | `tests/test_mos_current.py::test_planted_fault_is_refused` plants mos_lvn with its source and drain swapped, once on the device line of the netlist and once on the bench's instance line. Both copies carry 945.52 uA at tt, exactly the clean row's current, because the kit's device is symmetric and the bulk stays on the low rail, so the swap only renames the terminals. The hand comparison can't fail there, and both cases are marked xfail. In an even-finger row the swap changes nothing electrically, because every dummy has its gate and both diffusions on one net, whichever net that is, and signoff's lvs drops such dummies and lets source and drain trade places. In an odd-finger row a swap would turn the drain-end dummy on, but no signed-off row has an odd finger count. | open; no current figure at these voltages can see it |
 | ring check: diode-connected end finger | `garprim.ringcheck.is_dummy` counts an end finger as a dummy when its gate is on one of its own diffusions and differs from the inner neighbour's gate, which is how the drain-end dummy of an odd-finger row is tied. The extractor names source and drain arbitrarily (in a three-finger test row the tied dummy's gate came out on its drain terminal), so the rule can't tell the outer diffusion from the inner one. A diode-connected end finger, its gate on the drain it shares with the row, next to a device with another gate therefore passes. `tests/test_ringcheck_mos.py::test_diode_connected_end_finger_passes` pins it. | open; the check would need each diffusion's place along the row |
-| mos: DRC of the draw in the test | `tests/test_mos.py` runs the kit's DRC only on the sets whose rows are under 50 um, which are five edge sets and two of the 39 built draws (draw_20261224_12 and 20), because l drawn up to 10 um makes most rows hundreds of um long. The other draws were clean in one DRC run outside the test, so a change that breaks only long rows would go unseen by the tests. Only draw_20261224_01 is refused, by its single contact, and the stripe limit is reached only by the fixed edge sets. | open |
+| mos: DRC of the draw in the test | `tests/test_mos.py` runs the kit's DRC only on the sets whose rows are under 50 um, which are six edge sets and two of the 39 built draws (draw_20261224_12 and 20), because l drawn up to 10 um makes most rows hundreds of um long. The other draws were clean in one DRC run outside the test, so a change that breaks only long rows would go unseen by the tests. Only draw_20261224_01 is refused, by its single contact, and the stripe limit is reached only by the fixed edge sets. | open |
