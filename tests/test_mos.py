@@ -56,8 +56,6 @@ def ports(params):
     return [port for port, _ in mos.port_directions(params)]
 
 
-
-
 # Nets as drawn
 
 
