@@ -3,9 +3,9 @@
 from dataclasses import dataclass, replace
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box
+from garprim.layout import Cell, Label, box, contacts
 from garprim.mirror import (BAR, BAR_GAP, BUS, BUS_GAP, END_ROOM, RING_ABOVE, RING_SIDE, RING_WIDTH, STRIPE,
-                            contacts, draw_strip, gate_bar, gate_left, landing, poly_tap, strip, strip_length,
+                            draw_strip, gate_bar, gate_left, landing, poly_tap, strip, strip_length,
                             stripe)
 
 M = tech.Magic

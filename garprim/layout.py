@@ -95,6 +95,12 @@ def ring(layer, x0, y0, x1, y1, width):
     ]
 
 
+def contacts(width):
+    """Contact cuts in one column across a finger of the given width, as Magic places them."""
+    rules = tech.RULES
+    return int((width - 2 * rules["Cnt.c"] + rules["Cnt.b"]) / (rules["Cnt.a"] + rules["Cnt.b"]) + 1e-9)
+
+
 def cut_array(width, height, level):
     """(across, along, enclosure across, enclosure along) of the cuts that Magic centres in a via box."""
     cut, space, large_space, border = tech.CUTS[level]

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import math
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box
+from garprim.layout import Cell, Label, box, contacts
 
 M = tech.Magic
 R = tech.RULES
@@ -86,11 +86,6 @@ def check(params):
         raise ValueError(f"unit_ua = {p.unit_ua}: {max(p.ref, p.out)} units carry "
                          f"{p.unit_ua * max(p.ref, p.out):.0f} uA, above the {UNIT_UA_MAX:.0f} uA "
                          f"that a {BUS} um Metal2 bus may carry")
-
-
-def contacts(width):
-    """Contact cuts in one column across a finger of the given width, as Magic places them."""
-    return int((width - 2 * R["Cnt.c"] + R["Cnt.b"]) / (R["Cnt.a"] + R["Cnt.b"]) + 1e-9)
 
 
 def pattern(ref, out):

@@ -4,23 +4,17 @@ from dataclasses import dataclass
 import math
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box, cut_count, stack_span, whole_pitches
+from garprim.layout import Cell, Label, box, contacts, cut_count, stack_span, whole_pitches
+from garprim.mirror import BAR, BAR_GAP, SD, STRIPE, W_MIN
 
 M = tech.Magic
 R = tech.RULES
 
 MODELS = tech.MOS_MODELS
-W_MIN = R["Cnt.a"] + 2 * R["Cnt.c"]               # one contact across the finger
 FINGERS_MAX = 64
 DUMMIES_MAX = 4
 
 # Row cross-section, in um from the diffusion's lower left corner
-SD = R["Cnt.f"] + R["Cnt.a"] + R["Cnt.f"]          # contacted source or drain region
-STRIPE = R["Cnt.a"] + 2 * R["M1.c1"]               # Metal1 over a contact column
-# The kit's deck spaces Metal1 at M1.f from 5 um of width, so stripes stay narrower.
-STRIPE_MAX = 4.9
-BAR_GAP = R["Gat.c"] + R["Gat.b"]                  # diffusion to the gate bar
-BAR = R["Cnt.a"] + 2 * R["Cnt.d"]                  # poly bar, tall enough for a contact
 BUS_MIN = 0.30                                     # Metal2 bus under one Via1 row
 BUS_TOP = -0.25                                    # source bus top, below the gates' end caps
 BUS_GAP = R["Mn.f"]                                # a bus may be wide enough for Mn.f
@@ -28,6 +22,8 @@ RING_SIDE = 1.60                                   # row end to the ring
 RING_ABOVE = 0.80                                  # gate bar to the ring, for TGO.e in hv rows
 RING_BELOW = 0.60                                  # drain bus to the ring
 RING_WIDTH = 0.50
+# The kit's deck spaces Metal1 at M1.f from 5 um of width, so stripes stay narrower.
+STRIPE_MAX = 4.9
 
 
 @dataclass(frozen=True)
@@ -155,11 +151,6 @@ def landing(stripe, bus):
     return stack_span(stripe, bus, [1])
 
 
-def contacts(width):
-    """Contact cuts in one column across a finger of the given width, as Magic places them."""
-    return int((width - 2 * R["Cnt.c"] + R["Cnt.b"]) / (R["Cnt.a"] + R["Cnt.b"]) + 1e-9)
-
-
 # Geometry
 
 
@@ -194,13 +185,13 @@ def row(params, found):
 
     # stripes down to their bus, with a Via1 landing
     stripe_top = p.w - R["Cnt.c"] + R["M1.c1"]
+    width, height = landing(found.stripe, found.bus)
     for index, net in enumerate(regions(p)):
         centre = region_centre(p, index)
         shapes.append(box(contact, centre - R["Cnt.a"] / 2, R["Cnt.c"], centre + R["Cnt.a"] / 2, p.w - R["Cnt.c"]))
         span = (centre - found.stripe / 2, centre + found.stripe / 2)
         bus = source if net == "S" else drain
         shapes.append(box(M.metal[1], span[0], bus[0], span[1], stripe_top))
-        width, height = landing(found.stripe, found.bus)
         middle = tech.snap((bus[0] + bus[1]) / 2)
         shapes.append(box(M.via[1], centre - width / 2, middle - height / 2, centre + width / 2, middle + height / 2))
 
@@ -217,12 +208,12 @@ def row(params, found):
     # which for an odd finger count is a drain.
     tie = (bar_bottom + R["Cnt.d"] - R["M1.c1"], bar_top - R["Cnt.d"] + R["M1.c1"])
     last = len(regions(p)) - 1
-    for inner, outer in ((p.dummies - 1, 0), (len(nets) - p.dummies, last)):
+    left, right = range(0, p.dummies), range(last - p.dummies + 1, last + 1)
+    for inner, outer, ties in ((p.dummies - 1, 0, left), (len(nets) - p.dummies, last, right)):
         pad = tech.snap(gate_left(p, inner) + p.l / 2)
-        edge = region_centre(p, outer)
-        x0, x1 = sorted((pad, edge))
+        x0, x1 = sorted((pad, region_centre(p, outer)))
         shapes.append(box(M.metal[1], x0 - STRIPE / 2, tie[0], x1 + STRIPE / 2, tie[1]))
-        for index in (range(0, p.dummies) if outer == 0 else range(last - p.dummies + 1, last + 1)):
+        for index in ties:
             centre = region_centre(p, index)
             shapes.append(box(M.metal[1], centre - found.stripe / 2, stripe_top, centre + found.stripe / 2, tie[1]))
     return shapes
@@ -260,8 +251,9 @@ def build(name, params):
     found = straps(p)
     source, drain, bar = heights(p, found)
     cell = Cell(name, ports=tuple(port for port, _ in port_directions(p)))
+    bar_shapes = gate_bar(p)
     cell.add(row(p, found))
-    cell.add(gate_bar(p))
+    cell.add(bar_shapes)
 
     spans = {}
     for net, (y0, y1) in (("S", source), ("D", drain)):
@@ -277,7 +269,7 @@ def build(name, params):
     cell.add(shapes)
     cell.add(ports)
 
-    strap = gate_bar(p)[-1]
+    strap = bar_shapes[-1]
     cell.add([
         Label("S", M.metal[2], tech.snap(sum(spans["S"]) / 2), tech.snap(sum(source) / 2)),
         Label("D", M.metal[2], tech.snap(sum(spans["D"]) / 2), tech.snap(sum(drain) / 2)),

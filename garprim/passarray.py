@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import math
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box, cut_count, stack_span, via_stack
+from garprim.layout import Cell, Label, box, contacts, cut_count, stack_span, via_stack
 
 M = tech.Magic
 R = tech.RULES
@@ -187,11 +187,6 @@ def straps(params):
             raise ValueError(f"current_ma = {p.current_ma}: the {cuts} cuts of {tech.Magic.via[level]} under "
                              f"a trunk's plate carry less than its {trunk_ma:.1f} mA")
     return Straps(pairs, trunk, band, band_ma, trunk_ma, plate, p.current_ma, stripe_ma)
-
-
-def contacts(width):
-    """Contact cuts in one column across a finger of the given width."""
-    return int((width - 2 * R["Cnt.c"] + R["Cnt.b"]) / (R["Cnt.a"] + R["Cnt.b"]) + 1e-9)
 
 
 def plate_bars(y0, y1):

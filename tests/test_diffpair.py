@@ -8,7 +8,7 @@ import pytest
 from cases.diffpair_sets import SETS
 from garprim import build, cells, diffpair, tech
 from garprim.diffpair import Params
-from shapes import assert_refused_and_nothing_written, narrow_in_sets
+from shapes import assert_refused_and_nothing_written, diffusion_layer, narrow_in_sets
 
 M = tech.Magic
 R = tech.RULES
@@ -17,10 +17,6 @@ SMALL_N = Params(model="sg13_lv_nmos", w=1.0, l=0.5, units=2, unit_fingers=2, du
 SMALL_P = Params(model="sg13_hv_pmos", w=2.0, l=1.0, units=4, unit_fingers=4, dummies=2, tail_ua=20.0)
 SIGNED = [cells.CELLS["diffpair_ea_n"], cells.CELLS["diffpair_cmp_p"]]
 SHAPES = [SMALL_N, SMALL_P] + SIGNED
-
-
-def diffusion_layer(params):
-    return (M.ndiff if params.polarity == "n" else M.pdiff)[params.oxide]
 
 
 def touches(a, b):

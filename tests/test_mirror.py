@@ -7,15 +7,11 @@ import pytest
 from cases.mirror_sets import SETS
 from garprim import build, mirror, tech
 from garprim.mirror import Params
-from shapes import assert_refused_and_nothing_written, narrow_in_sets
+from shapes import assert_refused_and_nothing_written, diffusion_layer, narrow_in_sets
 
 M = tech.Magic
 SMALL_N = Params(model="sg13_lv_nmos", w=1.0, l=0.5, ref=1, out=2, cw=1.0, cl=0.3)
 SMALL_P = Params(model="sg13_hv_pmos", w=2.0, l=1.0, ref=2, out=2, cw=1.5, cl=0.5, unit_fingers=4, dummies=2)
-
-
-def diffusion_layer(params):
-    return (M.ndiff if params.polarity == "n" else M.pdiff)[params.oxide]
 
 
 def strips_of(params, cell):

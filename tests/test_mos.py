@@ -14,7 +14,8 @@ from cases import draw_mos
 from cases.mos_sets import SETS
 from garprim import build, cells, mos, ringcheck, tech
 from garprim.mos import Params
-from shapes import assert_refused_and_nothing_written, narrow_in_sets, nm, point, region
+from shapes import (assert_refused_and_nothing_written, assert_rings_around, assert_well_inside_ptap, diffusion_layer,
+                    gds_texts, narrow_in_sets, nm, point, region, ring_kinds)
 
 M = tech.Magic
 R = tech.RULES
@@ -42,10 +43,6 @@ WIDE_CASES = [pytest.param(WIDEST_STRIPE, id="widest_stripe")] + ROW_CASES
 # number to eight and the file's DRC time near two minutes on one core.
 DRC_ROW_MAX = 50.0
 DRC_DECKS = ("ihp-sg13g2.drc", os.path.join("rule_decks", "sg13g2_maximal.drc"))
-
-
-def diffusion_layer(params):
-    return (M.ndiff if params.polarity == "n" else M.pdiff)[params.oxide]
 
 
 def contact_layer(params):
@@ -177,46 +174,14 @@ def test_region_fingers():
 # Rings
 
 
-def holes_of(found):
-    return [kdb.Polygon(list(polygon.each_point_hole(index)))
-            for polygon in found.each() for index in range(polygon.holes())]
-
-
-def ring_kinds(params):
-    """(tap, contact) layers of each ring, the PMOS's n-well ring last."""
-    if params.polarity == "p":
-        return [(M.ptap, M.ptap_contact), (M.ntap, M.ntap_contact)]
-    return [(M.ptap, M.ptap_contact)]
-
-
 @pytest.mark.parametrize("params", ROW_CASES)
 def test_rings_closed_and_contacted_around_the_device(params):
-    cell = mos.build("row", params)
-    device = region(cell.on(diffusion_layer(params)) + cell.on(M.poly))
-    metal = region(cell.on(M.metal[1]))
-    for tap_layers, contact_layers in ring_kinds(params):
-        tap_layer, contact = tap_layers[params.oxide], contact_layers[params.oxide]
-        for layer in (tap_layer, contact):
-            assert any(polygon.holes() for polygon in region(cell.on(layer)).each()), f"no closed {layer} ring"
-        tap = region(cell.on(tap_layer))
-        assert tap.count() == 1 and len(holes_of(tap)) == 1
-        assert (device - kdb.Region(holes_of(tap)[0])).is_empty(), f"the device pokes out of its {tap_layer} ring"
-        cuts = region(cell.on(contact))
-        assert cuts.count() == 1 and len(holes_of(cuts)) == 1 and (cuts - tap).is_empty()
-        assert (cuts - metal).is_empty(), f"the {contact} ring is not all under Metal1"
+    assert_rings_around(mos.build("row", params), params)
 
 
 @pytest.mark.parametrize("params", [EVEN_P, ONE_P, ODD_HV_P, SIGNED["mos_lvp"], SIGNED["mos_hvp"]])
 def test_pmos_sits_in_its_well_inside_the_ptap_ring(params):
-    cell = mos.build("row", params)
-    well = region(cell.on(M.nwell))
-    ptap = region(cell.on(M.ptap[params.oxide]))
-    inner = region(cell.on(M.ntap[params.oxide])) + region(cell.on(diffusion_layer(params)))
-    assert (inner - well).is_empty()
-    assert (well & ptap).is_empty()
-    assert well.separation_check(ptap, nm(R["NW.f1"])).is_empty()
-    (hole,) = holes_of(ptap)
-    assert (well - kdb.Region(hole)).is_empty()
+    assert_well_inside_ptap(mos.build("row", params), params)
 
 
 @pytest.mark.parametrize("params", [SMALL_N, ODD_N, EVEN_P, ONE_P])
@@ -560,14 +525,6 @@ def views(tmp_path_factory):
         build.schematic(name, params, str(folder / "xschem"), str(folder))
         found[name] = (params, gds, folder)
     return found
-
-
-def gds_texts(path):
-    layout = kdb.Layout()
-    layout.read(path)
-    top = layout.top_cell()
-    return sorted(shape.text_string for index in layout.layer_indexes()
-                  for shape in top.shapes(index).each() if shape.is_text())
 
 
 def symbol_pins(path):

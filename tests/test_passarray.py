@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from cases.passarray_sets import SETS
-from shapes import assert_refused_and_nothing_written, narrow_rectangles
+from shapes import assert_refused_and_nothing_written, gds_texts, narrow_rectangles
 from garprim import build, cells, passarray, tech
 from garprim.layout import box, cut_count
 from garprim.passarray import Params
@@ -219,18 +219,6 @@ def test_illegal_parameters_write_nothing(tmp_path):
 
 
 # Views agree
-
-
-def gds_texts(path):
-    layout = kdb.Layout()
-    layout.read(path)
-    top = layout.top_cell()
-    texts = set()
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                texts.add(shape.text_string)
-    return texts
 
 
 def symbol_pins(path):

@@ -7,7 +7,8 @@ import pytest
 from cases.ringcell_sets import SETS
 from garprim import build, cells, guardring, ringcell, ringcheck, tech
 from garprim.ringcell import Params
-from shapes import assert_refused_and_nothing_written, narrow_rectangles, nm, point, region
+from shapes import (assert_refused_and_nothing_written, assert_rings_around, assert_well_inside_ptap, diffusion_layer,
+                    gds_texts, narrow_rectangles, nm, point, region)
 
 M = tech.Magic
 R = tech.RULES
@@ -15,10 +16,6 @@ SMALL_N = Params(kind="ptap", model="sg13_lv_nmos", w=1.0, l=0.5, fingers=4, rin
 SMALL_P = Params(kind="nwell", model="sg13_lv_pmos", w=2.0, l=0.3, fingers=2, ring_width=0.4)
 SIGNED = {name: cells.CELLS[name] for name in ("guardring_ptap", "guardring_nwell")}
 SHAPES = [SMALL_N, SMALL_P] + list(SIGNED.values())
-
-
-def diffusion_layer(params):
-    return (M.ndiff if params.polarity == "n" else M.pdiff)[params.oxide]
 
 
 def touches(a, b):
@@ -32,19 +29,6 @@ def gates_along(params, cell):
                     and r.x0 >= row.x0 and r.x1 <= row.x1), key=lambda r: r.x0)
     bars = [r for r in cell.on(M.poly) if r.height <= ringcell.BAR + 1e-9 and r.width > 2 * ringcell.BAR]
     return gates, [any(touches(gate, bar) for bar in bars) for gate in gates]
-
-
-def holes_of(found):
-    return [kdb.Polygon(list(polygon.each_point_hole(index)))
-            for polygon in found.each() for index in range(polygon.holes())]
-
-
-def gds_texts(path):
-    layout = kdb.Layout()
-    layout.read(path)
-    top = layout.top_cell()
-    return {shape.text_string for index in layout.layer_indexes()
-            for shape in top.shapes(index).each() if shape.is_text()}
 
 
 @pytest.fixture(scope="module")
@@ -98,18 +82,7 @@ def test_sizes_as_drawn(params):
 
 @pytest.mark.parametrize("params", SHAPES)
 def test_rings_closed_and_contacted_around_the_device(params):
-    cell = ringcell.build("ring", params)
-    kinds = [(M.ptap, M.ptap_contact)] + ([(M.ntap, M.ntap_contact)] if params.kind == "nwell" else [])
-    device = region(cell.on(diffusion_layer(params)) + cell.on(M.poly))
-    for diffusion, contact in kinds:
-        for layer in (diffusion[params.oxide], contact[params.oxide], M.metal[1]):
-            rings = [polygon for polygon in region(cell.on(layer)).each() if polygon.holes()]
-            assert rings, f"no closed {layer} ring"
-        tap = region(cell.on(diffusion[params.oxide]))
-        assert tap.count() == 1 and len(holes_of(tap)) == 1
-        assert (device - kdb.Region(holes_of(tap)[0])).is_empty(), f"the device pokes out of its {diffusion} ring"
-        cuts = region(cell.on(contact[params.oxide]))
-        assert cuts.count() == 1 and (cuts - tap).is_empty()
+    assert_rings_around(ringcell.build("ring", params), params)
 
 
 def test_contact_row_is_centred_in_the_ring():
@@ -123,15 +96,7 @@ def test_contact_row_is_centred_in_the_ring():
 
 def test_nwell_kind_sits_in_its_well_inside_the_ptap_ring():
     params = SIGNED["guardring_nwell"]
-    cell = ringcell.build("ring", params)
-    well = region(cell.on(M.nwell))
-    ptap = region(cell.on(M.ptap[params.oxide]))
-    inner = region(cell.on(M.ntap[params.oxide])) + region(cell.on(diffusion_layer(params)))
-    assert (inner - well).is_empty()
-    assert (well & ptap).is_empty()
-    assert well.separation_check(ptap, nm(R["NW.f1"])).is_empty()
-    (hole,) = holes_of(ptap)
-    assert (well - kdb.Region(hole)).is_empty()
+    assert_well_inside_ptap(ringcell.build("ring", params), params)
 
 
 @pytest.mark.parametrize("params", SHAPES)
@@ -282,7 +247,7 @@ def test_illegal_parameters_write_nothing(tmp_path):
 def test_layout_labels_equal_the_ports(signed_builds):
     for name, (gds, _) in signed_builds.items():
         params = SIGNED[name]
-        assert gds_texts(gds) == {port for port, _ in ringcell.port_directions(params)}
+        assert set(gds_texts(gds)) == {port for port, _ in ringcell.port_directions(params)}
 
 
 def test_netlist_holds_the_device_and_its_dummies(signed_builds):

@@ -66,8 +66,8 @@ def odd(tmp_path_factory):
 
 
 @pytest.mark.parametrize("params", [ODD_N, ODD_P], ids=["lv nmos", "hv pmos"])
-def test_odd_row_passes(tmp_path, params):
-    gds, netlist = draw(tmp_path, params)
+def test_odd_row_passes(odd, tmp_path, params):
+    gds, netlist = odd if params == ODD_N else draw(tmp_path, params)
     result = ringcheck.check(gds, NAME, netlist)
     assert result.problems == []
     assert result.devices == {params.model: params.fingers + 2 * params.dummies}
