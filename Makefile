@@ -6,24 +6,26 @@ PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv layout netlist signoff ringcheck sizing sizing-check test check clean
+.PHONY: all venv views example signoff ringcheck sizing sizing-check test check clean
 
-all: layout netlist
+all: views example
 
 # Debian's python3 refuses pip outside a virtual environment (PEP 668), so the
 # project and its test tools go into one under build/.
 venv: $(VENV)/ready
 
-$(VENV)/ready:
+$(VENV)/ready: pyproject.toml
 	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-layout: venv
-	$(PYTHON) -m garprim.build --layout
+# Every view of the signed-off cells: layouts and netlists in build/, symbols and schematics in xschem/
+views: venv
+	$(PYTHON) -m garprim.build
 
-netlist: venv
-	$(PYTHON) -m garprim.build --schematic
+# The README's example of a chip project's own cells, signed off with the library's
+example: venv
+	$(VENV)/bin/garprim build doc/example_cells.toml -o build/example
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: all
@@ -32,6 +34,7 @@ signoff: all
 # Guard rings, ring contacts and end dummies, which extraction can't see, on what `make` built
 ringcheck: venv
 	$(PYTHON) -m garprim.ringcheck --signed-off
+	$(VENV)/bin/garprim ringcheck build/example
 
 # The regulator's sizing study rewrites its committed figures and design note
 sizing: venv

@@ -23,9 +23,10 @@ Vout_sink sweep out_sink 0
 
 * cascode gate bias
 * Each VC stands for the regulator's cascode bias: a diode-connected device of
-* the cascode's type at one unit's current. Its long channel puts VC 0.25 V to
-* 0.35 V beyond the mirror's gate (a cascode overdrive and a margin) at every
-* corner, and keeps it inside the rails with room for a real current source.
+* the cascode's type at one unit's current. Its long channel puts VC 0.14 V to
+* 0.35 V beyond the mirror's gate over the corners, which holds every mirror
+* drain above its saturation voltage, and keeps VC inside the rails with room
+* for a real current source.
 XVCbias vc_bias vc_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 Ivc_bias vc_bias vss 5u
 XVCfold vc_fold vc_fold vss vss sg13_hv_nmos w=2u l=4u ng=1
@@ -64,6 +65,16 @@ else
     echo "copy_error_pct = $&worst"
   end
 end
+
+* signed copy error of each mirror at 0.9 V across its output
+alter Vsweep dc = 0.9
+op
+let bias = 100 * (i(vout_bias) / (2 * i(vin_bias)) - 1)
+let fold = 100 * (i(vout_fold) / i(vin_fold) - 1)
+let sink = 100 * (i(vout_sink) / (4 * i(vin_sink)) - 1)
+echo "copy_bias_pct = $&bias"
+echo "copy_fold_pct = $&fold"
+echo "copy_sink_pct = $&sink"
 .endc
 
 .end

@@ -9,9 +9,10 @@ So far the library core and every primitive of the first release are built:
 the guard rings, the pass array, the cascoded mirror, the common-centroid
 pair, the MIM array, the rppd string, the device row and our own ring check.
 The regulator's sizing study is done as well (``doc/ldo_sizing.rst``). The
-runs made are the sign-off of the nineteen primitive cells (drc, lvs, pex,
-the bench of every primitive row and the guard-ring fault), ``make
-ringcheck``, ``make sizing`` and the pytest suite. Every sizing figure quoted
+runs made are the sign-off of the nineteen primitive cells and the five
+example cells of the README (drc, lvs, pex, the bench of every primitive row
+and the guard-ring fault), ``make ringcheck``, ``make sizing`` and the pytest
+suite. Every sizing figure quoted
 below comes from ``make sizing``. The regulator itself is not built, so many
 rows are still covered in part by parts that do not exist yet. Each of those
 parts is held by its row in ``signoff/pending``, named in the table.
@@ -306,6 +307,80 @@ pending row.
        The pass array can't shrink, because 1,900 of its 2,000 fingers are
        needed to hold 1.2 V at slow and 100 mA and it is drawn in rows of
        200.
+
+Third round: the primitives in their roles
+------------------------------------------
+
+A third review checked the benches as a circuit designer would and tried the
+library as a new user would, from a chip project of their own. The cases
+below are the ones that concern the primitives; the others (split cascode
+gates, the detector's comparator, the pass device's gate condition) belong to
+the regulator and wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Amplifier offset. The mirror row is systematic only. With the kit's
+       mismatch the mirrors had copy-error sigmas of 3.0 % (bias), 4.1 %
+       (fold) and 2.4 % (sink), and most of 30 samples exceeded 2 %.
+     - high
+     - The mirror bench prints each mirror's signed copy error at 0.9 V
+       across its output, and three own rows hold its sigma over 30 samples
+       to 2 %. The mirrors are resized: ``mirror_bias_p`` to 3.0 um by
+       1.3 um fingers (287.5 um2 to 410.8 um2), ``mirror_fold_n`` to 2.0 um
+       by 3.0 um (260.6 um2 to 525.4 um2) and ``mirror_sink_n`` to 0.5 um by
+       4.0 um (259.6 um2 to 458.7 um2), areas as signoff's lvs reports them.
+     - The rows read 1.05 %, 1.50 % and 1.15 % in ``make check``'s sign-off
+       run, where 300 samples of the extracted cells read 1.30 %, 1.34 % and
+       1.38 %. ``tests/test_mirror_sigma.py`` compares the fold mirror's row
+       with a committed 300-sample run and with a Pelgrom figure from the
+       kit's mismatch parameters (1.34 %). Not built yet: the amplifier's
+       offset bench against the 1.5 mV budget (``unbuilt:cell/ldo``), and
+       the sizing study's mirror under X, which is not yet the size of
+       ``mirror_fold_n``.
+   * - 17
+     - A designer's own cells. A dotted or spaced output path broke every
+       layout, a failed rebuild deleted the last good views, a bad name was
+       refused after the layout was written, and only the signed-off cells
+       could be built.
+     - medium
+     - The ``garprim`` command and ``garprim.write()`` build any legal set
+       into a named folder. Names and parameters are checked first, every
+       view is written into a temporary folder and moved into place at the
+       end, and Magic gets only relative paths. The ring check is installed
+       with the package.
+     - ``tests/test_views.py`` and ``tests/test_cli.py``: dotted and spaced
+       paths, rebuilds that fail without the kit, in Magic or in xschem and
+       keep the old views, bad names that write nothing, garbled TOML files
+       that fail with their file and line, and the README's example run as
+       written. The five example cells in ``doc/example_cells.toml`` are
+       signed off (drc, lvs, pex) and ring-checked with the rest.
+   * - 21
+     - One sigma row for all mirrors on a bench that prints three figures,
+       or the sigma of the worst magnitude over a sweep, which reads 0.6 to
+       1.0 of the true one.
+     - high
+     - One figure and one row for each mirror, the signed error at one
+       point.
+     - The three rows above. The test's bands (30 % for the 30-sample row,
+       15 % between the 300-sample run and the Pelgrom figure) refuse a
+       factor of 0.6 either way.
+
+The same user found 67 flags of Magic's own DRC on a signed-off mirror that
+the kit's KLayout deck does not raise. Magic measures a via's enclosure from
+the edge of the via tile, which we drew wider than its cuts. Every via tile is
+now shrunk to its cuts, and every mirror, pair, ring cell, device row and pass
+array is clean in Magic's full DRC as well (``tests/test_magic_drc.py``). The
+MIM arrays and rppd strings keep flags of two Magic rules that the Layout
+Rules don't ask for (``tests/misses.md``). The KLayout deck stays the
+sign-off reference.
 
 Found while building
 --------------------

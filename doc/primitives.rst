@@ -159,21 +159,107 @@ Ports are IN, OUT, VC and VSS, and VDD for a PMOS mirror.
    * - Cell
      - Device, ratio, mirror and cascode fingers
      - Area
-     - copy error at tt, slow, fast (limit 2 %)
+     - Copy error at tt, slow, fast (limit 2 %)
+     - Copy-error sigma, 30 samples at tt (limit 2 %)
+     - 300 samples
+     - Pelgrom estimate
    * - ``mirror_bias_p``
-     - sg13_hv_pmos, 1:2, 2 by 0.5 um and 2 by 0.5 um
-     - 287.5 um2
-     - 0.23, 0.20, 0.25 %
+     - sg13_hv_pmos, 1:2, 3 by 1.3 um and 4 by 0.5 um
+     - 410.8 um2
+     - 0.07, 0.07, 0.07 %
+     - 1.05 % (``mirror_sigma_bias``)
+     - 1.30 %
+     - 1.34 %
    * - ``mirror_fold_n``
-     - sg13_hv_nmos, 2:2, 2 by 1 um and 2 by 1 um
-     - 260.6 um2
-     - 0.26, 0.20, 0.33 %
+     - sg13_hv_nmos, 2:2, 2 by 3 um and 4 by 0.5 um
+     - 525.4 um2
+     - 0.17, 0.14, 0.17 %
+     - 1.50 % (``mirror_sigma_fold``)
+     - 1.34 %
+     - 1.32 %
    * - ``mirror_sink_n``
-     - sg13_lv_nmos, 1:4, 0.3 by 2 um and 0.5 by 1 um
-     - 259.6 um2
-     - 0.59, 0.51, 0.70 %
+     - sg13_lv_nmos, 1:4, 0.5 by 4 um and 0.5 by 1 um
+     - 458.7 um2
+     - 0.48, 0.40, 0.59 %
+     - 1.15 % (``mirror_sigma_sink``)
+     - 1.38 %
+     - 1.40 %
 
-The copy error is the worst over 0.6 V to the supply across the output.
+Each mirror has two figures. The copy error (``copy_error_pct``, row
+``mirror_copy``) is the systematic error alone. It is taken on the nominal
+models without mismatch, as the worst magnitude over 0.6 V to the supply
+across the output. The copy-error sigma includes mismatch. The bench prints
+the signed copy error at exactly 0.9 V across the output under a name for
+each mirror (``copy_bias_pct``, ``copy_fold_pct`` and ``copy_sink_pct``), and
+each mirror's row takes its sigma over signoff's 30 fixed-seed mismatch
+samples at tt. Each mirror needs a figure of its own because a statistic
+row takes one value a sample. The signed value at one point is used because
+the sigma of the worst magnitude over the sweep reads 0.6 to 1.0 of the true
+one. For the PMOS mirror the voltage across the output is VDD minus V(OUT).
+
+A mirror's copy error reaches the amplifier's input through the pair's gm,
+so the mirrors are sized for matching as well as for headroom. The kit's
+mismatch model draws, for every device, a threshold shift with a sigma of
+delvto_mm over the root of its gate area, a factor on its mobility with a
+sigma of factuo_mm over the same root, and absolute shifts of its width and
+length with sigmas of dw_mm and dl_mm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - delvto_mm
+     - factuo_mm
+     - dw_mm, dl_mm
+   * - sg13_hv_nmos
+     - 7 mV um
+     - 0.5 % um
+     - 3 nm, 3 nm
+   * - sg13_hv_pmos
+     - 4.5 mV um
+     - 0.4 % um
+     - 3 nm, 3 nm
+   * - sg13_lv_nmos
+     - 3.9 mV um
+     - 0.5 % um
+     - 4 nm, 2 nm
+
+Extraction makes every finger a device of its own. A side of n fingers of w
+by l then has threshold and factor sigmas over the root of its whole area
+n w l, while its width and length terms fall only with the root of n. The
+threshold reaches the current through gm/Id, and both sides add::
+
+   sigma^2 = sum over both sides of ((gm/Id * delvto_mm)^2 + factuo_mm^2) / (n w l)
+                                    + ((dw_mm / w)^2 + (dl_mm / l)^2) / n
+
+For example, a side of the fold mirror is four fingers of 2 by 3 um (24 um2)
+at a gm/Id of 6.4, so its threshold term is 7 mV um times 6.4 over the root
+of 24 um2, 0.91 %, and the sigma is 1.32 % for both sides. The estimates in
+the table take gm/Id from the bench's operating point at tt (6.7, 6.4 and
+5.6).
+
+More gate area and a lower gm/Id both lower the sigma, and a longer channel
+gives both at once. The first signed-off sizes (2 by 0.5 um, 2 by 1 um and
+0.3 by 2 um mirror fingers, on 287.5, 260.6 and 259.6 um2) had sigmas of
+3.2 %, 3.9 % and 2.4 % in a 300-sample run of the same kind. A longer channel also raises the
+mirror's saturation voltage, so the bias and fold mirrors have wide, short
+cascodes (4 by 0.5 um) whose lower VGS gives the mirror that drain voltage
+with VC where it was. VC of the bias mirror stays 0.25 V above VSS at 1.35 V,
+and VC of the fold mirror stays near 1.1 V. Note that the fold mirror's gate
+node now carries three times the gate area at a lower gm, which puts its
+pole near 80 MHz at tt (an AC run of the schematic with an ideal reference
+source, against 570 MHz before). The sink's width spread is 1.3 % a finger
+at 0.3 um, so its fingers are now 0.5 um wide.
+
+The figures in the table come from ``signoff run`` of a configuration that
+holds only the three mirror cells, built from this library, with the mirror
+bench and rows of ``signoff/garprim.toml``, on 2026-12-23. The 300-sample
+column is ``signoff sim`` of the same configuration with ``--corner tt
+--samples 300`` on the extracted cells, and
+``tests/fixtures/mirror_fold_sigma_300.txt`` keeps the fold mirror's values
+from it. signoff's 30 seeds read 0.81, 1.11 and 0.83 of the 300-sample
+figures. ``tests/test_mirror_sigma.py`` compares the fold mirror's row with
+both the 300-sample run and the estimate.
 
 Common-centroid differential pair
 ---------------------------------
@@ -313,8 +399,9 @@ PMOS row also has VSS, its outer p+ ring.
 The areas and ratios come from ``signoff run signoff/garprim.toml`` on
 2026-12-23 at the change that added the device row. The bench
 (``benches/mos.sp``) holds each extracted row and a bare kit device
-of the same W, L and ng at the same terminal voltages, |VGS| = |VDS| of 0.9 V
-for lv and 1.3 V for hv with source and bulk joined, and prints the ratio of
+of the same W, L and ng at the same terminal voltages, with gate-source and
+drain-source voltages of 0.9 V in magnitude (1.3 V for hv) and source and
+bulk joined, and prints the ratio of
 the two drain currents. The rows carry 0.93 mA (mos_lvn) to 2.3 mA (mos_hvn)
 at tt there, well above their design currents, so the ratio shows the
 wiring's drop at its largest. On the schematic netlist the bench reads 945.5 uA

@@ -19,13 +19,14 @@ DUMMIES_MAX = 3
 PLATE_INSET = R["MIM.d"]                            # Vmim and its TopMetal1 plate inside the MIM
 PLATE_MIN = R["TM1.a"]
 # Only the kit's Magic deck has this rule (MIM.c + MIM.d + Mn.b from Vmim to TopVia1), but we
-# keep it, so the ties pass both decks.
+# keep it, so the ties pass both decks. Magic measures it between its tiles, and a TopVia1
+# tile is the cut grown by TV1.c.
 TIE_SPACE = R["MIM.c"] + R["MIM.d"] + R["Mn.b"]
 CUT = R["TV1.a"]
-TIE_CUT = TIE_SPACE - PLATE_INSET                   # MIM edge to the tie's TopVia1 cut
+TIE_CUT = TIE_SPACE - PLATE_INSET + R["TV1.c"]      # MIM edge to the tie's TopVia1 cut
 SHEET_EDGE = TIE_CUT + CUT + R["TV1.c"]             # MIM edge to the Metal5 sheet's edge
 TAB_EDGE = TIE_CUT + CUT + R["TV1.d"]               # MIM edge to the end of a dummy's tab
-RING_GAP = 0.50                                     # tab end to the tap ring; no rule sets it
+RING_GAP = 0.40                                     # tab end to the tap ring; no rule sets it
 RING_WIDTH = 0.50
 
 

@@ -1,6 +1,6 @@
 """The primitive instances that are built and signed off."""
 
-from garprim import capmim, diffpair, mirror, mos, passarray, ringcell, rppd
+from garprim import capmim, diffpair, mirror, mos, passarray, primitives, ringcell, rppd
 
 CELLS = {
     # the regulator's pass device: 20 mm at L = 0.4 um in 10 um fingers, the kit's widest
@@ -11,15 +11,18 @@ CELLS = {
     # once fell below their width, and a set whose plate via stacks lacked their end caps
     "passarray_oddl": passarray.Params(w=4.08, l=0.665, fingers=164, rows=2, current_ma=2.2),
     "passarray_stacks": passarray.Params(w=9.74, l=1.07, fingers=128, rows=4, current_ma=22.8),
-    # regulator bias from VIN, 5 uA a unit at gm/Id 9, so VC stays 0.25 V above VSS at 1.35 V
-    "mirror_bias_p": mirror.Params(model="sg13_hv_pmos", w=2.0, l=0.5, ref=1, out=2, cw=2.0, cl=0.5,
+    # regulator bias from VIN, 5 uA a unit at gm/Id 6.7 on 7.8 um2 a unit for a 1.3 % copy sigma;
+    # the wide cascode keeps VC 0.25 V above VSS at 1.35 V
+    "mirror_bias_p": mirror.Params(model="sg13_hv_pmos", w=3.0, l=1.3, ref=1, out=2, cw=4.0, cl=0.5,
                                    unit_fingers=2, dummies=1, unit_ua=5.0),
-    # folded-cascode load, 10 uA a side at gm/Id 11, with VC near 1.1 V at 1.35 V
-    "mirror_fold_n": mirror.Params(model="sg13_hv_nmos", w=2.0, l=1.0, ref=2, out=2, cw=2.0, cl=1.0,
+    # folded-cascode load, 10 uA a side at gm/Id 6.4 on 24 um2 a side for a 1.3 % copy sigma;
+    # the wide, short cascode holds VC near 1.1 V at 1.35 V
+    "mirror_fold_n": mirror.Params(model="sg13_hv_nmos", w=2.0, l=3.0, ref=2, out=2, cw=4.0, cl=0.5,
                                    unit_fingers=2, dummies=1, unit_ua=5.0),
-    # a 1:4 sink from 5 uA in strong inversion, L = 2 um for the thin oxide's low Early voltage;
+    # a 1:4 sink from 5 uA in strong inversion, L = 4 um for the thin oxide's low Early voltage and
+    # 0.5 um fingers, whose width spread counts at this size, for a 1.4 % copy sigma;
     # its cascode needs 0.4 V or more at the output, so it can't be the input pair's tail
-    "mirror_sink_n": mirror.Params(model="sg13_lv_nmos", w=0.3, l=2.0, ref=1, out=4, cw=0.5, cl=1.0,
+    "mirror_sink_n": mirror.Params(model="sg13_lv_nmos", w=0.5, l=4.0, ref=1, out=4, cw=0.5, cl=1.0,
                                    unit_fingers=2, dummies=1, unit_ua=5.0),
     # error-amplifier input pair: 21.6 um by 1 um a side gives an offset sigma of 1.19 mV and 0.31 mS at 16 uA a side
     "diffpair_ea_n": diffpair.Params(model="sg13_lv_nmos", w=2.7, l=1.0, units=2, unit_fingers=4, dummies=1,
@@ -55,7 +58,4 @@ SIGNED_OFF = list(CELLS)
 
 def module(params):
     """The primitive module that draws these parameters."""
-    for candidate in (passarray, mirror, diffpair, capmim, rppd, ringcell, mos):
-        if isinstance(params, candidate.Params):
-            return candidate
-    raise TypeError(f"no primitive draws {params!r}")
+    return primitives.of(params).module

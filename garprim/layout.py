@@ -119,6 +119,38 @@ def cut_count(width, height, level):
     return across * along
 
 
+VIA_LEVEL = {layer: level for level, layer in Magic.via.items()}
+
+
+def cut_box(rect):
+    """A via box shrunk to the cuts that Magic places in it, with the border its cut arrays keep.
+
+    Magic's DRC takes a via tile as the cut grown by that border and measures
+    the metals' enclosure from the tile's edge, so a tile drawn wider than its
+    cuts asks the metals for enclosure that the cuts already have. The cuts
+    stay where they were. A box with the wide space of a large array is kept
+    above LARGE_ARRAY_UM on both sides, so that Magic keeps that space.
+    """
+    level = VIA_LEVEL[rect.layer]
+    border = tech.CUTS[level][3]
+    width, height = rect.width, rect.height
+    across, along, enclosure_x, enclosure_y = cut_array(width, height, level)
+    if not across or not along:
+        raise ValueError(f"a {rect.layer} box of {width:.3f} um by {height:.3f} um holds no cut")
+    large = min(width, height) > tech.LARGE_ARRAY_UM
+    floor = tech.snap_up(tech.LARGE_ARRAY_UM + tech.GRID) if large else 0.0
+    sides = []
+    for low, high, enclosure in ((rect.x0, rect.x1, enclosure_x), (rect.y0, rect.y1, enclosure_y)):
+        trim = max(tech.snap_down(enclosure - border), 0.0)
+        trim = min(trim, max(tech.snap_down((high - low - floor) / 2), 0.0))
+        sides.append((snap(low + trim), snap(high - trim)))
+    shrunk = Rect(rect.layer, sides[0][0], sides[1][0], sides[0][1], sides[1][1])
+    if cut_array(shrunk.width, shrunk.height, level)[:2] != (across, along):
+        raise ValueError(f"a {rect.layer} box of {width:.3f} um by {height:.3f} um can't be shrunk "
+                         "to its cuts without Magic placing others")
+    return shrunk
+
+
 def whole_pitches(length, level, space):
     """Longest span of whole cuts at the given space, with the end cap at both ends, that fits in length."""
     cut = tech.CUTS[level][0]
@@ -166,7 +198,8 @@ def via_stack(x0, y0, x1, y1, bottom, top):
     """Stacked vias from metal `bottom` up to metal `top`, centred in the given box.
 
     The metals between the levels end at the stack box, so it is chosen by
-    stack_span() to give every cut the end cap on every side.
+    stack_span() to give every cut the end cap on every side. They are drawn
+    as boxes of their own, first in the list, and every via is shrunk to its cuts.
     """
     levels = list(range(bottom, top))
     spans = stack_span(x1 - x0, y1 - y0, levels)
@@ -175,5 +208,6 @@ def via_stack(x0, y0, x1, y1, bottom, top):
                          f"{x1 - x0:.3f} um by {y1 - y0:.3f} um")
     cx, cy = tech.snap((x0 + x1) / 2), tech.snap((y0 + y1) / 2)
     width, height = spans
-    return [box(Magic.via[level], cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
-            for level in levels]
+    edges = (cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
+    metals = [box(Magic.metal[level], *edges) for level in range(bottom + 1, top)]
+    return metals + [cut_box(box(Magic.via[level], *edges)) for level in levels]

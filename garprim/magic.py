@@ -43,10 +43,12 @@ def gencell(device):
             f"magic::gencell sg13g2::{device.procedure} {device.name} {params}")
 
 
-def script(cell, gds_dir):
+def script(cell):
     """Tcl that draws the cell in an empty layout and writes .mag and .gds.
 
-    Magic runs in the .mag folder, because `save` with a path renames the cell.
+    Magic runs in the .mag folder, because `save` with a path renames the cell. The GDS
+    goes to ../gds by a relative path with its extension, because Magic takes any dot in
+    the path for the start of an extension and Tcl splits a path at its spaces.
     """
     lines = [f"# garprim layout of {cell.name}; generated, do not edit",
              "drc off",
@@ -63,7 +65,7 @@ def script(cell, gds_dir):
     lines += [
         "select top cell",
         "writeall force",
-        f"gds write {os.path.join(gds_dir, cell.name)}",
+        f"gds write ../gds/{cell.name}.gds",
         f'puts "{DONE}"',
         "quit -noprompt",
     ]
@@ -74,7 +76,8 @@ def run(tcl_path, workdir, timeout=600):
     """Run a Tcl script in Magic with the kit's magicrc, batch and headless."""
     if not os.path.isfile(tcl_path):
         raise RuntimeError(f"no Tcl script {tcl_path}")
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", tech.magicrc(), tcl_path]
+    # a relative script path, so that Magic never sees the folder's dots or spaces
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", tech.magicrc(), os.path.relpath(tcl_path, workdir)]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
                             timeout=timeout, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
@@ -92,7 +95,7 @@ def build(cell, build_dir):
         os.makedirs(path, exist_ok=True)
     tcl_path = os.path.join(paths["tcl"], cell.name + ".tcl")
     with open(tcl_path, "w") as handle:
-        handle.write(script(cell, os.path.abspath(paths["gds"])))
+        handle.write(script(cell))
     # `load` opens an existing .mag, so a stale one would be painted over
     gds = os.path.join(paths["gds"], cell.name + ".gds")
     for stale in (gds, os.path.join(paths["mag"], cell.name + ".mag")):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import math
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box, contacts
+from garprim.layout import Cell, Label, box, contacts, cut_box
 
 M = tech.Magic
 R = tech.RULES
@@ -203,7 +203,7 @@ def poly_tap(x, y_bar, metal_top):
               box(M.poly_contact, x - R["Cnt.a"] / 2, y0, x + R["Cnt.a"] / 2, y1),
               box(M.metal[1], x - BUS / 2 - 0.05, y_bar - 0.05, x + BUS / 2 + 0.05, y_bar + BAR + 0.05)]
     if metal_top == 2:
-        shapes.append(box(M.via[1], x - BUS / 2, y_bar, x + BUS / 2, y_bar + BAR))
+        shapes.append(cut_box(box(M.via[1], x - BUS / 2, y_bar, x + BUS / 2, y_bar + BAR)))
     return shapes
 
 
@@ -263,7 +263,7 @@ def stripe(x_span, y0, y1):
 
 def landing(x_span, y0):
     """Via1 from a stripe onto a bus whose bottom is y0."""
-    return box(M.via[1], x_span[0], y0, x_span[1], y0 + BUS)
+    return cut_box(box(M.via[1], x_span[0], y0, x_span[1], y0 + BUS))
 
 
 def build(name, params):

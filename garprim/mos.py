@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import math
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box, contacts, cut_count, stack_span, whole_pitches
+from garprim.layout import Cell, Label, box, contacts, cut_box, cut_count, stack_span, whole_pitches
 from garprim.mirror import BAR, BAR_GAP, SD, STRIPE, W_MIN
 
 M = tech.Magic
@@ -140,11 +140,12 @@ def straps(params):
 
 
 def landing(stripe, bus):
-    """(width, height) of the Via1 box where a stripe meets its bus.
+    """(width, height) of the room for Via1 where a stripe meets its bus.
 
     Magic centres its cuts in the box, so the box is cut to whole pitches with
     the end cap at both ends. A stripe too narrow for end caps across it keeps
     its full width, which leaves V1.c across and the end caps along the bus.
+    The via itself is drawn shrunk to its cuts.
     """
     if stripe < R["V1.a"] + 2 * tech.CUT_ENDCAP - 1e-9:
         return stripe, whole_pitches(bus, 1, R["V1.b"])
@@ -193,7 +194,8 @@ def row(params, found):
         bus = source if net == "S" else drain
         shapes.append(box(M.metal[1], span[0], bus[0], span[1], stripe_top))
         middle = tech.snap((bus[0] + bus[1]) / 2)
-        shapes.append(box(M.via[1], centre - width / 2, middle - height / 2, centre + width / 2, middle + height / 2))
+        shapes.append(cut_box(box(M.via[1], centre - width / 2, middle - height / 2,
+                                  centre + width / 2, middle + height / 2)))
 
     nets = gates(p)
     for index, net in enumerate(nets):

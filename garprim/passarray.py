@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import math
 
 from garprim import guardring, tech
-from garprim.layout import Cell, Label, box, contacts, cut_count, stack_span, via_stack
+from garprim.layout import Cell, Label, box, contacts, cut_box, cut_count, stack_span, via_stack
 
 M = tech.Magic
 R = tech.RULES
@@ -284,8 +284,8 @@ def bands(params, y0, found):
     for index in range(p.per_row + 3):
         center = region_center(p, index)
         span = low if region_kind(p, index) == "S" else high
-        shapes.append(box(M.via[1], center - STRIPE / 2, span[0] + 0.05,
-                          center + STRIPE / 2, span[1] - 0.05))
+        shapes.append(cut_box(box(M.via[1], center - STRIPE / 2, span[0] + 0.05,
+                                  center + STRIPE / 2, span[1] - 0.05)))
     return shapes, {"S": low, "D": high}
 
 

@@ -118,10 +118,11 @@ def test_one_vmim_inside_every_unit():
 
 
 def test_ties_keep_clear_of_the_vmim():
+    # Magic's deck measures from the TopVia1 tile, the cut grown by TV1.c, not from the cut
     cell = capmim.build("cap", SMALL)
-    cuts = region(cell.on(M.via[5])).sized(-nm(R["TV1.c"]))
-    assert cuts.separation_check(region(cell.on(M.mim_contact)), nm(capmim.TIE_SPACE)).is_empty()
-    assert cuts.separation_check(region(cell.on(M.mim_contact)), nm(capmim.TIE_SPACE) + 10).count() > 0
+    tiles = region(cell.on(M.via[5]))
+    assert tiles.separation_check(region(cell.on(M.mim_contact)), nm(capmim.TIE_SPACE)).is_empty()
+    assert tiles.separation_check(region(cell.on(M.mim_contact)), nm(capmim.TIE_SPACE) + 10).count() > 0
 
 
 @pytest.mark.parametrize("params", [SMALL, TWO_RINGS])
@@ -160,10 +161,10 @@ def test_plate_and_gap_in_both_regimes(side, width, inset, gap):
 def test_footprint_of_the_compensation_array(tmp_path):
     # 8 x 8 used units of 6.4 um and a dummy at each end: 10 units a side, 9 gaps of
     # 0.92 um (TM1.b less the two MIM.d plate insets). Beyond the outer MIM edge a dummy's
-    # tab runs 1.65 um (TopVia1 1.17 um from the Vmim, the 0.42 um cut and its 0.42 um of
-    # TopMetal1), then 0.5 um to the tap ring, 0.5 um of ring and the 0.03 um of pSD
-    # around its Activ (pSD.c1).
-    side = 10 * 6.4 + 9 * 0.92 + 2 * (1.65 + 0.5 + 0.5 + 0.03)
+    # tab runs 1.75 um (the TopVia1 tile 1.17 um from the Vmim, its cut 0.1 um inside the
+    # tile, the 0.42 um cut and its 0.42 um of TopMetal1), then 0.4 um to the tap ring,
+    # 0.5 um of ring and the 0.03 um of pSD around its Activ (pSD.c1).
+    side = 10 * 6.4 + 9 * 0.92 + 2 * (1.75 + 0.4 + 0.5 + 0.03)
     assert side == pytest.approx(77.64)
     gds = build.layout("capmim_cc", cells.CELLS["capmim_cc"], str(tmp_path))
     layout = kdb.Layout()

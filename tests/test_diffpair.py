@@ -97,6 +97,11 @@ def test_centroids_equal(params):
     assert centre["A"] == pytest.approx((row.x0 + row.x1) / 2, abs=tech.GRID)
 
 
+def on_bus(cell, y_bus):
+    """The Via1 landings on the bus whose bottom is y_bus; each is drawn shrunk to its cut, inside the bus."""
+    return [r for r in cell.on(M.via[1]) if y_bus < r.y0 and r.y1 < y_bus + diffpair.BUS]
+
+
 @pytest.mark.parametrize("params", SHAPES)
 def test_dummies_are_tied_to_tail(params):
     # a dummy's gate pad and the regions on both sides of it share one Metal1 block,
@@ -116,7 +121,7 @@ def test_dummies_are_tied_to_tail(params):
         assert box.left <= round((gate.x0 - 0.2) * 1000) and box.right >= round((gate.x1 + 0.2) * 1000)
     # the TAIL stripes next to the dummies reach the TAIL bus through Via1
     q = diffpair.plan(params)
-    vias = [r for r in cell.on(M.via[1]) if abs(r.y0 - q.y_tail) < 1e-6]
+    vias = on_bus(cell, q.y_tail)
     outer = [gates[d - 1].x1, gates[len(gates) - d].x0]
     assert any(v.x0 >= outer[0] - 1e-6 and v.x1 <= gates[d].x0 + 1e-6 for v in vias)
     assert any(v.x1 <= outer[1] + 1e-6 and v.x0 >= gates[-d - 1].x1 - 1e-6 for v in vias)
@@ -126,12 +131,12 @@ def test_dummies_are_tied_to_tail(params):
 def test_drain_stripes_equal_between_sides(params):
     cell = diffpair.build("pair", params)
     q = diffpair.plan(params)
-    landings = {net: [r for r in cell.on(M.via[1]) if abs(r.y0 - y) < 1e-6]
-                for net, y in (("DP", q.y_dp), ("DN", q.y_dn))}
+    landings = {net: on_bus(cell, y) for net, y in (("DP", q.y_dp), ("DN", q.y_dn))}
     assert len(landings["DP"]) == len(landings["DN"]) == params.units * params.unit_fingers // 2
     lengths = {}
     for net, vias in landings.items():
-        stripes = [r for r in cell.on(M.metal[1]) for v in vias if r.x0 == v.x0 and r.x1 == v.x1 and r.y1 > q.y_tail]
+        stripes = [r for r in cell.on(M.metal[1]) for v in vias
+                   if r.x0 < v.x0 and r.x1 > v.x1 and abs(r.width - diffpair.STRIPE) < 1e-6 and r.y1 > q.y_tail]
         assert len(stripes) == len(vias)
         lengths[net] = sorted(round(r.height, 4) for r in stripes)
     assert lengths["DP"] == lengths["DN"]

@@ -7,7 +7,7 @@ from garprim.layout import Cell, Label, Rect
 def test_script_paints_in_plane_order_and_labels_ports():
     cell = Cell("order", rects=[Rect("metal1", 0, 0, 1, 1), Rect("nwell", -1, -1, 2, 2), Rect("pdiff", 0, 0, 1, 1)],
                 labels=[Label("A", "metal1", 0.5, 0.5)])
-    lines = magic.script(cell, "/tmp").splitlines()
+    lines = magic.script(cell).splitlines()
     painted = [line.split()[1] for line in lines if line.startswith("paint ")]
     assert painted == ["nwell", "pdiff", "metal1"]
     assert "label A FreeSans 0.3 0 0 0 center metal1" in lines
@@ -37,7 +37,7 @@ def test_kit_device_is_generated_as_a_subcell(tmp_path):
     from garprim.layout import KitDevice
     cell = Cell("onefet")
     cell.add([KitDevice("sg13_lv_nmos", "fet", 1.0, 2.0, (("w", 1.0), ("l", 0.13), ("nf", 2)))])
-    assert "magic::gencell sg13g2::sg13_lv_nmos fet w 1 l 0.13 nf 2" in magic.script(cell, "/tmp")
+    assert "magic::gencell sg13g2::sg13_lv_nmos fet w 1 l 0.13 nf 2" in magic.script(cell)
     gds = magic.build(cell, str(tmp_path))
     layout = kdb.Layout()
     layout.read(gds)

@@ -22,9 +22,9 @@ VDD = 1.5
 SWEEP_LOW = 0.6
 
 # The estimate takes Rout at the middle of each half of the sweep, so it
-# misses how Rout grows along that half. That puts it 3% to 13% below the
+# misses how Rout grows along that half. That puts it 1% to 10% below the
 # schematic's figure at tt (the lv sink is furthest off), and extraction adds
-# 1% to 3%. A band of 35% holds that with room, while a figure at twice or
+# 2% to 6%. A band of 35% holds that with room, while a figure at twice or
 # half the estimate, or one taken at the other end of the sweep, falls outside it.
 TOLERANCE = 0.35
 
@@ -330,3 +330,15 @@ def test_deck_short_sweep_prints_no_figure(tmp_path):
     log = run_deck(tmp_path, 0.8, slope=1.0, fault=BREAK)
     assert re.search(r"(?m)^Error: the output sweep ended at 1\.2", log), log[-2000:]
     assert printed(log) == []
+
+
+@pytest.mark.parametrize("exact, expected", [
+    # the stand-ins' error at 0.9 V across the output keeps its sign
+    (0.8, [0.1, 0.1, 0.2]),
+    (1.3, [-0.4, -0.4, -0.8]),
+])
+def test_deck_prints_signed_error_at_0v9(tmp_path, exact, expected):
+    log = run_deck(tmp_path, exact, slope=1.0)
+    assert not re.search(r"(?m)^\s*Error\b", log), log[-2000:]
+    found = [spice.printed(log, f"copy_{tag}_pct") for tag in ("bias", "fold", "sink")]
+    assert found == [[pytest.approx(value, abs=1e-6)] for value in expected]

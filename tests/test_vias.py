@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from garprim import magic, tech
-from garprim.layout import Cell, cut_array, stack_span, via_stack
+from garprim.layout import Cell, Rect, cut_array, cut_box, stack_span, via_stack
 
 STACK = [3, 4, 5]
 # (width, height) of the room given to a stack; the last two sit either side of the
@@ -33,7 +33,8 @@ def test_model_matches_magic(tmp_path):
     for width, height in ROOMS:
         shapes = via_stack(x, 0.0, x + width, height, 3, 6)
         cell.add(shapes)
-        boxes.append((shapes[0].x0, shapes[0].y0, shapes[0].x1, shapes[0].y1))
+        (stack,) = [shape for shape in shapes if shape.layer == "metal4"]
+        boxes.append((stack.x0, stack.y0, stack.x1, stack.y1))
         x += width + 3.0
     gds = magic.build(cell, str(tmp_path))
     for level, layer in ((3, "Via3"), (4, "Via4"), (5, "TopVia1")):
@@ -44,6 +45,38 @@ def test_model_matches_magic(tmp_path):
             assert found[2] == pytest.approx((enclosure_x, enclosure_x, enclosure_y, enclosure_y), abs=1e-4)
             if level < 5:
                 assert min(found[2]) >= tech.CUT_ENDCAP - 1e-9
+
+
+def test_stack_metals_hold_the_vias():
+    shapes = via_stack(0.0, 0.0, 2.21, 3.07, 3, 6)
+    assert [shape.layer for shape in shapes] == ["metal4", "metal5", "via3", "via4", "via5"]
+    metal = shapes[0]
+    assert shapes[1] == Rect("metal5", metal.x0, metal.y0, metal.x1, metal.y1)
+    for via in shapes[2:]:
+        assert metal.x0 <= via.x0 and via.x1 <= metal.x1 and metal.y0 <= via.y0 and via.y1 <= metal.y1
+
+
+@pytest.mark.parametrize("width, height, level, shrunk", [
+    (0.26, 0.30, 1, (0.20, 0.20)),       # a landing: one cut
+    (0.26, 4.53, 1, (0.20, 4.30)),       # a pass array band: a column of 11 cuts
+    (0.265, 0.29, 1, (0.205, 0.20)),     # an odd enclosure keeps its centre
+    (9.0, 20.0, 3, (8.84, 19.88)),       # the wide space of a large array
+    (1.5, 1.6, 3, (1.43, 1.43)),         # three cuts at the wide space: the box stays above 1.42 um
+    (0.62, 1.5, 5, (0.62, 1.46)),        # TopVia1 keeps its 0.1 um border
+])
+def test_cut_box_keeps_the_cuts(width, height, level, shrunk):
+    via = Rect(tech.Magic.via[level], 1.0, 2.0, 1.0 + width, 2.0 + height)
+    found = cut_box(via)
+    assert (found.width, found.height) == pytest.approx(shrunk, abs=1e-6)
+    assert (found.x0 + found.x1, found.y0 + found.y1) == pytest.approx((via.x0 + via.x1, via.y0 + via.y1), abs=1e-6)
+    assert cut_array(found.width, found.height, level)[:2] == cut_array(width, height, level)[:2]
+    border = tech.CUTS[level][3]
+    assert min(cut_array(found.width, found.height, level)[2:]) >= border - 1e-9
+
+
+def test_cut_box_refuses_a_box_without_a_cut():
+    with pytest.raises(ValueError, match="holds no cut"):
+        cut_box(Rect("via1", 0.0, 0.0, 0.19, 0.5))
 
 
 def test_plain_and_large_spacing():

@@ -16,12 +16,13 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | MIM: perimeter counted twice | Magic's extraction adds 40 aF/um from the MIM edge to Metal5 as wiring, on top of the same term in the kit's model, which puts the cap_value figure 1.5 % (capmim_cc) and 2.6 % (capmim_filter) high. The hand-figure test includes the term, so it checks the figure against the tools, not against the silicon. Arrays of units near the 2 um minimum would exceed 15 % at slow for this reason although `capmim.check()` accepts them. | open |
 | MIM: sign and samples | The bench prints the magnitude of the error, so its sign is not seen, and the cap_value row has no mismatch samples. | open |
 | MIM: area over several cells | The recommended chip limit MIM.gR (174,800 um2) was found summed over every cell in one run: the eight random arrays together failed drc, and each passed alone. The signed-off arrays hold 4,096 um2 and 1,156 um2 of MIM, dummies included. | open |
-| MIM: ring gap and budget | The 0.5 um from the dummies' tabs to the tap ring is no rule's figure. capmim_filter takes 2,098 um2 of the 2,500 um2 that the plan budgets for the filter and soft-start capacitors together. | open until the regulator's sizing |
+| MIM: ring gap and budget | The 0.4 um from the dummies' tabs to the tap ring is no rule's figure. capmim_filter takes 2,098 um2 of the 2,500 um2 that the plan budgets for the filter and soft-start capacitors together. | open until the regulator's sizing |
 | mirror bench: instance order | `tests/test_mirror_copy.py` takes each mirror's figure from `values.csv` by print order, because the table has no instance column. signoff writes equal values of one corner once, which would shift the order; the test then fails on the count, but the table itself would hold one figure fewer. | open |
 | mirror bench: magnitude only | The bench prints the magnitude of the copy error, so the comparison test can catch a figure at twice or half the estimate, or taken at the wrong end of the sweep, but not a reversed sign of the error. | open |
 | mirror bench: ideal bias | The bench feeds each reference and each cascode bias device from an ideal current source, so whether the regulator's real bias has the headroom is not checked. The fold mirror's VC is near 1.1 V at a 1.35 V supply. | open until the bias block is built |
-| mirror_sink_n below 0.6 V | The locked row starts at 0.6 V across the output. Below it the lv sink's copy error grows to -1.2 % at 0.4 V (tt) and -2.9 % (slow), and -4.7 % and -9.2 % at 0.3 V, so it can't be the input pair's tail, whose node sits at 0.19 V to 0.34 V. The fold mirror reaches -2.0 % at 0.3 V at slow. Figures from schematic sweeps outside the bench. | open; the tail source needs another arrangement |
-| mirror mismatch and stress | The copy-error row has no mismatch samples, and the sink's 0.3 um fingers match poorly. The sink's output cascode sees about 1.25 V from drain to source in the fast-corner bench, close to the 1.32 V thin-oxide limit, with no check until the stress check exists. | open until the stress check (`unbuilt:check/soa`) |
+| mirror_sink_n below 0.6 V | The locked row starts at 0.6 V across the output. Below it the lv sink's copy error grows to -1.2 % at 0.4 V (tt) and -3.2 % (slow), and -5.5 % and -11.1 % at 0.3 V, so it can't be the input pair's tail, whose node sits at 0.19 V to 0.34 V. The fold mirror reaches -2.1 % at 0.3 V at slow. Figures from schematic sweeps outside the bench, at the sizes that meet the sigma rows. | open; the tail source needs another arrangement |
+| mirror stress | The sink's output cascode sees about 1.25 V from drain to source in the fast-corner bench, close to the 1.32 V thin-oxide limit, with no check until the stress check exists. | open until the stress check (`unbuilt:check/soa`) |
+| mirror sigma: one point, one corner, fixed seeds | The sigma rows take the copy error at 0.9 V across the output and at tt only, so matching at the ends of the output range and at slow and fast is not judged. The bench's cascode biases and references are ideal, so their own mismatch is left out. signoff's 30 seeds read 0.81 (bias), 1.11 (fold) and 0.83 (sink) of a 300-sample run, and only the fold mirror is compared with a long run and a Pelgrom estimate (`tests/test_mirror_sigma.py`, 30 % band for the 30-sample row). The estimate takes gm/Id from a diode-connected kit device, about 2 % above the bench's operating point, and leaves out the cascodes' mismatch. | open |
 | pass array: spacing over the parameter range | `tests/test_passarray.py` walks l from 0.4 um to 2 um at three finger counts and checks every drawn rectangle against its layer's minimum width, but not spacing, notches or enclosure. Those are seen only by the kit's DRC on the fixed and drawn sets. The plates' TM1.b gap of 1.635 um, where the plate height was rounded up, was found that way by the draw with seed 20261223. | open |
 | pass array: draw ranges | The random draws take at most 200 fingers, 8 rows and 40 mA, so the 2,000-finger, 150 mA array is checked only as itself. | open |
 | via stacks: one box each | `garprim.layout.stack_span` models Magic's cut arrays box by box. Magic chooses the wider space of a large array on the merged via layer, so two stack boxes that touch would be spaced as one, which the model does not follow. No primitive draws touching stacks today. | open |
@@ -37,3 +38,5 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | mos current: swapped source and drain | `tests/test_mos_current.py::test_planted_fault_is_refused` plants mos_lvn with its source and drain swapped, once on the device line of the netlist and once on the bench's instance line. Both copies carry 945.52 uA at tt, exactly the clean row's current, because the kit's device is symmetric and the bulk stays on the low rail, so the swap only renames the terminals. The hand comparison can't fail there, and both cases are marked xfail. In an even-finger row the swap changes nothing electrically, because every dummy has its gate and both diffusions on one net, whichever net that is, and signoff's lvs drops such dummies and lets source and drain trade places. In an odd-finger row a swap would turn the drain-end dummy on, but no signed-off row has an odd finger count. | open; no current figure at these voltages can see it |
 | ring check: diode-connected end finger | `garprim.ringcheck.is_dummy` counts an end finger as a dummy when its gate is on one of its own diffusions and differs from the inner neighbour's gate, which is how the drain-end dummy of an odd-finger row is tied. The extractor names source and drain arbitrarily (in a three-finger test row the tied dummy's gate came out on its drain terminal), so the rule can't tell the outer diffusion from the inner one. A diode-connected end finger, its gate on the drain it shares with the row, next to a device with another gate therefore passes. `tests/test_ringcheck_mos.py::test_diode_connected_end_finger_passes` pins it. | open; the check would need each diffusion's place along the row |
 | mos: DRC of the draw in the test | `tests/test_mos.py` runs the kit's DRC only on the sets whose rows are under 50 um, which are six edge sets and two of the 39 built draws (draw_20261224_12 and 20), because l drawn up to 10 um makes most rows hundreds of um long. The other draws were clean in one DRC run outside the test, so a change that breaks only long rows would go unseen by the tests. Only draw_20261224_01 is refused, by its single contact, and the stripe limit is reached only by the fixed edge sets. | open |
+| Magic DRC: MIM.e on the MIM arrays | Magic's full DRC style flags capmim_cc 456 times and capmim_filter 296 times with "MiM cap spacing to unrelated metal6 < 0.6um (MIM.e)", from its `cifmaxwidth metal6_spacing_to_mimcap` rule. Its template grows every TopMetal1 that it does not find joined to a MiM contact by 0.6 um and keeps what falls on the MIM, so TopMetal1 over a MIM is flagged too. In a scratch Magic run a TopMetal1 bridge abutting the contacts of two units was still taken as unrelated, while a unit with no TopMetal1 beyond its own contact was clean. The SG13G2 Layout Rules (6.11) ask for 0.60 um from TopMetal1 to MIM, and the kit's KLayout deck, the sign-off reference, measures it as a separation outside both shapes. Every plate, bridge and dummy tab starts over a MIM, so it finds none. The top plates can only be joined on TopMetal1, so the flags stay. `tests/test_magic_drc.py` pins MIM.e as the only rule left in both arrays. | open; Magic's deck |
+| Magic DRC: Sal.c + Sal.d on the rppd strings | Magic flags rppd_divider 72 times and rppd_filter 36 times with "Righ or Rppd resistor to unrelated poly < 0.4 (Sal.c + Sal.d)", from `spacing pres,xres *poly 400 touching_ok`. Magic adds the SalBlock's 0.20 um over the body (Sal.c) to its 0.20 um space to unrelated GatPoly (Sal.d, SG13G2 Layout Rules 5.13) and measures from the body to any poly that the body does not touch, so the head of the next leg counts as unrelated. It sits 0.18 um (Gat.b) across, or 0.27 um diagonally where the next leg bends. In the GDS one SalBlock covers all the legs and ends where each head begins, and the kit's KLayout deck passes Sal.c and Sal.d. A string clean in Magic would need 0.40 um between legs, which takes the leg pitch from 1.18 um to 1.40 um at w = 1 um, so the flags stay. `tests/test_magic_drc.py` pins the rule as the only one left in both strings. | open; Magic's deck |
