@@ -21,7 +21,7 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | mirror bench: magnitude only | The bench prints the magnitude of the copy error, so the comparison test can catch a figure at twice or half the estimate, or taken at the wrong end of the sweep, but not a reversed sign of the error. | open |
 | mirror bench: ideal bias | The bench feeds each reference and each cascode bias device from an ideal current source, so whether the regulator's real bias has the headroom is not checked. The fold mirror's VC is near 1.1 V at a 1.35 V supply. | open until the bias block is built |
 | mirror_sink_n below 0.6 V | The locked row starts at 0.6 V across the output. Below it the lv sink's copy error grows to -1.2 % at 0.4 V (tt) and -3.2 % (slow), and -5.5 % and -11.1 % at 0.3 V, so it can't be the input pair's tail, whose node sits at 0.19 V to 0.34 V. The fold mirror reaches -2.1 % at 0.3 V at slow. Figures from schematic sweeps outside the bench, at the sizes that meet the sigma rows. | open; the tail source needs another arrangement |
-| mirror stress | The sink's output cascode sees about 1.25 V from drain to source in the fast-corner bench, close to the 1.32 V thin-oxide limit, with no check until the stress check exists. | open until the stress check (`unbuilt:check/soa`) |
+| mirror stress | The sink's output cascode sees up to 1.29 V from drain to source in the fast-corner bench, with OUT at vdd (an operating point of the schematic outside the bench, at the old and the new sizes), close to the 1.32 V thin-oxide limit, with no check until the stress check exists. | open until the stress check (`unbuilt:check/soa`) |
 | mirror sigma: one point, one corner, fixed seeds | The sigma rows take the copy error at 0.9 V across the output and at tt only, so matching at the ends of the output range and at slow and fast is not judged. The bench's cascode biases and references are ideal, so their own mismatch is left out. signoff's 30 seeds read 0.81 (bias), 1.11 (fold) and 0.83 (sink) of a 300-sample run, and only the fold mirror is compared with a long run and a Pelgrom estimate (`tests/test_mirror_sigma.py`, 30 % band for the 30-sample row). The estimate takes gm/Id from a diode-connected kit device, about 2 % above the bench's operating point, and leaves out the cascodes' mismatch. | open |
 | pass array: spacing over the parameter range | `tests/test_passarray.py` walks l from 0.4 um to 2 um at three finger counts and checks every drawn rectangle against its layer's minimum width, but not spacing, notches or enclosure. Those are seen only by the kit's DRC on the fixed and drawn sets. The plates' TM1.b gap of 1.635 um, where the plate height was rounded up, was found that way by the draw with seed 20261223. | open |
 | pass array: draw ranges | The random draws take at most 200 fingers, 8 rows and 40 mA, so the 2,000-finger, 150 mA array is checked only as itself. | open |
@@ -40,3 +40,4 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | mos: DRC of the draw in the test | `tests/test_mos.py` runs the kit's DRC only on the sets whose rows are under 50 um, which are six edge sets and two of the 39 built draws (draw_20261224_12 and 20), because l drawn up to 10 um makes most rows hundreds of um long. The other draws were clean in one DRC run outside the test, so a change that breaks only long rows would go unseen by the tests. Only draw_20261224_01 is refused, by its single contact, and the stripe limit is reached only by the fixed edge sets. | open |
 | Magic DRC: MIM.e on the MIM arrays | Magic's full DRC style flags capmim_cc 456 times and capmim_filter 296 times with "MiM cap spacing to unrelated metal6 < 0.6um (MIM.e)", from its `cifmaxwidth metal6_spacing_to_mimcap` rule. Its template grows every TopMetal1 that it does not find joined to a MiM contact by 0.6 um and keeps what falls on the MIM, so TopMetal1 over a MIM is flagged too. In a scratch Magic run a TopMetal1 bridge abutting the contacts of two units was still taken as unrelated, while a unit with no TopMetal1 beyond its own contact was clean. The SG13G2 Layout Rules (6.11) ask for 0.60 um from TopMetal1 to MIM, and the kit's KLayout deck, the sign-off reference, measures it as a separation outside both shapes. Every plate, bridge and dummy tab starts over a MIM, so it finds none. The top plates can only be joined on TopMetal1, so the flags stay. `tests/test_magic_drc.py` pins MIM.e as the only rule left in both arrays. | open; Magic's deck |
 | Magic DRC: Sal.c + Sal.d on the rppd strings | Magic flags rppd_divider 72 times and rppd_filter 36 times with "Righ or Rppd resistor to unrelated poly < 0.4 (Sal.c + Sal.d)", from `spacing pres,xres *poly 400 touching_ok`. Magic adds the SalBlock's 0.20 um over the body (Sal.c) to its 0.20 um space to unrelated GatPoly (Sal.d, SG13G2 Layout Rules 5.13) and measures from the body to any poly that the body does not touch, so the head of the next leg counts as unrelated. It sits 0.18 um (Gat.b) across, or 0.27 um diagonally where the next leg bends. In the GDS one SalBlock covers all the legs and ends where each head begins, and the kit's KLayout deck passes Sal.c and Sal.d. A string clean in Magic would need 0.40 um between legs, which takes the leg pitch from 1.18 um to 1.40 um at w = 1 um, so the flags stay. `tests/test_magic_drc.py` pins the rule as the only one left in both strings. | open; Magic's deck |
+| views: killed build and the final moves | `garprim.write_cells` keeps a failed build out of the output folder by building in a `.garprim-*` folder inside it and moving the views into place at the end. A process killed outright (SIGKILL, power loss) leaves that folder behind, and the moves are one rename a file, so a failure between two renames would leave some views new and some old. Found by reasoning; no test kills a build or fails a rename. | open |
