@@ -69,24 +69,22 @@ def assignments(words):
 
 def from_words(what, words):
     """{name: params} for `garprim build WHAT [NAME] [PARAMETER=VALUE ...]`."""
+    base = None
     if what in primitives.PRIMITIVES:
         if not words or "=" in words[0]:
             raise InputError(f"garprim build {what} needs a cell name before its parameters")
-        name, values, primitive, base = words[0], assignments(words[1:]), primitives.PRIMITIVES[what], {}
+        name, words, primitive = words[0], words[1:], primitives.PRIMITIVES[what]
     elif what in cells.CELLS:
-        name = what
+        name, base, primitive = what, cells.CELLS[what], primitives.of(cells.CELLS[what])
         if words and "=" not in words[0]:
             name, words = words[0], words[1:]
-        values = assignments(words)
-        primitive = primitives.of(cells.CELLS[what])
-        base = {key: getattr(cells.CELLS[what], key) for key in primitives.defaults(primitive)}
     else:
         raise InputError(f"unknown primitive or cell {what!r}; the primitives are "
                          f"{', '.join(primitives.PRIMITIVES)}, and the signed-off cells "
                          f"{', '.join(cells.CELLS)}")
+    values = assignments(words)
     try:
-        given = views.parameters(primitive, values, text=True)
-        return {name: views.parameters(primitive, base | {key: getattr(given, key) for key in values})}
+        return {name: views.parameters(primitive, values, text=True, base=base)}
     except (TypeError, ValueError) as error:
         raise InputError(f"{name}: {error}") from None
 

@@ -5,14 +5,13 @@ from dataclasses import dataclass, replace
 from garprim import guardring, tech
 from garprim.layout import Cell, Label, box, contacts
 from garprim.mirror import (BAR, BAR_GAP, BUS, BUS_GAP, END_ROOM, RING_ABOVE, RING_SIDE, RING_WIDTH, STRIPE,
-                            draw_strip, gate_bar, gate_left, landing, poly_tap, strip, strip_length,
+                            W_MIN, draw_strip, gate_bar, gate_left, landing, poly_tap, strip, strip_length,
                             stripe)
 
 M = tech.Magic
 R = tech.RULES
 
 MODELS = tech.MOS_MODELS
-W_MIN = R["Cnt.a"] + 2 * R["Cnt.c"]               # one contact across the finger
 UNITS_MAX = 16                                     # per side
 UNIT_FINGERS_MAX = 16
 DUMMIES_MAX = 4

@@ -22,30 +22,31 @@ def _channel(models):
     return f"from {lows} to {tech.FINGER_L_MAX:g}, on the {tech.GRID:g} um grid"
 
 
-def _finger_w(low):
-    return _um(low, tech.FINGER_W_MAX)
-
-
 MODELS = " or ".join(tech.MOS_MODELS)
 CURRENT = "above 0, up to what the straps carry"
 
+# the device parameters of every MOS primitive but the pass array
+MODEL = Parameter("model", "", MODELS, "device type")
+WIDTH = Parameter("w", "um", _um(mirror.W_MIN, tech.FINGER_W_MAX), "finger width")
+LENGTH = Parameter("l", "um", _channel(tech.MOS_MODELS), "channel length")
+
 _MIRROR = (
-    Parameter("model", "", MODELS, "device type"),
-    Parameter("w", "um", _finger_w(mirror.W_MIN), "mirror finger width"),
-    Parameter("l", "um", _channel(tech.MOS_MODELS), "mirror channel length"),
+    MODEL,
+    Parameter("w", "um", WIDTH.legal, "mirror finger width"),
+    Parameter("l", "um", LENGTH.legal, "mirror channel length"),
     Parameter("ref", "", f"1 or more, ref + out at most {mirror.UNITS_MAX}", "reference units"),
     Parameter("out", "", f"1 or more, ref + out at most {mirror.UNITS_MAX}", "output units"),
-    Parameter("cw", "um", _finger_w(mirror.W_MIN), "cascode finger width"),
-    Parameter("cl", "um", _channel(tech.MOS_MODELS), "cascode channel length"),
+    Parameter("cw", "um", WIDTH.legal, "cascode finger width"),
+    Parameter("cl", "um", LENGTH.legal, "cascode channel length"),
     Parameter("unit_fingers", "", f"even, 2 to {mirror.UNIT_FINGERS_MAX}", "fingers of one unit"),
     Parameter("dummies", "", f"1 to {mirror.DUMMIES_MAX}", "dummy fingers at each end of every strip"),
     Parameter("unit_ua", "uA", CURRENT, "design current of one unit"),
 )
 
 _DIFFPAIR = (
-    Parameter("model", "", MODELS, "device type"),
-    Parameter("w", "um", _finger_w(diffpair.W_MIN), "finger width"),
-    Parameter("l", "um", _channel(tech.MOS_MODELS), "channel length"),
+    MODEL,
+    WIDTH,
+    LENGTH,
     Parameter("units", "", f"even, 2 to {diffpair.UNITS_MAX}", "units a side, placed ABBA"),
     Parameter("unit_fingers", "", f"even, 2 to {diffpair.UNIT_FINGERS_MAX}", "fingers of one unit"),
     Parameter("dummies", "", f"1 to {diffpair.DUMMIES_MAX}", "dummy fingers at each end of the row"),
@@ -53,7 +54,7 @@ _DIFFPAIR = (
 )
 
 _PASSARRAY = (
-    Parameter("w", "um", _finger_w(passarray.W_NARROWEST), "finger width"),
+    Parameter("w", "um", _um(passarray.W_NARROWEST, tech.FINGER_W_MAX), "finger width"),
     Parameter("l", "um", _channel((passarray.MODEL,)), "channel length"),
     Parameter("fingers", "", "1 or more, an even number in each row", "active fingers, dummies not counted"),
     Parameter("rows", "", "1 or more, dividing fingers", "rows of fingers"),
@@ -82,17 +83,17 @@ _RPPD = (
 _RINGCELL = (
     Parameter("kind", "", " or ".join(guardring.KINDS), "ptap around an NMOS, nwell (inside a p+ ring) around a PMOS"),
     Parameter("model", "", MODELS, "device type, of the polarity that the kind takes"),
-    Parameter("w", "um", _finger_w(mirror.W_MIN), "finger width"),
-    Parameter("l", "um", _channel(tech.MOS_MODELS), "channel length"),
+    WIDTH,
+    LENGTH,
     Parameter("fingers", "", f"even, 2 to {ringcell.FINGERS_MAX}", "active fingers, in pairs sharing a drain"),
     Parameter("ring_width", "um", f"{guardring.TAP_MIN:g} ({guardring.TAP_MIN_HV:g} for hv) to "
               f"{guardring.TAP_MAX:g}, a multiple of {guardring.TAP_GRID:g}", "ring width"),
 )
 
 _MOS = (
-    Parameter("model", "", MODELS, "device type"),
-    Parameter("w", "um", _finger_w(mirror.W_MIN), "finger width"),
-    Parameter("l", "um", _channel(tech.MOS_MODELS), "channel length"),
+    MODEL,
+    WIDTH,
+    LENGTH,
     Parameter("fingers", "", f"1 to {mos.FINGERS_MAX}", "active fingers"),
     Parameter("dummies", "", f"1 to {mos.DUMMIES_MAX}", "dummy fingers at each end"),
     Parameter("current_ua", "uA", CURRENT, "design drain current, for the straps"),

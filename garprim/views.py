@@ -1,6 +1,6 @@
 """Every view of a cell (Tcl, .mag, GDS, symbol, schematic, netlist) written into one folder."""
 
-from dataclasses import fields
+from dataclasses import fields, replace
 import os
 import re
 import shutil
@@ -50,8 +50,10 @@ def check(cells):
     return found
 
 
-def parameters(primitive, values, text=False):
+def parameters(primitive, values, text=False, base=None):
     """The primitive's Params from a mapping of names to values, as TOML gives them.
+
+    The values replace those of base, a Params of the primitive, or else the defaults.
 
     With text, every value is command-line text and is read as the field's type: a number,
     a word, or for a tuple a comma-separated list whose items may be colon-separated pairs.
@@ -61,7 +63,8 @@ def parameters(primitive, values, text=False):
     if unknown:
         raise ValueError(f"{primitive.name} has no parameter {unknown[0]!r}; its parameters are "
                          f"{', '.join(kinds)}")
-    return primitive.params(**{key: _value(key, value, kinds[key], text) for key, value in values.items()})
+    return replace(base or primitive.params(), **{key: _value(key, value, kinds[key], text)
+                                                  for key, value in values.items()})
 
 
 def _value(key, value, kind, text):
@@ -106,22 +109,42 @@ def _text(key, text, kind):
 # Writing
 
 
-def _stage(name, params, primitive, folder):
-    """Write every view of one cell under folder/KIND; return {view: path}."""
-    cell = primitive.module.build(name, params)
-    gds = magic.build(cell, folder)
-    if primitive.module is rppd:
+def layout(name, params, folder):
+    """Draw the cell and write folder/{tcl,mag,gds} in place; return the GDS path.
+
+    Nothing is written for bad parameters. The tests use this and schematic() to
+    write one kind of view on its own; write_cells() keeps the folder as it was on
+    any failure.
+    """
+    module = primitives.of(params).module
+    gds = magic.build(module.build(name, params), folder)
+    if module is rppd:
         rppd.add_extblock(gds)
-    sym = os.path.join(folder, "xschem", name + ".sym")
-    sch = os.path.join(folder, "xschem", name + ".sch")
-    os.makedirs(os.path.dirname(sym), exist_ok=True)
-    ports = primitive.module.port_directions(params)
+    return gds
+
+
+def schematic(name, params, xschem_folder, folder):
+    """Write the symbol and schematic, then netlist the schematic into folder/spice; return the netlist path."""
+    module = primitives.of(params).module
+    module.check(params)
+    ports = module.port_directions(params)
+    os.makedirs(xschem_folder, exist_ok=True)
+    sym = os.path.join(xschem_folder, name + ".sym")
+    sch = os.path.join(xschem_folder, name + ".sch")
     xschem.write_symbol(sym, name, ports, note(params))
-    xschem.write_schematic(sch, name, ports, primitive.module.devices(params), note(params))
-    spice = xschem.netlist(sch, os.path.join(folder, "spice", name + ".spice"))
-    return {"tcl": os.path.join(folder, "tcl", name + ".tcl"),
+    xschem.write_schematic(sch, name, ports, module.devices(params), note(params))
+    return xschem.netlist(sch, os.path.join(folder, "spice", name + ".spice"))
+
+
+def _stage(name, params, folder):
+    """Write every view of one cell under folder/KIND; return {view: path}."""
+    xschem_folder = os.path.join(folder, "xschem")
+    return {"gds": layout(name, params, folder),
+            "spice": schematic(name, params, xschem_folder, folder),
+            "tcl": os.path.join(folder, "tcl", name + ".tcl"),
             "mag": os.path.join(folder, "mag", name + ".mag"),
-            "gds": gds, "sym": sym, "sch": sch, "spice": spice}
+            "sym": os.path.join(xschem_folder, name + ".sym"),
+            "sch": os.path.join(xschem_folder, name + ".sch")}
 
 
 def _kind(view):
@@ -149,7 +172,7 @@ def write_cells(cells, folder, *, xschem_folder=None):
     views are written under a temporary folder inside `folder` and moved into place only
     when all of them are done, so a failure leaves `folder` as it was.
     """
-    found = check(cells)
+    check(cells)
     for path in (tech.magicrc(), tech.xschemrc()):
         if not os.path.isfile(path):
             raise FileNotFoundError(f"the kit has no {path}")
@@ -162,7 +185,7 @@ def write_cells(cells, folder, *, xschem_folder=None):
     os.makedirs(folder, exist_ok=True)
     staging = tempfile.mkdtemp(prefix=".garprim-", dir=folder)
     try:
-        staged = {name: _stage(name, params, found[name], staging) for name, params in cells.items()}
+        staged = {name: _stage(name, params, staging) for name, params in cells.items()}
 
         # the netlist names its schematic, which moves with it
         for views in staged.values():

@@ -38,12 +38,12 @@ def narrow_in_sets(build, sets):
 
 def assert_refused_and_nothing_written(name, params, folder):
     """Both views of an illegal set raise ValueError and leave the folder empty."""
-    from garprim import build
+    from garprim import views
 
     with pytest.raises(ValueError):
-        build.layout(name, params, str(folder))
+        views.layout(name, params, str(folder))
     with pytest.raises(ValueError):
-        build.schematic(name, params, str(folder / "x"), str(folder))
+        views.schematic(name, params, str(folder / "x"), str(folder))
     assert list(folder.iterdir()) == []
 
 

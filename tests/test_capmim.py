@@ -9,7 +9,7 @@ import pytest
 
 import spice
 from cases.capmim_sets import SETS
-from garprim import build, capmim, cells, ringcheck, tech
+from garprim import capmim, cells, ringcheck, tech, views
 from garprim.capmim import Params
 from shapes import assert_refused_and_nothing_written, narrow_in_sets, nm, point, region
 from values import VALUES, layout_figures
@@ -166,7 +166,7 @@ def test_footprint_of_the_compensation_array(tmp_path):
     # 0.5 um of ring and the 0.03 um of pSD around its Activ (pSD.c1).
     side = 10 * 6.4 + 9 * 0.92 + 2 * (1.75 + 0.4 + 0.5 + 0.03)
     assert side == pytest.approx(77.64)
-    gds = build.layout("capmim_cc", cells.CELLS["capmim_cc"], str(tmp_path))
+    gds = views.layout("capmim_cc", cells.CELLS["capmim_cc"], str(tmp_path))
     layout = kdb.Layout()
     layout.read(gds)
     extent = layout.top_cell().dbbox()
@@ -211,7 +211,7 @@ def test_ports_equal_in_symbol_schematic_and_layout(tmp_path):
     params = cells.CELLS[name]
     ports = [port for port, _ in capmim.port_directions(params)]
 
-    netlist = build.schematic(name, params, str(tmp_path / "xschem"), str(tmp_path))
+    netlist = views.schematic(name, params, str(tmp_path / "xschem"), str(tmp_path))
     symbol = (tmp_path / "xschem" / f"{name}.sym").read_text()
     assert re.findall(r"^B 5 .*\{name=(\w+) dir=", symbol, re.M) == ports
     schematic = (tmp_path / "xschem" / f"{name}.sch").read_text()
@@ -219,7 +219,7 @@ def test_ports_equal_in_symbol_schematic_and_layout(tmp_path):
     subckt = next(line.split() for line in Path(netlist).read_text().splitlines() if line.startswith(".subckt"))
     assert subckt[2:] == ports
 
-    gds = build.layout(name, params, str(tmp_path))
+    gds = views.layout(name, params, str(tmp_path))
     layout = kdb.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -230,7 +230,7 @@ def test_ports_equal_in_symbol_schematic_and_layout(tmp_path):
 
 def test_committed_views_equal_the_generated_ones(tmp_path):
     for name in ORDER:
-        build.schematic(name, cells.CELLS[name], str(tmp_path / "xschem"), str(tmp_path))
+        views.schematic(name, cells.CELLS[name], str(tmp_path / "xschem"), str(tmp_path))
         for kind in ("sym", "sch"):
             assert (tmp_path / "xschem" / f"{name}.{kind}").read_text() == \
                 (ROOT / "xschem" / f"{name}.{kind}").read_text(), f"xschem/{name}.{kind} is stale"

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from cases.diffpair_sets import SETS
-from garprim import build, cells, diffpair, tech
+from garprim import cells, diffpair, tech, views
 from garprim.diffpair import Params
 from shapes import assert_refused_and_nothing_written, diffusion_layer, narrow_in_sets
 
@@ -312,12 +312,12 @@ def test_ports_equal_in_symbol_schematic_and_layout(tmp_path, name):
     schematic = (ROOT / "xschem" / f"{name}.sch").read_text()
     assert re.findall(r"^B 5 .*\{name=(\w+) dir=\w+\}", symbol, re.M) == ports
     assert re.findall(r"^C \{devices/i?o?pin\.sym\} .*lab=(\w+)\}", schematic, re.M) == ports
-    assert gds_labels(build.layout(name, params, str(tmp_path))) == set(ports)
+    assert gds_labels(views.layout(name, params, str(tmp_path))) == set(ports)
 
 
 def test_committed_views_are_current(tmp_path):
     for name in ("diffpair_ea_n", "diffpair_cmp_p"):
-        build.schematic(name, cells.CELLS[name], str(tmp_path / "xschem"), str(tmp_path))
+        views.schematic(name, cells.CELLS[name], str(tmp_path / "xschem"), str(tmp_path))
         for suffix in (".sym", ".sch"):
             written = (tmp_path / "xschem" / (name + suffix)).read_text()
             assert written == (ROOT / "xschem" / (name + suffix)).read_text()

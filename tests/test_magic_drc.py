@@ -2,7 +2,7 @@
 
 import pytest
 
-from garprim import build, cells, magic, magicdrc
+from garprim import cells, magic, magicdrc, views
 from garprim.layout import Cell, box, cut_box
 
 # Via tiles drawn wider than their cuts once gave these flags, which the kit's KLayout deck
@@ -18,7 +18,7 @@ LEFT = {"capmim_cc": {"MIM.e"}, "capmim_filter": {"MIM.e"},
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("magic_drc")
     for name in cells.SIGNED_OFF:
-        build.layout(name, cells.CELLS[name], str(folder))
+        views.layout(name, cells.CELLS[name], str(folder))
     return folder / "mag"
 
 

@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from cases.mirror_sets import SETS
-from garprim import build, mirror, tech
+from garprim import mirror, tech, views
 from garprim.mirror import Params
 from shapes import assert_refused_and_nothing_written, diffusion_layer, narrow_in_sets
 
@@ -229,7 +229,7 @@ def test_illegal_parameters_write_nothing(tmp_path):
 
 def test_layout_labels_equal_the_ports(tmp_path):
     for name, params in (("mirror_n", SMALL_N), ("mirror_p", SMALL_P)):
-        gds = build.layout(name, params, str(tmp_path))
+        gds = views.layout(name, params, str(tmp_path))
         layout = kdb.Layout()
         layout.read(gds)
         top = layout.top_cell()

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 import spice
+from values import number
 from garprim import cells
 from design.ldo.budgets import mismatch_parameters
 
@@ -43,16 +44,6 @@ def sigma(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
-def finite(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ValueError(f"{where} reads {text!r}, which is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where} reads {text!r}, which is not a number")
-    return value
-
-
 # Sign-off report
 
 
@@ -71,7 +62,7 @@ def report_sigma(path, row=ROW):
     text = items.get(row, {}).get("text", "")
     if not text.endswith(f"sigma of {SAMPLES} samples"):
         raise ValueError(f"{path}: the {row} item reads {text!r}, not a sigma of {SAMPLES} samples on the layout")
-    return finite(value, f"{path}: spec.{row}")
+    return number(value, f"{path}: spec.{row}")
 
 
 # Fixture of the 300-sample run
@@ -83,7 +74,7 @@ def fixture_values(path):
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip() and line[0] != "#"]
-    values = [finite(line.split("=", 1)[1].strip(), f"{path}: {line!r}")
+    values = [number(line.split("=", 1)[1].strip(), f"{path}: {line!r}")
               for line in lines if line.startswith(f"{FIGURE} =")]
     if len(values) != FIXTURE_SAMPLES:
         raise ValueError(f"{path} holds {len(values)} {FIGURE} values where {FIXTURE_SAMPLES} are expected")
@@ -91,7 +82,7 @@ def fixture_values(path):
     printed = [match[1] for match in rows if match]
     if len(printed) != 1:
         raise ValueError(f"{path} holds {len(printed)} {ROW} lines of {FIXTURE_SAMPLES} samples where one is expected")
-    stated = finite(printed[0], f"{path}: {ROW}")
+    stated = number(printed[0], f"{path}: {ROW}")
     if abs(sigma(values) - stated) > 1e-5 * stated:
         raise ValueError(f"{path}: the values give a sigma of {sigma(values):.6f} %, not the {stated} % that signoff printed")
     return values

@@ -12,7 +12,8 @@ import pytest
 
 from cases import draw_mos
 from cases.mos_sets import SETS
-from garprim import build, cells, mos, ringcheck, tech
+from garprim import cells, mos, ringcheck, tech
+from garprim import views as cell_views
 from garprim.mos import Params
 from shapes import (assert_refused_and_nothing_written, assert_rings_around, assert_well_inside_ptap, diffusion_layer,
                     gds_texts, narrow_in_sets, nm, point, region, ring_kinds)
@@ -289,7 +290,7 @@ def test_drawn_straps_match_sizing(params, stripe, bus):
 
 @pytest.mark.parametrize("params", [entry[1] for entry in DRAWN_STRAPS], ids=[entry[0] for entry in DRAWN_STRAPS])
 def test_magic_places_the_via1_cuts_counted(tmp_path, params):
-    gds = build.layout("row", params, str(tmp_path))
+    gds = cell_views.layout("row", params, str(tmp_path))
     layout = kdb.Layout()
     layout.read(gds)
     cuts = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.GDS["Via1"])))
@@ -508,7 +509,7 @@ DRC_SETS = [(name, params) for name, params in BUILT if mos.row_length(params) <
 
 @pytest.mark.parametrize("name, params", DRC_SETS, ids=[name for name, _ in DRC_SETS])
 def test_small_sets_pass_the_kit_drc(tmp_path, name, params):
-    gds = build.layout(name, params, str(tmp_path))
+    gds = cell_views.layout(name, params, str(tmp_path))
     assert_drc_clean(gds, name, tmp_path)
 
 
@@ -521,8 +522,8 @@ def views(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mos")
     found = {}
     for name, params in (("odd_n", ODD_N), ("even_p", EVEN_P)):
-        gds = build.layout(name, params, str(folder))
-        build.schematic(name, params, str(folder / "xschem"), str(folder))
+        gds = cell_views.layout(name, params, str(folder))
+        cell_views.schematic(name, params, str(folder / "xschem"), str(folder))
         found[name] = (params, gds, folder)
     return found
 

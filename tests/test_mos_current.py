@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 import spice
-from garprim import build, cells
+from garprim import cells, views
 from garprim.ringcheck import spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,7 +96,7 @@ def ngspice(folder, name, text):
 def netlists(folder):
     """Schematic netlists of the four cells in folder/spice."""
     for name in CELLS:
-        build.schematic(name, cells.CELLS[name], str(folder / "xschem"), str(folder))
+        views.schematic(name, cells.CELLS[name], str(folder / "xschem"), str(folder))
     return folder / "spice"
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from cases.passarray_sets import SETS
 from shapes import assert_refused_and_nothing_written, gds_texts, narrow_rectangles
-from garprim import build, cells, passarray, tech
+from garprim import cells, passarray, tech, views
 from garprim.layout import box, cut_count
 from garprim.passarray import Params
 
@@ -241,7 +241,7 @@ def test_ports_equal_in_every_view(name):
 
 
 def test_small_array_layout_and_labels(tmp_path):
-    gds = build.layout("small", SMALL, str(tmp_path))
+    gds = views.layout("small", SMALL, str(tmp_path))
     assert sorted(gds_texts(gds)) == sorted(passarray.PORTS)
 
 

@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from cases.ringcell_sets import SETS
-from garprim import build, cells, guardring, ringcell, ringcheck, tech
+from garprim import cells, guardring, ringcell, ringcheck, tech, views
 from garprim.ringcell import Params
 from shapes import (assert_refused_and_nothing_written, assert_rings_around, assert_well_inside_ptap, diffusion_layer,
                     gds_texts, narrow_rectangles, nm, point, region)
@@ -37,8 +37,8 @@ def signed_builds(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ringcell")
     found = {}
     for name, params in SIGNED.items():
-        gds = build.layout(name, params, str(folder))
-        netlist = build.schematic(name, params, str(folder / "xschem"), str(folder))
+        gds = views.layout(name, params, str(folder))
+        netlist = views.schematic(name, params, str(folder / "xschem"), str(folder))
         found[name] = (gds, netlist)
     return found
 

@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from cases import ringcheck_cases as cases
-from garprim import build, magic, mirror, passarray, ringcheck
+from garprim import magic, mirror, passarray, ringcheck, views
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PLACE = re.compile(r"\((-?\d+\.\d\d), (-?\d+\.\d\d)\) um")
@@ -56,7 +56,7 @@ def test_rows_running_upwards_pass(clean, tmp_path):
 ])
 def test_clean_mirror_passes(tmp_path, params):
     gds = magic.build(mirror.build("mirror", params), str(tmp_path))
-    netlist = build.schematic("mirror", params, str(tmp_path / "xschem"), str(tmp_path))
+    netlist = views.schematic("mirror", params, str(tmp_path / "xschem"), str(tmp_path))
     result = ringcheck.check(gds, "mirror", netlist)
     assert result.problems == []
     assert result.rings == ({"ptap": 1, "nwell": 1} if "pmos" in params.model else {"ptap": 1})
@@ -135,7 +135,7 @@ def test_widest_strip_junction_passes(tmp_path, monkeypatch):
     # Magic's contacts in this array's tap strips start 0.45 um from the ring's own contacts
     params = passarray.Params(w=5.0, l=0.55, fingers=8, rows=2, current_ma=1.0)
     gds = magic.build(passarray.build("junction", params), str(tmp_path))
-    netlist = build.schematic("junction", params, str(tmp_path / "xschem"), str(tmp_path))
+    netlist = views.schematic("junction", params, str(tmp_path / "xschem"), str(tmp_path))
     assert ringcheck.check(gds, "junction", netlist).problems == []
     monkeypatch.setattr(ringcheck, "CONTACT_GAP_MAX", 0.44)
     assert "n-well ring with its corner" in "\n".join(ringcheck.check(gds, "junction", netlist).problems)

@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from cases.ringcheck_cases import cut
-from garprim import build, magic, mos, ringcheck, tech
+from garprim import magic, mos, ringcheck, tech, views
 
 PLACE = re.compile(r"\((-?\d+\.\d\d), (-?\d+\.\d\d)\) um")
 NAME = "mos_odd"
@@ -56,7 +56,7 @@ def test_diode_connected_end_finger_passes():
 
 def draw(folder, params):
     gds = magic.build(mos.build(NAME, params), str(folder))
-    netlist = build.schematic(NAME, params, str(folder / "xschem"), str(folder))
+    netlist = views.schematic(NAME, params, str(folder / "xschem"), str(folder))
     return gds, netlist
 
 

@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from cases.rppd_sets import SETS
-from garprim import build, cells, rppd, tech
+from garprim import cells, rppd, tech, views
 from garprim.rppd import Params
 from shapes import assert_refused_and_nothing_written, nm, point, region
 
@@ -319,8 +319,8 @@ def gds_region(layout, top, name):
 
 def test_ports_equal_in_symbol_schematic_and_layout(tmp_path):
     for name, params in (("filter", cells.CELLS["rppd_filter"]), ("inner", INNER_VSS)):
-        gds = build.layout(name, params, str(tmp_path))
-        netlist = build.schematic(name, params, str(tmp_path / "xschem"), str(tmp_path))
+        gds = views.layout(name, params, str(tmp_path))
+        netlist = views.schematic(name, params, str(tmp_path / "xschem"), str(tmp_path))
         layout, top = read_gds(gds)
         texts = {shape.text_string for index in layout.layer_indexes()
                  for shape in top.shapes(index).each() if shape.is_text()}
@@ -333,7 +333,7 @@ def test_ports_equal_in_symbol_schematic_and_layout(tmp_path):
 
 
 def test_extblock_encloses_every_body_and_head(tmp_path):
-    gds = build.layout("filter", cells.CELLS["rppd_filter"], str(tmp_path))
+    gds = views.layout("filter", cells.CELLS["rppd_filter"], str(tmp_path))
     layout, top = read_gds(gds)
     block = gds_region(layout, top, "EXTBlock")
     bodies = gds_region(layout, top, "PolyRes")

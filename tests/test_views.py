@@ -31,14 +31,14 @@ def top_cell(gds):
     return layout.top_cell().name
 
 
-def fake_tool(folder, name, body):
-    """An executable called name in folder that runs the shell body."""
+def fake_tool(monkeypatch, folder, name, body):
+    """Put an executable called name, which runs the shell body, first on PATH."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write("#!/bin/sh\n" + body + "\n")
     os.chmod(path, os.stat(path).st_mode | stat.S_IXUSR)
-    return folder
+    monkeypatch.setenv("PATH", folder + os.pathsep + os.environ["PATH"])
 
 
 # Paths
@@ -85,29 +85,22 @@ def test_rebuild_without_the_kit_keeps_the_old_views(tmp_path, monkeypatch):
     assert snapshot(folder) == before
 
 
-def test_rebuild_with_magic_failing_keeps_the_old_views(tmp_path, monkeypatch):
+@pytest.mark.parametrize("tool, body, message", [
+    ("magic", "echo 'Error: planted failure'; exit 1", "planted failure"),
+    # xschem runs after the layout, so the new layout is already staged
+    ("xschem", "exit 3", "exit status 3"),
+])
+def test_rebuild_with_a_tool_failing_keeps_the_old_views(tmp_path, monkeypatch, tool, body, message):
     folder, before = built(tmp_path)
-    tools = fake_tool(str(tmp_path / "tools"), "magic", "echo 'Error: planted failure'; exit 1")
-    monkeypatch.setenv("PATH", tools + os.pathsep + os.environ["PATH"])
+    fake_tool(monkeypatch, str(tmp_path / "tools"), tool, body)
     changed = capmim.Params(w=5.0, l=4.0, rows=1, columns=2, dummies=1)
-    with pytest.raises(RuntimeError, match="planted failure"):
-        garprim.write("cap2x1", changed, folder)
-    assert snapshot(folder) == before
-
-
-def test_rebuild_with_xschem_failing_after_the_layout_keeps_the_old_views(tmp_path, monkeypatch):
-    folder, before = built(tmp_path)
-    tools = fake_tool(str(tmp_path / "tools"), "xschem", "exit 3")
-    monkeypatch.setenv("PATH", tools + os.pathsep + os.environ["PATH"])
-    changed = capmim.Params(w=5.0, l=4.0, rows=1, columns=2, dummies=1)
-    with pytest.raises(RuntimeError, match="exit status 3"):
+    with pytest.raises(RuntimeError, match=message):
         garprim.write("cap2x1", changed, folder)
     assert snapshot(folder) == before
 
 
 def test_failed_build_into_a_new_folder_leaves_no_folder(tmp_path, monkeypatch):
-    tools = fake_tool(str(tmp_path / "tools"), "xschem", "exit 3")
-    monkeypatch.setenv("PATH", tools + os.pathsep + os.environ["PATH"])
+    fake_tool(monkeypatch, str(tmp_path / "tools"), "xschem", "exit 3")
     with pytest.raises(RuntimeError):
         garprim.write("cap2x1", SMALL, str(tmp_path / "new" / "views"))
     assert not (tmp_path / "new").exists()
@@ -116,8 +109,7 @@ def test_failed_build_into_a_new_folder_leaves_no_folder(tmp_path, monkeypatch):
 def test_one_failing_cell_of_several_writes_none(tmp_path, monkeypatch):
     folder, before = built(tmp_path)
     real = shutil.which("xschem")
-    tools = fake_tool(str(tmp_path / "tools"), "xschem", f'case "$*" in *second*) exit 3;; esac; exec "{real}" "$@"')
-    monkeypatch.setenv("PATH", tools + os.pathsep + os.environ["PATH"])
+    fake_tool(monkeypatch, str(tmp_path / "tools"), "xschem", f'case "$*" in *second*) exit 3;; esac; exec "{real}" "$@"')
     with pytest.raises(RuntimeError, match="second.sch failed"):
         garprim.write_cells({"first": SMALL, "second": SMALL}, folder)
     assert snapshot(folder) == before
@@ -215,8 +207,8 @@ def test_mirror_views_match_the_library_build(tmp_path):
     from garprim import build
     params = mirror.Params(model="sg13_lv_nmos", w=1.0, l=2.0, ref=1, out=4, cw=1.0, cl=1.0, unit_ua=5.0)
     paths = garprim.write("cm_n4", params, str(tmp_path / "one"))
-    build.layout("cm_n4", params, str(tmp_path / "two"))
-    build.schematic("cm_n4", params, str(tmp_path / "two" / "xschem"), str(tmp_path / "two"))
+    views.layout("cm_n4", params, str(tmp_path / "two"))
+    views.schematic("cm_n4", params, str(tmp_path / "two" / "xschem"), str(tmp_path / "two"))
     for view in ("tcl", "sym", "sch"):
         with open(paths[view]) as mine, open(tmp_path / "two" / views._kind(view) / os.path.basename(paths[view])) as theirs:
             assert mine.read() == theirs.read(), view

@@ -7,6 +7,17 @@ from pathlib import Path
 VALUES = Path(__file__).resolve().parents[1] / "build" / "signoff" / "garprim" / "spec" / "values.csv"
 
 
+def number(text, where):
+    """A finite float from text, or ValueError naming where it was read."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{where} reads {text!r}, which is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where} reads {text!r}, which is not a number")
+    return value
+
+
 def layout_figures(path, row, where):
     """Every value of one row at one corner, in print order, each from the extracted layout.
 
@@ -21,13 +32,7 @@ def layout_figures(path, row, where):
 
     values = []
     for line in found:
-        text = line.get("value")
-        try:
-            value = float(text)
-        except (TypeError, ValueError):
-            raise ValueError(f"{path}: {row} at {where} reads {text!r}, which is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: {row} at {where} reads {text!r}, which is not a number")
+        value = number(line.get("value"), f"{path}: {row} at {where}")
         # a schematic figure has no wiring in it
         if line.get("netlist") != "layout":
             raise ValueError(f"{path}: {row} at {where} comes from the {line.get('netlist')!r} netlist, not the layout")

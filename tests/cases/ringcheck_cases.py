@@ -5,7 +5,7 @@ import shutil
 
 import klayout.db as kdb
 
-from garprim import build, magic, passarray, ringcheck, tech
+from garprim import magic, passarray, ringcheck, tech, views
 
 NAME = "ringsmall"
 PARAMS = passarray.Params(w=5.0, l=0.4, fingers=8, rows=2, current_ma=1.0)
@@ -24,7 +24,7 @@ def spice_path(folder):
 def clean(folder):
     """Draw and netlist the array into folder/{gds,spice}; the schematic goes to folder/xschem."""
     magic.build(passarray.build(NAME, PARAMS), folder)
-    build.schematic(NAME, PARAMS, os.path.join(folder, "xschem"), folder)
+    views.schematic(NAME, PARAMS, os.path.join(folder, "xschem"), folder)
     return gds_path(folder)
 
 

@@ -6,7 +6,7 @@ from unittest import mock
 
 import klayout.db as kdb
 
-from garprim import build, capmim, magic, ringcheck, rppd, tech
+from garprim import capmim, magic, ringcheck, rppd, tech, views
 
 M = tech.Magic
 TAP_LAYERS = {layer for kind in (M.ptap, M.ptap_contact) for layer in kind.values()}
@@ -34,8 +34,8 @@ def draw(cell, params, folder):
 def clean(folder, sample):
     """Draw and netlist one sample into folder/{gds,spice}; the schematic goes to folder/xschem."""
     name, params = sample
-    build.layout(name, params, folder)
-    build.schematic(name, params, os.path.join(folder, "xschem"), folder)
+    views.layout(name, params, folder)
+    views.schematic(name, params, os.path.join(folder, "xschem"), folder)
     return gds_path(folder, name)
 
 
