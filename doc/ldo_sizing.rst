@@ -9,12 +9,12 @@ note.
 
 In short, the pass device is 2000 fingers of 10 um by 0.4 um, C_C is 3.998 pF
 (8 x 8 units of 6.4 um) and R_S is 44.1 kOhm (8 units of 0.5 um by 10 um). The worst phase margin
-is 67.1 degrees (fast_hot, 40 mA), the worst PSRR at 10 kHz 49.4 dB
-(slow, 100 mA), the highest quiescent current 232.1 uA (fast_hot), the dropout at
-70 mA 103.9 mV (slow) and the load-step estimate 7.44 mV
+is 62.2 degrees (fast_hot_high, 100 mA), the worst PSRR at 10 kHz 49.6 dB
+(slow, 100 mA), the highest quiescent current 235.4 uA (fast_hot_high), the dropout at
+70 mA 103.3 mV (slow) and the load-step estimate 7.26 mV
 (slow, 40 mA).
 
-The conditions are the specification's corners (tt, slow and fast) and four crossings of the
+The conditions are the specification's corners (tt, slow and fast) and five crossings of the
 plan, each with its transistor corner, passives corner, supply and temperature.
 
 .. list-table::
@@ -32,6 +32,8 @@ plan, each with its transistor corner, passives corner, supply and temperature.
      - ss, wcs passives, 1.35 V, -40 C
    * - fast_hot
      - ff, bcs passives, 1.35 V, 85 C
+   * - fast_hot_high
+     - ff, bcs passives, 1.6 V, 85 C
    * - ss_bcs
      - ss, bcs passives, 1.35 V, -40 C
    * - ff_wcs
@@ -75,6 +77,11 @@ so the ratio moves only by the bends' share.
      - 1.20001
      - 4.58
    * - fast_hot
+     - 102.8
+     - 116.3
+     - 1.20001
+     - 5.48
+   * - fast_hot_high
      - 102.8
      - 116.3
      - 1.20001
@@ -232,147 +239,168 @@ with its wiring (VSD is across the device and the wiring).
      - 0.682
      - 0.311
      - 0.013
-     - 23.4
+     - 30.2
      - 292
    * - tt
      - 70
      - 0.596
      - 0.416
      - 0.037
-     - 24.9
+     - 31.8
      - 286
    * - tt
      - 100
      - 0.524
      - 0.485
      - 0.075
-     - 26.1
+     - 32.9
      - 280
    * - slow
      - 40
      - 0.480
      - 0.225
      - 0.114
-     - 25.3
+     - 31.8
      - 142
    * - slow
      - 70
      - 0.347
      - 0.254
      - 0.297
-     - 27.6
+     - 34.1
      - 136
    * - slow
      - 100
      - 0.215
      - 0.249
      - 0.539
-     - 28.9
+     - 35.4
      - 130
    * - fast
      - 40
      - 0.814
      - 0.360
      - 0.006
-     - 24.1
+     - 31.2
      - 392
    * - fast
      - 70
      - 0.739
      - 0.492
      - 0.013
-     - 25.1
+     - 32.2
      - 386
    * - fast
      - 100
      - 0.680
      - 0.592
      - 0.025
-     - 25.9
+     - 33.0
      - 380
    * - slow_cold
      - 40
      - 0.400
      - 0.284
      - 0.090
-     - 25.8
+     - 32.4
      - 142
    * - slow_cold
      - 70
      - 0.296
      - 0.332
      - 0.251
-     - 27.9
+     - 34.5
      - 136
    * - slow_cold
      - 100
      - 0.197
      - 0.339
      - 0.475
-     - 29.2
+     - 35.7
      - 130
    * - fast_hot
      - 40
      - 0.627
      - 0.241
      - 0.108
-     - 26.7
+     - 33.8
      - 142
    * - fast_hot
      - 70
      - 0.505
      - 0.281
      - 0.283
-     - 29.2
+     - 36.3
      - 136
    * - fast_hot
      - 100
      - 0.387
      - 0.287
      - 0.515
-     - 30.7
+     - 37.8
      - 130
+   * - fast_hot_high
+     - 40
+     - 0.904
+     - 0.299
+     - 0.007
+     - 30.3
+     - 392
+   * - fast_hot_high
+     - 70
+     - 0.815
+     - 0.409
+     - 0.017
+     - 31.7
+     - 386
+   * - fast_hot_high
+     - 100
+     - 0.743
+     - 0.490
+     - 0.033
+     - 32.6
+     - 380
    * - ss_bcs
      - 40
      - 0.400
      - 0.284
      - 0.090
-     - 25.8
+     - 32.4
      - 142
    * - ss_bcs
      - 70
      - 0.296
      - 0.332
      - 0.251
-     - 27.9
+     - 34.5
      - 136
    * - ss_bcs
      - 100
      - 0.197
      - 0.339
      - 0.475
-     - 29.2
+     - 35.7
      - 130
    * - ff_wcs
      - 40
      - 0.814
      - 0.360
      - 0.006
-     - 24.1
+     - 31.2
      - 392
    * - ff_wcs
      - 70
      - 0.739
      - 0.492
      - 0.013
-     - 25.1
+     - 32.2
      - 386
    * - ff_wcs
      - 100
      - 0.680
      - 0.592
      - 0.025
-     - 25.9
+     - 33.0
      - 380
 
 The dropout row's own condition is 70 mA with VOUT 12 mV below its no-load value, and the
@@ -387,17 +415,17 @@ corner at least, so that the planted quarter-width fault is caught.
      - Dropout (mV)
      - Quarter array (mV)
    * - tt
-     - 0.173
-     - 83.7
-     - 280.1
+     - 0.174
+     - 83.8
+     - 280.5
    * - slow
-     - 0.193
-     - 103.9
-     - 350.8
+     - 0.191
+     - 103.3
+     - 349.1
    * - fast
-     - 0.150
-     - 65.9
-     - 214.3
+     - 0.156
+     - 66.7
+     - 217.1
 
 Device sizes
 ------------
@@ -450,6 +478,62 @@ for its type.
      - 2
      - 5
      - equal to MB3, so both branches carry one unit
+   * - MB15
+     - bias
+     - sg13_hv_pmos
+     - 10
+     - 0.5
+     - 2
+     - 5
+     - cascode over MB3, gate PC; PB is taken at its drain, so MB3 and MB4 sit at one drain voltage
+   * - MB16
+     - bias
+     - sg13_hv_pmos
+     - 10
+     - 0.5
+     - 2
+     - 5
+     - cascode over MB4, gate PC
+   * - MB17
+     - bias
+     - sg13_lv_nmos
+     - 10
+     - 2
+     - 1
+     - 5
+     - diode on MB1 that makes NC, MB18's gate, from MB4's own current
+   * - MB18
+     - bias
+     - sg13_lv_nmos
+     - 10
+     - 2
+     - 4
+     - 5
+     - cascode over MB2: PB follows VIN, and MB2's drain-induced barrier lowering would move the unit by about 10 % over the input range
+   * - MB19
+     - bias
+     - sg13_hv_pmos
+     - 2.5
+     - 10
+     - 1
+     - 0.75
+     - weak hv diode from VIN that makes PC, about 1.1 V below VIN
+   * - MB20
+     - bias
+     - sg13_lv_nmos
+     - 2.5
+     - 1
+     - 1
+     - 0.75
+     - PC's sink, a quarter of MB1's W/L
+   * - MB21
+     - bias
+     - sg13_hv_nmos
+     - 2.5
+     - 0.45
+     - 1
+     - 0
+     - guard over MB20 with its gate at VIN, so MB20 sees no fast VIN step
    * - MS1
      - bias
      - sg13_hv_nmos
@@ -457,7 +541,7 @@ for its type.
      - 0.45
      - 1
      - 0
-     - start-up injector from PB to NB; hv, because PB sits near VIN
+     - start-up injector from PB to NC; hv, because PB sits near VIN
    * - MS2
      - bias
      - sg13_hv_pmos
@@ -474,22 +558,62 @@ for its type.
      - 1
      - 0
      - start-up release, one unit at NB, which outweighs MS2 several times once the bias runs
+   * - MS4
+     - bias
+     - sg13_hv_nmos
+     - 1
+     - 0.45
+     - 1
+     - 0
+     - pulls PC low while ST is high, because the cascodes would otherwise hold the core off
+   * - MS5
+     - bias
+     - sg13_hv_nmos
+     - 2.5
+     - 0.45
+     - 1
+     - 0
+     - guard over MS3 with its gate at VIN
    * - MB5
      - bias
      - sg13_hv_pmos
-     - 10
+     - 5.5
      - 1
+     - 1
+     - 1.4
+     - hv PMOS share of a unit into BN3, about 30 % of the sink's reference at tt
+   * - MB24
+     - bias
+     - sg13_lv_pmos
+     - 1.95
+     - 4
+     - 1
+     - 3.35
+     - lv PMOS on PB into BN3: its threshold falls where the hv unit is weak (slow, cold), so MF3 carries 80 to 120 uA at every corner while the unit spans 3.4 to 6.9 uA
+   * - MB25
+     - bias
+     - sg13_hv_pmos
+     - 10
+     - 0.4
      - 2
-     - 5
-     - PMOS unit that feeds the follower sink's reference MB6
+     - 3.35
+     - cascode over MB24 with its gate at VSS: it holds MB24's drain 0.7 V or more above VSS, so MB24 sees no more than about 0.85 V
    * - MB6
      - bias
      - sg13_hv_nmos
      - 10
-     - 1
      - 2
-     - 5
-     - hv NMOS reference of the sink, at the sink's current density
+     - 3
+     - 3.55
+     - sink reference, three fingers of MF3's size; MF11 holds its drain at G while G is below BN3, so it copies MF3 where MF3 nears the edge of saturation
+   * - MB22
+     - bias
+     - sg13_hv_nmos
+     - 10
+     - 2
+     - 1
+     - 1.2
+     - diode share on BN3: it bounds BN3 when X falls far enough to cut MF11 off
    * - MB9
      - bias
      - sg13_hv_pmos
@@ -709,11 +833,11 @@ for its type.
    * - MN1
      - amplifier
      - sg13_lv_nmos
-     - 5
+     - 10
      - 2
      - 1
      - 5
-     - BN, gate N2 and drain VCO: one unit at a quarter of MB1's W/L holds N2 near 0.28 V, above the mirror's saturation voltage
+     - BN, gate N2 and drain VCO: one unit at half of MB1's W/L holds N2 near 0.27 V, above the mirror's saturation voltage and low enough for X's floor at slow
    * - MN2
      - amplifier
      - sg13_hv_pmos
@@ -727,25 +851,49 @@ for its type.
      - sg13_lv_nmos
      - 10
      - 0.3
+     - 8
+     - 30
+     - follower input, lv, gate X and source G: 80 um wide in weak inversion keeps X 50 mV under its ceiling at ff, 85 C, 1.6 V and 40 mA
+   * - MF5
+     - driver
+     - sg13_lv_nmos
+     - 10
+     - 0.3
      - 4
      - 30
-     - follower input, lv, gate X and source G: 40 um wide in weak inversion keeps X 1.2 V or lower
+     - cascode on MF1's drain, gate VCF, so D1's swing no longer reaches X through MF1's gate-drain overlap
    * - MF2
      - driver
      - sg13_lv_pmos
      - 5
      - 0.2
+     - 6
+     - 60
+     - shunt from VIN to G, lv for its small gate; carries the sink's current less MF1's, and 30 um keep D1 high enough for MF1 and its cascode to stay saturated at ff, 85 C, 1.6 V
+   * - MF6
+     - driver
+     - sg13_hv_pmos
+     - 10
+     - 0.4
      - 4
-     - 40
-     - shunt from VIN to G, lv for its small gate; carries the sink's current less MF1's
+     - 60
+     - hv guard between MF2 and G, gate at VSS: a closed switch while G is high, and while G is low it holds MF2's drain near its own threshold, so MF2 sees no more than about 1 V
    * - MF3
      - driver
      - sg13_hv_nmos
      - 10
+     - 2
+     - 76
+     - 90
+     - sink, hv because G reaches VIN during the hold; moves the gate by 60 mV in under 30 ns at every condition with a few percent to spare, and the 2 um length keeps its current flat over G
+   * - MF11
+     - driver
+     - sg13_lv_nmos
+     - 4.75
+     - 0.3
      - 1
-     - 28
-     - 70
-     - sink, hv because G reaches VIN during the hold; moves the gate by 60 mV in 30 ns
+     - 3.55
+     - replica of MF1 at its current density, gate X, from BN3 down to MB6: its source BR follows G
    * - MF4
      - driver
      - sg13_hv_pmos
@@ -754,6 +902,38 @@ for its type.
      - 12
      - 30
      - MF1's current source, six PMOS units
+   * - MF7
+     - driver
+     - sg13_lv_pmos
+     - 0.46
+     - 0.2
+     - 1
+     - 1.12
+     - VCF's level: a replica of MF2 at its current density, so A sits as far below VIN as D1
+   * - MF8
+     - driver
+     - sg13_lv_nmos
+     - 10
+     - 0.3
+     - 12
+     - 1.25
+     - VCF's level: a replica of MF5 at a 72nd of its current density, diode from VCF to A, so MF5 keeps its saturation voltage and about 20 mV across it at every corner
+   * - MF9
+     - driver
+     - sg13_hv_nmos
+     - 10
+     - 2
+     - 2
+     - 2.37
+     - VCF's level: two of MF3's fingers off BN3 under A, so it tracks the sink as MF2 does
+   * - MF10
+     - driver
+     - sg13_hv_pmos
+     - 5
+     - 1
+     - 1
+     - 1.25
+     - VCF's level: a quarter PMOS unit into VCF
    * - MH1
      - driver
      - sg13_hv_pmos
@@ -802,6 +982,46 @@ for its type.
      - 1
      - 0
      - second diode under VR
+   * - MR4
+     - soft start
+     - sg13_lv_nmos
+     - 0.3
+     - 10
+     - 1
+     - 0
+     - follower from VIN onto VR with its gate at VH: off during the ramp, it gives VR its bottom near VIN / 2, so MC1's gate-drain stays near VIN / 2 once the floor has fallen
+   * - MR5
+     - soft start
+     - sg13_lv_pmos
+     - 0.3
+     - 10
+     - 1
+     - 0.15
+     - upper half of the VH ladder, with MR6 in one n-well at VIN
+   * - MR6
+     - soft start
+     - sg13_lv_pmos
+     - 0.3
+     - 10
+     - 1
+     - 0.15
+     - upper half of the VH ladder
+   * - MR7
+     - soft start
+     - sg13_lv_pmos
+     - 0.3
+     - 10
+     - 1
+     - 0.15
+     - lower half of the VH ladder, with MR8 in its own n-well at VH, so both halves are the same device at the same current and VH sits at VIN / 2 at every corner
+   * - MR8
+     - soft start
+     - sg13_lv_pmos
+     - 0.3
+     - 10
+     - 1
+     - 0.15
+     - lower half of the VH ladder
    * - MD1
      - detector
      - sg13_lv_pmos
@@ -902,14 +1122,14 @@ for its type.
      - Reason
    * - R_B
      - rppd
-     - 1 um by 45.415 um
-     - 12.35 kOhm
+     - 1 um by 36.135 um
+     - 9.97 kOhm
      - one bias unit, 5 uA, at tt
    * - R_CP
      - rppd
-     - 15 units of 0.5 um by 10 um
-     - 82.2 kOhm
-     - 0.2 V across the folding sources at tt
+     - 13 units of 0.5 um by 10 um
+     - 71.3 kOhm
+     - 0.17 V across the folding sources at tt
    * - R_S
      - rppd
      - 8 units of 0.5 um by 10 um
@@ -922,13 +1142,13 @@ for its type.
      - zero at a quarter of the lowest f_u
    * - C_FF
      - cap_cmim
-     - 4 x 4 units of 2.65 um
-     - 0.175 pF
+     - 4 x 5 units of 2.65 um
+     - 0.219 pF
      - across RF1, so FB's capacitance puts no pole in the loop
    * - C_R
      - cap_cmim
-     - 8 x 9 units of 3.55 um
-     - 1.402 pF
+     - 8 x 9 units of 3.5 um
+     - 1.363 pF
      - the floor's release in 30 us at tt
    * - R_TH
      - rppd
@@ -965,51 +1185,58 @@ so that the start-up turns off.
      - 5.00
      - 0.242
      - 0.759
-     - 12.35
+     - 9.97
      - 0.35
      - 3.36
    * - slow
-     - 5.03
-     - 0.245
-     - 0.618
-     - 13.73
+     - 5.38
+     - 0.248
+     - 0.611
+     - 11.08
      - 0.19
-     - 3.13
+     - 3.33
    * - fast
-     - 4.59
-     - 0.241
-     - 0.860
-     - 11.02
+     - 4.38
+     - 0.239
+     - 0.862
+     - 8.90
      - 0.62
-     - 3.34
+     - 3.19
    * - slow_cold
-     - 3.03
-     - 0.309
-     - 0.526
-     - 13.46
+     - 3.41
+     - 0.313
+     - 0.518
+     - 10.86
      - 0.23
-     - 2.04
+     - 2.29
    * - fast_hot
-     - 6.76
-     - 0.178
-     - 0.697
-     - 11.25
+     - 6.87
+     - 0.179
+     - 0.695
+     - 9.08
      - 0.26
-     - 4.39
+     - 4.45
+   * - fast_hot_high
+     - 6.91
+     - 0.180
+     - 0.944
+     - 9.08
+     - 0.44
+     - 4.47
    * - ss_bcs
-     - 3.77
-     - 0.316
-     - 0.512
-     - 11.02
+     - 4.33
+     - 0.321
+     - 0.502
+     - 8.90
      - 0.23
-     - 2.53
+     - 2.89
    * - ff_wcs
-     - 3.68
-     - 0.233
-     - 0.874
-     - 13.46
+     - 3.46
+     - 0.231
+     - 0.877
+     - 10.86
      - 0.62
-     - 2.70
+     - 2.55
 
 Error amplifier and follower
 ----------------------------
@@ -1033,71 +1260,88 @@ boosted, the PMOS one by a level-shifted PMOS pair (BP) and the NMOS one by a si
      - Current (uA)
    * - tt
      - 0.479
-     - 676
-     - 110.2
-     - 29.4
-     - 51.8
-     - 378
-     - 55.0
+     - 512
+     - 107.8
+     - 30.2
+     - 53.6
+     - 272
+     - 46.6
      - 72.5
    * - slow
-     - 0.404
-     - 557
-     - 107.1
-     - 22.4
-     - 43.0
-     - 334
-     - 50.5
-     - 72.9
+     - 0.426
+     - 418
+     - 105.0
+     - 22.6
+     - 46.3
+     - 257
+     - 44.4
+     - 77.9
    * - fast
-     - 0.568
-     - 886
-     - 114.0
-     - 37.5
-     - 58.6
-     - 409
-     - 56.3
-     - 66.6
+     - 0.547
+     - 651
+     - 111.0
+     - 38.8
+     - 63.0
+     - 280
+     - 46.7
+     - 63.5
    * - slow_cold
-     - 0.397
-     - 1041
-     - 112.3
-     - 29.9
-     - 58.1
-     - 307
-     - 45.2
-     - 43.9
+     - 0.437
+     - 802
+     - 110.9
+     - 29.4
+     - 66.9
+     - 237
+     - 41.1
+     - 49.4
    * - fast_hot
-     - 0.516
-     - 224
-     - 101.3
-     - 22.9
+     - 0.523
+     - 181
+     - 99.5
+     - 23.2
      - 43.8
-     - 412
-     - 58.6
-     - 98.0
+     - 302
+     - 49.1
+     - 99.7
+   * - fast_hot_high
+     - 0.526
+     - 140
+     - 97.3
+     - 27.4
+     - 44.3
+     - 300
+     - 49.3
+     - 100.2
    * - ss_bcs
-     - 0.475
-     - 719
-     - 110.7
-     - 28.6
-     - 52.5
-     - 344
-     - 51.0
-     - 54.7
+     - 0.529
+     - 560
+     - 109.4
+     - 27.9
+     - 63.2
+     - 272
+     - 47.0
+     - 62.7
    * - ff_wcs
-     - 0.475
-     - 1258
-     - 115.5
-     - 39.6
-     - 59.1
-     - 365
-     - 49.8
-     - 53.3
+     - 0.452
+     - 936
+     - 112.5
+     - 41.2
+     - 63.9
+     - 245
+     - 40.8
+     - 50.1
 
 The follower is an NMOS super source follower from X to the pass gate G, with a PMOS shunt from
-VIN to G. Its lower pole with the pass gate's capacitance must stay above 60 MHz. The sink must
-move the gate by 60 mV in 30 ns, which is the need shown beside it.
+VIN to G. MF1's drain D0 sits under an lv NMOS cascode (MF5) whose gate VCF is made from
+replicas of MF2 and MF5, so the swing of D1 no longer reaches X through MF1's gate-drain
+overlap. The shunt reaches G through an hv PMOS (MF6) with its gate at VSS, which holds MF2's
+drain near its own threshold when G falls to 0 V. Every figure here comes from a DC sweep of X
+in ngspice with the kit's devices and the pass device, VOUT held at its nominal level, read where
+the pass device carries the load. The bandwidth is where vG / vX falls 3 dB with the pass gate
+on G, which must stay above 60 MHz, and the peaking is its rise above the low-frequency gain
+before that. The gate capacitance holds the pass device's cgg with its overlaps and what the
+follower's own devices put on G. The slew time is the sink's kit current moving that
+capacitance by 60 mV, which must take at most 30 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1106,200 +1350,327 @@ move the gate by 60 mV in 30 ns, which is the need shown beside it.
      - Load (mA)
      - X (V)
      - G (V)
-     - Gate pole (MHz)
-     - Damping
+     - D0 (V)
+     - D1 (V)
+     - VCF (V)
+     - Bandwidth (MHz)
+     - Peaking (dB)
      - Gain
+     - Gate (pF)
      - Sink (uA)
-     - Slew need (uA)
+     - Slew (ns)
    * - tt
      - 40
-     - 1.030
-     - 0.682
-     - 109
-     - 0.80
-     - 0.862
-     - 70.0
-     - 46.7
-   * - tt
-     - 70
-     - 0.930
-     - 0.596
-     - 105
-     - 0.71
-     - 0.868
-     - 70.0
-     - 49.8
-   * - tt
-     - 100
-     - 0.848
-     - 0.524
-     - 103
-     - 0.64
-     - 0.873
-     - 70.0
-     - 52.2
-   * - slow
-     - 40
-     - 0.814
-     - 0.480
-     - 90
-     - 0.80
-     - 0.854
-     - 70.4
-     - 50.5
-   * - slow
-     - 70
-     - 0.659
-     - 0.347
-     - 87
-     - 0.67
-     - 0.862
-     - 70.4
-     - 55.1
-   * - slow
-     - 100
-     - 0.507
-     - 0.215
-     - 85
-     - 0.55
-     - 0.867
-     - 70.4
-     - 57.7
-   * - fast
-     - 40
-     - 1.169
-     - 0.814
-     - 122
-     - 0.73
-     - 0.875
-     - 64.3
-     - 48.1
-   * - fast
-     - 70
-     - 1.084
-     - 0.739
-     - 120
-     - 0.66
-     - 0.880
-     - 64.3
-     - 50.2
-   * - fast
-     - 100
      - 1.016
-     - 0.680
-     - 118
-     - 0.60
-     - 0.883
-     - 64.3
-     - 51.7
-   * - slow_cold
-     - 40
-     - 0.800
-     - 0.400
-     - 86
-     - 0.55
-     - 0.876
-     - 42.4
-     - 51.6
-   * - slow_cold
-     - 70
-     - 0.683
-     - 0.296
-     - 83
-     - 0.48
-     - 0.881
-     - 42.4
-     - 55.8
-   * - slow_cold
-     - 100
-     - 0.570
-     - 0.197
-     - 82
-     - 0.42
-     - 0.883
-     - 42.4
-     - 58.3
-   * - fast_hot
-     - 40
-     - 0.892
-     - 0.627
-     - 113
-     - 0.97
-     - 0.850
-     - 94.6
-     - 53.5
-   * - fast_hot
-     - 70
-     - 0.749
-     - 0.505
-     - 108
-     - 0.83
-     - 0.860
-     - 94.6
-     - 58.5
-   * - fast_hot
-     - 100
-     - 0.613
-     - 0.387
-     - 106
-     - 0.70
-     - 0.867
-     - 94.6
-     - 61.4
-   * - ss_bcs
-     - 40
-     - 0.808
-     - 0.400
-     - 100
-     - 0.58
-     - 0.875
-     - 52.8
-     - 51.6
-   * - ss_bcs
-     - 70
-     - 0.690
-     - 0.296
-     - 97
-     - 0.50
-     - 0.879
-     - 52.8
-     - 55.8
-   * - ss_bcs
-     - 100
-     - 0.577
-     - 0.197
+     - 0.682
+     - 0.871
+     - 1.029
+     - 1.251
      - 96
-     - 0.44
-     - 0.882
-     - 52.8
-     - 58.3
+     - 4.8
+     - 0.849
+     - 30.6
+     - 90.2
+     - 20.4
+   * - tt
+     - 70
+     - 0.914
+     - 0.596
+     - 0.870
+     - 1.029
+     - 1.250
+     - 94
+     - 5.0
+     - 0.857
+     - 32.2
+     - 89.9
+     - 21.5
+   * - tt
+     - 100
+     - 0.831
+     - 0.524
+     - 0.870
+     - 1.030
+     - 1.249
+     - 93
+     - 5.1
+     - 0.863
+     - 33.3
+     - 89.8
+     - 22.3
+   * - slow
+     - 40
+     - 0.797
+     - 0.480
+     - 0.717
+     - 0.881
+     - 1.096
+     - 75
+     - 4.3
+     - 0.841
+     - 32.3
+     - 75.8
+     - 25.5
+   * - slow
+     - 70
+     - 0.641
+     - 0.347
+     - 0.716
+     - 0.881
+     - 1.094
+     - 74
+     - 4.7
+     - 0.853
+     - 34.6
+     - 75.6
+     - 27.4
+   * - slow
+     - 100
+     - 0.486
+     - 0.215
+     - 0.713
+     - 0.881
+     - 1.091
+     - 74
+     - 5.1
+     - 0.861
+     - 35.9
+     - 75.6
+     - 28.5
+   * - fast
+     - 40
+     - 1.157
+     - 0.814
+     - 0.985
+     - 1.127
+     - 1.366
+     - 119
+     - 5.5
+     - 0.864
+     - 31.6
+     - 112.8
+     - 16.8
+   * - fast
+     - 70
+     - 1.071
+     - 0.739
+     - 0.985
+     - 1.128
+     - 1.366
+     - 118
+     - 5.6
+     - 0.869
+     - 32.6
+     - 112.1
+     - 17.5
+   * - fast
+     - 100
+     - 1.002
+     - 0.680
+     - 0.985
+     - 1.128
+     - 1.366
+     - 117
+     - 5.7
+     - 0.873
+     - 33.4
+     - 111.7
+     - 18.0
+   * - slow_cold
+     - 40
+     - 0.794
+     - 0.400
+     - 0.631
+     - 0.771
+     - 1.073
+     - 104
+     - 6.6
+     - 0.864
+     - 32.8
+     - 101.9
+     - 19.3
+   * - slow_cold
+     - 70
+     - 0.675
+     - 0.296
+     - 0.630
+     - 0.772
+     - 1.072
+     - 102
+     - 6.7
+     - 0.870
+     - 34.9
+     - 101.6
+     - 20.6
+   * - slow_cold
+     - 100
+     - 0.561
+     - 0.197
+     - 0.628
+     - 0.772
+     - 1.070
+     - 101
+     - 6.9
+     - 0.875
+     - 36.2
+     - 101.4
+     - 21.4
+   * - fast_hot
+     - 40
+     - 0.870
+     - 0.627
+     - 0.832
+     - 0.982
+     - 1.133
+     - 80
+     - 3.3
+     - 0.840
+     - 34.3
+     - 91.0
+     - 22.6
+   * - fast_hot
+     - 70
+     - 0.726
+     - 0.505
+     - 0.832
+     - 0.983
+     - 1.132
+     - 79
+     - 3.6
+     - 0.852
+     - 36.8
+     - 90.5
+     - 24.4
+   * - fast_hot
+     - 100
+     - 0.588
+     - 0.387
+     - 0.830
+     - 0.984
+     - 1.131
+     - 79
+     - 3.9
+     - 0.861
+     - 38.2
+     - 90.3
+     - 25.4
+   * - fast_hot_high
+     - 40
+     - 1.177
+     - 0.904
+     - 1.076
+     - 1.232
+     - 1.398
+     - 86
+     - 2.9
+     - 0.836
+     - 30.7
+     - 93.1
+     - 19.8
+   * - fast_hot_high
+     - 70
+     - 1.071
+     - 0.815
+     - 1.076
+     - 1.234
+     - 1.398
+     - 86
+     - 3.3
+     - 0.848
+     - 32.1
+     - 92.7
+     - 20.8
+   * - fast_hot_high
+     - 100
+     - 0.987
+     - 0.743
+     - 1.076
+     - 1.235
+     - 1.398
+     - 85
+     - 3.6
+     - 0.856
+     - 33.0
+     - 92.3
+     - 21.5
+   * - ss_bcs
+     - 40
+     - 0.801
+     - 0.400
+     - 0.627
+     - 0.767
+     - 1.076
+     - 117
+     - 6.0
+     - 0.864
+     - 32.8
+     - 112.8
+     - 17.5
+   * - ss_bcs
+     - 70
+     - 0.682
+     - 0.296
+     - 0.625
+     - 0.767
+     - 1.075
+     - 114
+     - 6.1
+     - 0.870
+     - 34.9
+     - 112.4
+     - 18.6
+   * - ss_bcs
+     - 100
+     - 0.567
+     - 0.197
+     - 0.623
+     - 0.767
+     - 1.072
+     - 113
+     - 6.2
+     - 0.874
+     - 36.2
+     - 112.2
+     - 19.3
    * - ff_wcs
      - 40
-     - 1.161
+     - 1.150
      - 0.814
-     - 104
-     - 0.70
-     - 0.876
-     - 51.5
-     - 48.1
+     - 0.989
+     - 1.132
+     - 1.363
+     - 107
+     - 6.1
+     - 0.864
+     - 31.6
+     - 102.0
+     - 18.6
    * - ff_wcs
      - 70
-     - 1.076
+     - 1.063
      - 0.739
-     - 103
-     - 0.63
-     - 0.881
-     - 51.5
-     - 50.2
+     - 0.989
+     - 1.132
+     - 1.363
+     - 105
+     - 6.2
+     - 0.869
+     - 32.6
+     - 101.3
+     - 19.3
    * - ff_wcs
      - 100
-     - 1.008
+     - 0.995
      - 0.680
-     - 101
-     - 0.57
-     - 0.885
-     - 51.5
-     - 51.7
+     - 0.989
+     - 1.133
+     - 1.363
+     - 105
+     - 6.3
+     - 0.874
+     - 33.4
+     - 100.9
+     - 19.9
 
 Loop and compensation
 ---------------------
@@ -1339,294 +1710,336 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 19.6
      - 21.1
      - 0.90
-     - 4.57
-     - 4.61
-     - 71.4
-     - 24.4
-     - 109
-     - 101
-     - 76.5
-     - 5.01
+     - 4.50
+     - 4.45
+     - 67.1
+     - 14.0
+     - 96
+     - 78
+     - 75.5
+     - 5.19
    * - tt
      - 70
      - 0.390
      - 54.5
      - 21.1
      - 0.90
-     - 6.04
-     - 6.03
-     - 72.3
-     - 22.0
-     - 105
-     - 100
-     - 73.8
-     - 3.83
+     - 5.95
+     - 5.86
+     - 67.1
+     - 11.0
+     - 94
+     - 78
+     - 73.1
+     - 3.94
    * - tt
      - 100
      - 0.447
      - 110.7
      - 21.1
      - 0.90
-     - 6.96
-     - 6.92
-     - 72.8
-     - 20.7
-     - 103
-     - 100
-     - 71.0
-     - 3.34
+     - 6.87
+     - 6.76
+     - 66.5
+     - 9.6
+     - 93
+     - 78
+     - 70.4
+     - 3.42
    * - slow
      - 40
      - 0.213
      - 171.8
-     - 19.8
+     - 20.9
      - 0.74
-     - 3.04
-     - 3.10
-     - 74.1
-     - 25.9
-     - 90
-     - 84
+     - 3.16
+     - 3.18
+     - 71.6
+     - 14.1
+     - 75
+     - 69
      - 60.8
-     - 7.44
+     - 7.26
    * - slow
      - 70
      - 0.232
      - 430.8
-     - 19.8
+     - 20.9
      - 0.74
-     - 3.35
-     - 3.37
-     - 79.2
-     - 25.0
-     - 87
-     - 83
-     - 54.4
-     - 6.84
+     - 3.49
+     - 3.48
+     - 75.9
+     - 12.8
+     - 74
+     - 69
+     - 54.6
+     - 6.64
    * - slow
      - 100
      - 0.218
      - 749.5
-     - 19.8
+     - 20.9
      - 0.74
-     - 3.16
-     - 3.12
-     - 85.2
-     - 25.4
-     - 85
-     - 82
-     - 49.4
-     - 7.39
+     - 3.31
+     - 3.24
+     - 81.6
+     - 13.1
+     - 74
+     - 69
+     - 49.6
+     - 7.13
    * - fast
      - 40
      - 0.342
      - 8.8
-     - 22.3
+     - 21.5
      - 1.12
-     - 5.64
-     - 5.62
-     - 69.7
-     - 24.0
-     - 122
-     - 122
-     - 81.3
-     - 4.11
+     - 5.37
+     - 5.19
+     - 64.0
+     - 15.5
+     - 119
+     - 89
+     - 79.6
+     - 4.44
    * - fast
      - 70
      - 0.459
      - 19.8
-     - 22.3
-     - 1.12
-     - 7.61
-     - 7.47
-     - 70.3
      - 21.5
-     - 120
-     - 121
-     - 80.3
-     - 3.09
+     - 1.12
+     - 7.24
+     - 6.89
+     - 63.3
+     - 12.7
+     - 118
+     - 89
+     - 78.8
+     - 3.35
    * - fast
      - 100
      - 0.544
      - 37.0
-     - 22.3
+     - 21.5
      - 1.12
-     - 9.06
-     - 8.82
-     - 70.2
-     - 20.0
-     - 118
-     - 120
-     - 79.2
-     - 2.62
+     - 8.63
+     - 8.17
+     - 62.4
+     - 10.8
+     - 117
+     - 89
+     - 77.8
+     - 2.82
    * - slow_cold
      - 40
      - 0.268
      - 135.4
-     - 19.0
+     - 21.0
      - 0.76
-     - 3.78
-     - 3.87
-     - 75.7
-     - 23.7
-     - 86
-     - 90
-     - 64.2
-     - 5.96
+     - 4.11
+     - 4.13
+     - 71.7
+     - 15.8
+     - 104
+     - 71
+     - 64.6
+     - 5.59
    * - slow_cold
      - 70
      - 0.302
      - 364.2
-     - 19.0
+     - 21.0
      - 0.76
-     - 4.28
-     - 4.35
-     - 79.2
-     - 22.2
-     - 83
-     - 89
-     - 57.9
-     - 5.30
+     - 4.66
+     - 4.66
+     - 74.0
+     - 14.3
+     - 102
+     - 71
+     - 58.4
+     - 4.95
    * - slow_cold
      - 100
      - 0.296
      - 661.1
-     - 19.0
+     - 21.0
      - 0.76
-     - 4.21
-     - 4.23
-     - 83.4
-     - 22.0
-     - 82
-     - 88
-     - 53.0
-     - 5.45
+     - 4.59
+     - 4.56
+     - 77.9
+     - 14.4
+     - 101
+     - 71
+     - 53.5
+     - 5.07
    * - fast_hot
      - 40
      - 0.228
      - 162.9
-     - 20.7
+     - 21.0
      - 1.10
-     - 3.39
-     - 3.46
-     - 67.1
-     - 27.6
-     - 113
-     - 111
-     - 65.5
-     - 6.66
+     - 3.40
+     - 3.38
+     - 63.8
+     - 15.2
+     - 80
+     - 85
+     - 65.1
+     - 6.82
    * - fast_hot
      - 70
      - 0.256
      - 409.7
-     - 20.7
+     - 21.0
      - 1.10
-     - 3.85
-     - 3.86
-     - 71.8
-     - 26.6
-     - 108
-     - 111
-     - 59.4
-     - 5.97
+     - 3.87
+     - 3.80
+     - 68.3
+     - 13.3
+     - 79
+     - 86
+     - 59.2
+     - 6.07
    * - fast_hot
      - 100
      - 0.251
      - 715.0
-     - 20.7
+     - 21.0
      - 1.10
-     - 3.80
-     - 3.77
-     - 76.7
-     - 26.7
-     - 106
-     - 110
-     - 54.8
-     - 6.12
+     - 3.82
+     - 3.72
+     - 73.0
+     - 13.1
+     - 79
+     - 86
+     - 54.6
+     - 6.21
+   * - fast_hot_high
+     - 40
+     - 0.286
+     - 10.4
+     - 21.1
+     - 1.10
+     - 4.26
+     - 4.16
+     - 62.5
+     - 14.3
+     - 86
+     - 86
+     - 78.3
+     - 5.55
+   * - fast_hot_high
+     - 70
+     - 0.385
+     - 25.5
+     - 21.1
+     - 1.10
+     - 5.82
+     - 5.58
+     - 62.8
+     - 11.2
+     - 86
+     - 87
+     - 77.1
+     - 4.14
+   * - fast_hot_high
+     - 100
+     - 0.455
+     - 49.4
+     - 21.1
+     - 1.10
+     - 6.93
+     - 6.61
+     - 62.2
+     - 9.5
+     - 85
+     - 87
+     - 75.6
+     - 3.49
    * - ss_bcs
      - 40
      - 0.268
      - 135.4
-     - 18.7
+     - 20.8
      - 1.12
-     - 3.70
-     - 3.79
-     - 69.0
-     - 26.1
-     - 100
-     - 111
-     - 67.4
-     - 6.09
+     - 4.07
+     - 4.04
+     - 65.9
+     - 17.2
+     - 117
+     - 87
+     - 67.8
+     - 5.72
    * - ss_bcs
      - 70
      - 0.302
      - 364.2
-     - 18.7
+     - 20.8
      - 1.12
-     - 4.19
-     - 4.23
-     - 73.0
-     - 24.7
-     - 97
-     - 110
-     - 61.1
-     - 5.46
+     - 4.62
+     - 4.52
+     - 69.0
+     - 15.8
+     - 114
+     - 87
+     - 61.7
+     - 5.11
    * - ss_bcs
      - 100
      - 0.296
      - 661.1
-     - 18.7
+     - 20.8
      - 1.12
-     - 4.12
-     - 4.12
-     - 77.2
-     - 24.5
-     - 96
-     - 109
-     - 56.2
-     - 5.61
+     - 4.55
+     - 4.42
+     - 72.8
+     - 15.8
+     - 113
+     - 87
+     - 56.8
+     - 5.22
    * - ff_wcs
      - 40
      - 0.342
      - 8.8
-     - 22.8
+     - 21.7
      - 0.76
-     - 5.77
-     - 5.92
-     - 74.8
-     - 21.6
-     - 104
-     - 99
-     - 78.2
-     - 3.90
+     - 5.42
+     - 5.42
+     - 68.1
+     - 14.1
+     - 107
+     - 73
+     - 76.5
+     - 4.26
    * - ff_wcs
      - 70
      - 0.459
      - 19.8
-     - 22.8
+     - 21.7
      - 0.76
-     - 7.79
-     - 8.02
-     - 73.8
-     - 19.1
-     - 103
-     - 99
-     - 77.2
-     - 2.88
+     - 7.31
+     - 7.32
+     - 65.1
+     - 11.2
+     - 105
+     - 73
+     - 75.7
+     - 3.15
    * - ff_wcs
      - 100
      - 0.544
      - 37.0
-     - 22.8
+     - 21.7
      - 0.76
-     - 9.27
-     - 9.57
-     - 72.7
-     - 17.5
-     - 101
-     - 98
-     - 76.0
-     - 2.41
+     - 8.71
+     - 8.76
+     - 63.0
+     - 9.3
+     - 105
+     - 73
+     - 74.7
+     - 2.63
 
 With C_C at a tenth the phase margin must fall below 50 degrees by a clear margin (to 40 degrees
 or lower at the specification's corners), so that the planted fault is caught. The columns are
@@ -1640,33 +2053,386 @@ the three loads.
      - 70 mA (deg)
      - 100 mA (deg)
    * - tt
-     - 26.2
-     - 29.8
-     - 32.1
+     - 20.5
+     - 23.3
+     - 24.8
    * - slow
+     - 23.3
      - 27.0
-     - 31.3
-     - 35.0
+     - 30.4
    * - fast
-     - 24.0
-     - 27.6
-     - 29.8
+     - 16.6
+     - 18.9
+     - 20.6
    * - slow_cold
-     - 30.8
-     - 34.6
-     - 37.5
+     - 26.0
+     - 29.1
+     - 31.7
    * - fast_hot
-     - 17.5
-     - 21.2
-     - 24.5
+     - 13.0
+     - 16.4
+     - 19.4
+   * - fast_hot_high
+     - 13.3
+     - 15.5
+     - 16.8
    * - ss_bcs
-     - 20.7
-     - 24.0
-     - 26.7
+     - 16.4
+     - 19.1
+     - 21.5
    * - ff_wcs
-     - 35.0
-     - 38.7
-     - 40.8
+     - 26.3
+     - 28.7
+     - 30.2
+
+The loop model against the kit's devices
+----------------------------------------
+
+The study's loop model is checked against a loop that holds the kit's driver devices with their
+bias references and the kit's pass device, around the same linear amplifier, divider, C_FF and
+load. That loop is broken by a voltage probe in the sense line, between VOUT and VSENSE, and its
+loop gain is -v(VOUT) / v(VSENSE) over an AC sweep from 1 kHz to 1 GHz; a servo through 1 MH sets
+X's DC level. Both are read with the same margin function, the phase margin at every unity-gain
+crossing and the gain margin at every -180 degree crossing. The study fails when the worst
+margins of the plain loop differ by more than 3 degrees or 1 dB;
+here they differ by at most 1.50 degrees (ff_wcs, 100 mA) and 0.23 dB
+(ss_bcs, 40 mA). The bond rows add 1 nH of bond wire and 0.5 nH of ESL in series with the load
+capacitor. There the count of crossings matters, and the worst margin of the kit loop over all of
+them is 34.9 degrees (40 and 100 mA), against the 45 degree stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Load (mA)
+     - Load wiring
+     - PM study (deg)
+     - PM kit (deg)
+     - GM study (dB)
+     - GM kit (dB)
+     - Crossings study
+     - Crossings kit
+     - Kit crossings (MHz)
+   * - tt
+     - 40
+     - plain
+     - 67.1
+     - 68.1
+     - 14.0
+     - 14.0
+     - 1
+     - 1
+     - 4.5
+   * - tt
+     - 40
+     - bond
+     - 67.2
+     - 68.1
+     - 19.7
+     - 19.0
+     - 3
+     - 3
+     - 4.0, 33.2, 39.5
+   * - tt
+     - 100
+     - plain
+     - 66.5
+     - 67.7
+     - 9.6
+     - 9.4
+     - 1
+     - 1
+     - 6.8
+   * - tt
+     - 100
+     - bond
+     - 58.2
+     - 57.6
+     - 14.4
+     - 13.4
+     - 3
+     - 3
+     - 5.5, 25.4, 49.0
+   * - slow
+     - 40
+     - plain
+     - 71.6
+     - 72.2
+     - 14.1
+     - 14.1
+     - 1
+     - 1
+     - 3.2
+   * - slow
+     - 40
+     - bond
+     - 71.4
+     - 71.9
+     - 24.0
+     - 23.4
+     - 1
+     - 1
+     - 3.0
+   * - slow
+     - 100
+     - plain
+     - 81.6
+     - 82.0
+     - 13.1
+     - 13.0
+     - 1
+     - 1
+     - 3.2
+   * - slow
+     - 100
+     - bond
+     - 81.5
+     - 81.8
+     - 19.9
+     - 19.4
+     - 1
+     - 1
+     - 3.1
+   * - fast
+     - 40
+     - plain
+     - 64.0
+     - 65.1
+     - 15.5
+     - 15.5
+     - 1
+     - 1
+     - 5.2
+   * - fast
+     - 40
+     - bond
+     - 64.2
+     - 65.2
+     - 15.3
+     - 14.6
+     - 3
+     - 3
+     - 4.6, 33.9, 57.4
+   * - fast
+     - 100
+     - plain
+     - 62.4
+     - 63.9
+     - 10.8
+     - 10.6
+     - 1
+     - 1
+     - 8.2
+   * - fast
+     - 100
+     - bond
+     - 36.1
+     - 34.9
+     - 10.1
+     - 9.1
+     - 3
+     - 3
+     - 6.3, 25.7, 69.4
+   * - slow_cold
+     - 40
+     - plain
+     - 71.7
+     - 72.3
+     - 15.8
+     - 15.6
+     - 1
+     - 1
+     - 4.1
+   * - slow_cold
+     - 40
+     - bond
+     - 71.8
+     - 72.4
+     - 14.7
+     - 14.1
+     - 3
+     - 3
+     - 3.8, 34.5, 47.1
+   * - slow_cold
+     - 100
+     - plain
+     - 77.9
+     - 78.3
+     - 14.4
+     - 14.2
+     - 1
+     - 1
+     - 4.6
+   * - slow_cold
+     - 100
+     - bond
+     - 54.0
+     - 51.3
+     - 10.3
+     - 9.8
+     - 3
+     - 3
+     - 4.1, 31.8, 47.3
+   * - fast_hot
+     - 40
+     - plain
+     - 63.8
+     - 64.4
+     - 15.2
+     - 15.1
+     - 1
+     - 1
+     - 3.4
+   * - fast_hot
+     - 40
+     - bond
+     - 63.4
+     - 64.0
+     - 25.2
+     - 24.3
+     - 1
+     - 1
+     - 3.2
+   * - fast_hot
+     - 100
+     - plain
+     - 73.0
+     - 73.5
+     - 13.1
+     - 13.0
+     - 1
+     - 1
+     - 3.7
+   * - fast_hot
+     - 100
+     - bond
+     - 72.7
+     - 73.1
+     - 20.1
+     - 19.4
+     - 1
+     - 1
+     - 3.5
+   * - fast_hot_high
+     - 40
+     - plain
+     - 62.5
+     - 63.6
+     - 14.3
+     - 14.4
+     - 1
+     - 1
+     - 4.2
+   * - fast_hot_high
+     - 40
+     - bond
+     - 62.3
+     - 63.3
+     - 25.6
+     - 24.5
+     - 1
+     - 1
+     - 3.8
+   * - fast_hot_high
+     - 100
+     - plain
+     - 62.2
+     - 63.6
+     - 9.5
+     - 9.5
+     - 1
+     - 1
+     - 6.6
+   * - fast_hot_high
+     - 100
+     - bond
+     - 63.6
+     - 64.8
+     - 19.4
+     - 18.2
+     - 3
+     - 3
+     - 5.5, 25.4, 41.1
+   * - ss_bcs
+     - 40
+     - plain
+     - 65.9
+     - 66.5
+     - 17.2
+     - 17.0
+     - 1
+     - 1
+     - 4.0
+   * - ss_bcs
+     - 40
+     - bond
+     - 65.5
+     - 66.1
+     - 14.7
+     - 14.0
+     - 3
+     - 3
+     - 3.7, 36.8, 53.5
+   * - ss_bcs
+     - 100
+     - plain
+     - 72.8
+     - 73.2
+     - 15.8
+     - 15.6
+     - 1
+     - 1
+     - 4.4
+   * - ss_bcs
+     - 100
+     - bond
+     - 50.3
+     - 47.3
+     - 10.0
+     - 9.4
+     - 3
+     - 3
+     - 4.0, 34.2, 53.4
+   * - ff_wcs
+     - 40
+     - plain
+     - 68.1
+     - 69.2
+     - 14.1
+     - 14.1
+     - 1
+     - 1
+     - 5.4
+   * - ff_wcs
+     - 40
+     - bond
+     - 69.2
+     - 70.2
+     - 15.1
+     - 14.7
+     - 3
+     - 3
+     - 4.7, 32.1, 50.4
+   * - ff_wcs
+     - 100
+     - plain
+     - 63.0
+     - 64.5
+     - 9.3
+     - 9.2
+     - 1
+     - 1
+     - 8.8
+   * - ff_wcs
+     - 100
+     - bond
+     - 36.5
+     - 36.2
+     - 10.0
+     - 9.3
+     - 3
+     - 3
+     - 6.6, 24.4, 61.1
 
 Headroom at X and G
 -------------------
@@ -1675,7 +2441,7 @@ X must cover what the follower needs over the three loads, and the amplifier's o
 must hold it with 50 mV to spare at each end. The same holds at G against the follower's own
 range. Every condition is run at its own supply, and each corner again at the other end of
 1.35 V to 1.6 V. The last two columns give the smallest drain voltage above saturation of any
-amplifier device and which device that is.
+device of the amplifier, the driver or the bias core, and which device that is.
 
 .. list-table::
    :header-rows: 1
@@ -1691,102 +2457,111 @@ amplifier device and which device that is.
      - Tightest
    * - tt
      - 1.5
-     - 0.848 to 1.030
-     - 0.410 to 1.176
+     - 0.831 to 1.016
+     - 0.354 to 1.204
      - 0.524 to 0.682
-     - 0.123 to 0.829
-     - 146
-     - 65
+     - 0.124 to 0.870
+     - 188
+     - 38
      - MA6
    * - slow
      - 1.35
-     - 0.507 to 0.814
-     - 0.443 to 0.984
+     - 0.486 to 0.797
+     - 0.382 to 0.999
      - 0.215 to 0.480
-     - 0.143 to 0.650
-     - 63
-     - 52
-     - MA1
+     - 0.141 to 0.682
+     - 74
+     - 27
+     - MF5
    * - fast
      - 1.6
-     - 1.016 to 1.169
-     - 0.374 to 1.336
+     - 1.002 to 1.157
+     - 0.327 to 1.366
      - 0.680 to 0.814
-     - 0.100 to 0.981
-     - 167
-     - 55
+     - 0.106 to 1.023
+     - 209
+     - 27
      - MA6
    * - slow_cold
      - 1.35
-     - 0.570 to 0.800
-     - 0.428 to 1.125
+     - 0.561 to 0.794
+     - 0.389 to 1.127
      - 0.197 to 0.400
-     - 0.096 to 0.724
-     - 101
-     - 29
+     - 0.107 to 0.733
+     - 90
+     - 23
      - MA6
    * - fast_hot
      - 1.35
-     - 0.613 to 0.892
-     - 0.393 to 0.956
+     - 0.588 to 0.870
+     - 0.326 to 0.986
      - 0.387 to 0.627
-     - 0.147 to 0.691
-     - 64
-     - 64
-     - MA9
+     - 0.142 to 0.742
+     - 116
+     - 7
+     - MF5
+   * - fast_hot_high
+     - 1.6
+     - 0.987 to 1.177
+     - 0.327 to 1.233
+     - 0.743 to 0.904
+     - 0.142 to 0.960
+     - 56
+     - 13
+     - MF5
    * - ss_bcs
      - 1.35
-     - 0.577 to 0.808
-     - 0.440 to 1.119
+     - 0.567 to 0.801
+     - 0.400 to 1.119
      - 0.197 to 0.400
-     - 0.099 to 0.712
-     - 98
-     - 26
+     - 0.109 to 0.717
+     - 88
+     - 22
      - MA6
    * - ff_wcs
      - 1.6
-     - 1.008 to 1.161
-     - 0.361 to 1.342
+     - 0.995 to 1.150
+     - 0.316 to 1.373
      - 0.680 to 0.814
-     - 0.096 to 0.995
-     - 181
-     - 57
+     - 0.104 to 1.038
+     - 224
+     - 28
      - MA6
    * - tt at 1.35 V
      - 1.35
-     - 0.585 to 0.840
-     - 0.406 to 1.039
+     - 0.569 to 0.827
+     - 0.354 to 1.055
      - 0.290 to 0.512
-     - 0.122 to 0.711
-     - 168
-     - 54
-     - MA6
+     - 0.124 to 0.740
+     - 167
+     - 35
+     - MF5
    * - tt at 1.6 V
      - 1.6
-     - 0.969 to 1.144
-     - 0.413 to 1.269
+     - 0.952 to 1.129
+     - 0.354 to 1.303
      - 0.634 to 0.785
-     - 0.123 to 0.910
-     - 125
-     - 71
+     - 0.124 to 0.959
+     - 174
+     - 38
      - MA6
    * - slow at 1.6 V
      - 1.6
-     - 0.931 to 1.128
-     - 0.451 to 1.210
-     - 0.591 to 0.761
-     - 0.144 to 0.842
-     - 82
-     - 82
-     - MA9
+     - 0.909 to 1.109
+     - 0.382 to 1.246
+     - 0.591 to 0.760
+     - 0.141 to 0.898
+     - 137
+     - 33
+     - MF5
    * - fast at 1.35 V
      - 1.35
-     - 0.665 to 0.875
-     - 0.369 to 1.103
+     - 0.652 to 0.865
+     - 0.326 to 1.117
      - 0.362 to 0.547
-     - 0.099 to 0.775
-     - 228
-     - 41
+     - 0.106 to 0.800
+     - 253
+     - 25
      - MA6
 
 Soft start and VREF detector
@@ -1794,7 +2569,12 @@ Soft start and VREF detector
 
 The floor on X starts at the off level and ramps down at a current of tens of nA from NB into
 C_R. The release time is until the floor passes the lowest X of every condition and load
-(0.507 V); the plan asks for 20 to 40 us at the specification's corners.
+(0.486 V); the plan asks for 20 to 40 us at the specification's corners.
+
+Once the floor has fallen, VR rests on a follower (MR4) whose gate VH sits at VIN / 2 on a ladder
+of four equal lv PMOS devices. That bottom must stay at or above VIN - 1.2 V, so that MC1's
+gate-drain stays within the thin-oxide limit, and low enough that MC1 is off at the lowest X of
+its condition. Both come from kit operating points of the soft start with X held there.
 
 The VREF detector compares the VREF port, ahead of the first 50 kOhm, with a threshold made by
 a half bias unit in RTH1 and RTH2, and MD10 shorts RTH2 once VREF is up, which gives the
@@ -1809,77 +2589,104 @@ temperature and process. The hold draws only the comparator's gate current from 
      - Release (us)
      - Floor at release (V)
      - Ramp end (V)
+     - Over VIN - 1.2 V (mV)
+     - MC1 into X (nA)
      - Rising trip (V)
      - Falling trip (V)
      - VIN to resolve (V)
      - Current from VREF (pA)
    * - tt
      - 30.8
-     - 30.1
+     - 30.2
      - 1.094
-     - 0.300
+     - 0.489
+     - 189
+     - 0.00
      - 0.453
      - 0.384
      - 0.976
      - 0.96
    * - slow
-     - 25.8
-     - 29.6
-     - 0.944
-     - 0.277
-     - 0.506
-     - 0.429
-     - 1.060
-     - 0.38
+     - 27.3
+     - 28.3
+     - 0.940
+     - 0.436
+     - 286
+     - -0.90
+     - 0.542
+     - 0.459
+     - 1.101
+     - 0.39
    * - fast
-     - 39.1
-     - 24.8
-     - 1.197
-     - 0.327
-     - 0.371
-     - 0.314
-     - 0.850
-     - 2.11
-   * - slow_cold
-     - 17.1
-     - 38.3
-     - 0.882
-     - 0.485
-     - 0.299
-     - 0.253
-     - 0.853
-     - 0.25
-   * - fast_hot
-     - 45.4
-     - 16.2
-     - 1.029
-     - 0.133
-     - 0.557
-     - 0.472
-     - 1.032
-     - 4.80
-   * - ss_bcs
-     - 20.6
+     - 37.8
      - 25.8
-     - 0.874
-     - 0.494
-     - 0.305
-     - 0.258
-     - 0.872
-     - 0.28
+     - 1.199
+     - 0.526
+     - 126
+     - 0.00
+     - 0.354
+     - 0.300
+     - 0.830
+     - 2.10
+   * - slow_cold
+     - 18.9
+     - 35.2
+     - 0.878
+     - 0.428
+     - 278
+     - 0.00
+     - 0.336
+     - 0.285
+     - 0.897
+     - 0.26
+   * - fast_hot
+     - 46.0
+     - 16.2
+     - 1.028
+     - 0.460
+     - 310
+     - -1.61
+     - 0.567
+     - 0.480
+     - 1.044
+     - 4.81
+   * - fast_hot_high
+     - 46.1
+     - 23.0
+     - 1.257
+     - 0.563
+     - 163
+     - 0.01
+     - 0.570
+     - 0.483
+     - 1.047
+     - 4.82
+   * - ss_bcs
+     - 23.0
+     - 23.3
+     - 0.869
+     - 0.428
+     - 278
+     - 0.00
+     - 0.349
+     - 0.296
+     - 0.924
+     - 0.29
    * - ff_wcs
-     - 33.2
-     - 35.8
-     - 1.205
-     - 0.318
-     - 0.363
-     - 0.307
-     - 0.828
-     - 2.07
+     - 31.8
+     - 37.6
+     - 1.208
+     - 0.528
+     - 128
+     - 0.00
+     - 0.341
+     - 0.289
+     - 0.803
+     - 2.06
 
 For a start with the reference already up, VOUT lags the pass current by the load's time constant
 and the loop answers in about 1 / (2 pi f_u). The excess charge gives the overshoot estimate
-below, at the worse of the 30 Ohm and 12 Ohm loads. It is highest at fast_hot, which is where the
+below, at the worse of the 30 Ohm and 12 Ohm loads. It is highest at fast_hot_high, which is where the
 late-reference startup row will run.
 
 .. list-table::
@@ -1891,58 +2698,75 @@ late-reference startup row will run.
      - Pass current rise (mA/us)
    * - tt
      - 30 Ohm
-     - 5.9
-     - 5.63
+     - 6.2
+     - 5.70
    * - slow
      - 30 Ohm
-     - 4.7
-     - 3.05
+     - 4.9
+     - 3.27
    * - fast
      - 30 Ohm
-     - 7.9
-     - 9.23
+     - 8.4
+     - 9.06
    * - slow_cold
      - 30 Ohm
-     - 3.3
-     - 2.62
+     - 3.4
+     - 2.93
    * - fast_hot
      - 30 Ohm
-     - 9.7
-     - 6.95
+     - 10.2
+     - 7.15
+   * - fast_hot_high
+     - 30 Ohm
+     - 10.4
+     - 8.96
    * - ss_bcs
      - 30 Ohm
-     - 4.8
-     - 3.81
+     - 5.2
+     - 4.33
    * - ff_wcs
      - 30 Ohm
-     - 5.2
-     - 6.48
+     - 5.6
+     - 6.28
 
 Budgets
 -------
 
 Quiescent current is what VIN draws less the load: every bias unit at its condition's current,
-the divider and the start-up branch.
+the divider and the start-up branch. The second column adds three sigma of the bias unit's own
+mismatch, from the threshold mismatch of MB1 and MB2 and of MB3 and MB4, which moves every copy
+of the unit together.
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
      - Iq (uA)
+     - Iq, unit 3 sigma high (uA)
    * - tt
-     - 172.8
+     - 196.1
+     - 208.3
    * - slow
-     - 173.1
+     - 187.0
+     - 196.6
    * - fast
-     - 160.1
+     - 209.8
+     - 226.5
    * - slow_cold
-     - 106.2
+     - 178.5
+     - 193.5
    * - fast_hot
-     - 232.1
+     - 232.3
+     - 243.7
+   * - fast_hot_high
+     - 235.4
+     - 246.9
    * - ss_bcs
-     - 132.2
+     - 208.4
+     - 225.2
    * - ff_wcs
-     - 128.4
+     - 179.8
+     - 194.8
 
 The offset is the input-referred sigma at tt from the kit's Pelgrom figures, the pair and the
 mirror and folding sources referred through their gm.
@@ -1953,17 +2777,20 @@ mirror and folding sources referred through their gm.
    * - Part
      - Sigma (uV)
    * - total
-     - 903
+     - 902
    * - pair
      - 714
    * - mirror
-     - 324
+     - 322
    * - folding sources
-     - 449
+     - 446
 
-Every thin-oxide device must see at most 1.32 V between any two terminals, including the
-late-reference state with VIN up and VREF at 0 V, and its junctions at most 12 V. The table
-gives the largest of each condition.
+Every thin-oxide device must see at most 1.32 V between any two terminals, and its junctions at
+most 12 V. The states are the three loads once the soft start's ramp is over, the late-reference
+hold with VIN up and VREF at 0 V, VOUT at 0 V with the floor released and X at the amplifier's low
+end (its mirror node N2), and an overload that holds VOUT at 1.0 V with X there too. The driver's
+nets in the hold and the two low states come from kit operating points with X held. The table
+gives the largest of each condition and state.
 
 .. list-table::
    :header-rows: 1
@@ -1976,142 +2803,322 @@ gives the largest of each condition.
    * - tt, 40 mA
      - MC1
      - VGD
-     - 1.200
+     - 1.011
      - 1.50
    * - tt, 70 mA
      - MC1
      - VGD
-     - 1.200
+     - 1.011
      - 1.50
    * - tt, 100 mA
      - MC1
      - VGD
-     - 1.200
+     - 1.011
      - 1.50
    * - tt, late reference
-     - MR1
+     - MA1
+     - VGD
+     - 1.009
+     - 1.50
+   * - tt, output low, floor device
+     - MC1
      - VDS
-     - 1.200
+     - 1.262
+     - 0.00
+   * - tt, output low
+     - MR4
+     - VDS
+     - 1.011
+     - 1.50
+   * - tt, overload, floor device
+     - MC1
+     - VDS
+     - 1.262
+     - 0.00
+   * - tt, overload
+     - MR4
+     - VDS
+     - 1.011
      - 1.50
    * - slow, 40 mA
-     - MC1
-     - VGD
-     - 1.073
+     - MN1
+     - VDS
+     - 0.957
      - 1.35
    * - slow, 70 mA
-     - MC1
-     - VGD
-     - 1.073
+     - MN1
+     - VDS
+     - 0.960
      - 1.35
    * - slow, 100 mA
-     - MF2
+     - MN1
      - VDS
-     - 1.135
+     - 0.963
      - 1.35
    * - slow, late reference
-     - MR1
+     - MN1
      - VDS
-     - 1.073
+     - 0.957
+     - 1.35
+   * - slow, output low, floor device
+     - MC1
+     - VDS
+     - 1.105
+     - 0.00
+   * - slow, output low
+     - MN1
+     - VDS
+     - 0.963
+     - 1.35
+   * - slow, overload, floor device
+     - MC1
+     - VDS
+     - 1.105
+     - 0.00
+   * - slow, overload
+     - MN1
+     - VDS
+     - 0.963
      - 1.35
    * - fast, 40 mA
      - MC1
      - VGD
-     - 1.273
+     - 1.074
      - 1.60
    * - fast, 70 mA
      - MC1
      - VGD
-     - 1.273
+     - 1.074
      - 1.60
    * - fast, 100 mA
      - MC1
      - VGD
-     - 1.273
+     - 1.074
      - 1.60
    * - fast, late reference
-     - MR1
+     - MP3
      - VDS
-     - 1.273
+     - 1.126
+     - 1.60
+   * - fast, output low, floor device
+     - MC1
+     - VDS
+     - 1.366
+     - 0.00
+   * - fast, output low
+     - MR4
+     - VDS
+     - 1.074
+     - 1.60
+   * - fast, overload, floor device
+     - MC1
+     - VDS
+     - 1.366
+     - 0.00
+   * - fast, overload
+     - MR4
+     - VDS
+     - 1.074
      - 1.60
    * - slow_cold, 40 mA
      - MN1
      - VDS
-     - 1.133
+     - 1.088
      - 1.35
    * - slow_cold, 70 mA
      - MN1
      - VDS
-     - 1.135
+     - 1.091
      - 1.35
    * - slow_cold, 100 mA
-     - MF2
+     - MN1
      - VDS
-     - 1.153
+     - 1.093
      - 1.35
    * - slow_cold, late reference
      - MN1
      - VDS
-     - 1.133
+     - 1.088
+     - 1.35
+   * - slow_cold, output low, floor device
+     - MC1
+     - VDS
+     - 1.053
+     - 0.00
+   * - slow_cold, output low
+     - MN1
+     - VDS
+     - 1.093
+     - 1.35
+   * - slow_cold, overload, floor device
+     - MC1
+     - VDS
+     - 1.053
+     - 0.00
+   * - slow_cold, overload
+     - MN1
+     - VDS
+     - 1.093
      - 1.35
    * - fast_hot, 40 mA
      - MC1
      - VGD
-     - 1.217
+     - 0.890
      - 1.35
    * - fast_hot, 70 mA
      - MC1
      - VGD
-     - 1.217
+     - 0.890
      - 1.35
    * - fast_hot, 100 mA
      - MC1
      - VGD
-     - 1.217
+     - 0.890
      - 1.35
    * - fast_hot, late reference
-     - MR1
-     - VDS
-     - 1.217
+     - MA1
+     - VGD
+     - 1.018
      - 1.35
+   * - fast_hot, output low, floor device
+     - MC1
+     - VDS
+     - 1.150
+     - 0.00
+   * - fast_hot, output low
+     - MA1
+     - VGD
+     - 1.018
+     - 1.35
+   * - fast_hot, overload, floor device
+     - MC1
+     - VDS
+     - 1.150
+     - 0.00
+   * - fast_hot, overload
+     - MR4
+     - VDS
+     - 0.890
+     - 1.35
+   * - fast_hot_high, 40 mA
+     - MC1
+     - VGD
+     - 1.037
+     - 1.60
+   * - fast_hot_high, 70 mA
+     - MC1
+     - VGD
+     - 1.037
+     - 1.60
+   * - fast_hot_high, 100 mA
+     - MC1
+     - VGD
+     - 1.037
+     - 1.60
+   * - fast_hot_high, late reference
+     - MA1
+     - VGD
+     - 1.268
+     - 1.60
+   * - fast_hot_high, output low, floor device
+     - MC1
+     - VDS
+     - 1.289
+     - 0.00
+   * - fast_hot_high, output low
+     - MA1
+     - VGD
+     - 1.268
+     - 1.60
+   * - fast_hot_high, overload, floor device
+     - MC1
+     - VDS
+     - 1.289
+     - 0.00
+   * - fast_hot_high, overload
+     - MR4
+     - VDS
+     - 1.037
+     - 1.60
    * - ss_bcs, 40 mA
      - MN1
      - VDS
-     - 1.153
+     - 1.108
      - 1.35
    * - ss_bcs, 70 mA
      - MN1
      - VDS
-     - 1.155
+     - 1.110
      - 1.35
    * - ss_bcs, 100 mA
      - MN1
      - VDS
-     - 1.158
+     - 1.112
      - 1.35
    * - ss_bcs, late reference
      - MN1
      - VDS
-     - 1.153
+     - 1.108
+     - 1.35
+   * - ss_bcs, output low, floor device
+     - MC1
+     - VDS
+     - 1.044
+     - 0.00
+   * - ss_bcs, output low
+     - MN1
+     - VDS
+     - 1.112
+     - 1.35
+   * - ss_bcs, overload, floor device
+     - MC1
+     - VDS
+     - 1.044
+     - 0.00
+   * - ss_bcs, overload
+     - MN1
+     - VDS
+     - 1.112
      - 1.35
    * - ff_wcs, 40 mA
      - MC1
      - VGD
-     - 1.282
+     - 1.072
      - 1.60
    * - ff_wcs, 70 mA
      - MC1
      - VGD
-     - 1.282
+     - 1.072
      - 1.60
    * - ff_wcs, 100 mA
      - MC1
      - VGD
-     - 1.282
+     - 1.072
      - 1.60
    * - ff_wcs, late reference
-     - MR1
+     - MP3
      - VDS
-     - 1.282
+     - 1.153
+     - 1.60
+   * - ff_wcs, output low, floor device
+     - MC1
+     - VDS
+     - 1.375
+     - 0.00
+   * - ff_wcs, output low
+     - MA1
+     - VGD
+     - 1.074
+     - 1.60
+   * - ff_wcs, overload, floor device
+     - MC1
+     - VDS
+     - 1.375
+     - 0.00
+   * - ff_wcs, overload
+     - MR4
+     - VDS
+     - 1.072
      - 1.60
 
 Area comes from the primitives as garprim builds them, rings included, times 1.15 for
@@ -2128,9 +3135,9 @@ device-row primitive exists.
    * - C_C
      - 6,019
    * - C_FF
-     - 666
+     - 758
    * - C_R
-     - 2,628
+     - 2,575
    * - C_DET
      - 500
    * - reference filter C
@@ -2146,19 +3153,19 @@ device-row primitive exists.
    * - R_S
      - 147
    * - R_CP
-     - 219
+     - 199
    * - R_TH
      - 406
    * - R_DET
      - 261
    * - R_B
-     - 329
+     - 270
    * - device rows
-     - 9,066
+     - 15,988
 
-That is 46,076 um2 of blocks and 52,988 um2 with packing, against
+That is 52,957 um2 of blocks and 60,901 um2 with packing, against
 the 40,000 um2 stretch row, which is therefore not met. The changes below would save the
-figures given (packing included), and together they leave 49,065 um2.
+figures given (packing included), and together they leave 56,664 um2.
 
 .. list-table::
    :header-rows: 1
@@ -2166,14 +3173,14 @@ figures given (packing included), and together they leave 49,065 um2.
    * - Change
      - Saving (um2)
    * - C_R at a third of the ramp current
-     - 1,619
+     - 1,589
    * - packing and routing at 10 % instead of 15 %
-     - 2,304
+     - 2,648
 
 The rest would have to come from the device rows, the largest item that no limit fixes. They
-hold 1,141 um2 of gate inside 10,426 um2 with
-packing, so rings shared by all devices of a block would have to save 9,065 um2 of that,
-87 % of their area. We
+hold 2,742 um2 of gate inside 18,387 um2 with
+packing, so rings shared by all devices of a block would have to save 16,664 um2 of that,
+91 % of their area. We
 expect the stretch row to stay unmet unless a part of the plan changes. The figure for shared rings waits for the
 device-row primitive.
 
@@ -2219,13 +3226,13 @@ printed and never fail it.
      - pass
    * - dropout
      - dropout at 70 mA of the drawn array
-     - 103.9 mV
+     - 103.3 mV
      - slow
      - <= 150
      - pass
    * - dropout_quarter_width
      - dropout at 70 mA of a quarter of the array, highest corner
-     - 350.8 mV
+     - 349.1 mV
      - slow
      - >= 150
      - pass
@@ -2238,79 +3245,91 @@ printed and never fail it.
    * - finger_length
      - longest finger of any device
      - 10 um
-     - MS2
+     - MB19
      - <= 10
      - pass
    * - finger_minimum_length
      - channel length less the kit's minimum for the device
      - 0 um
-     - MS1
+     - MB21
      - >= 0
      - pass
    * - gate_pole
      - follower's lower pole with the pass gate
-     - 82.12 MHz
-     - slow_cold, 100 mA
+     - 73.67 MHz
+     - slow, 100 mA
      - >= 60
      - pass
    * - rs_pole
      - R_S against the capacitance at X
-     - 82.13 MHz
-     - slow, 100 mA
+     - 68.67 MHz
+     - slow, 40 mA
      - >= 60
      - pass
    * - phase_margin
-     - worst over every unity-gain crossing
-     - 67.13 deg
-     - fast_hot, 40 mA
-     - >= 50
+     - worst over every unity-gain crossing, with 10 degrees for extraction and mismatch
+     - 62.24 deg
+     - fast_hot_high, 100 mA
+     - >= 60
+     - pass
+   * - loop_model_phase
+     - study's phase margin less the kit loop's, either way
+     - 1.498 deg
+     - ff_wcs, 100 mA
+     - <= 3
+     - pass
+   * - loop_model_gain
+     - study's gain margin less the kit loop's, either way
+     - 0.2264 dB
+     - ss_bcs, 40 mA
+     - <= 1
      - pass
    * - phase_margin_cc_tenth
      - with C_C at a tenth, at the specification's corners
-     - 34.98 deg
+     - 30.38 deg
      - slow, 100 mA
      - <= 40
      - pass
    * - psrr_10k
      - VIN to VOUT at 10 kHz, full small-signal model
-     - 49.38 dB
+     - 49.62 dB
      - slow, 100 mA
      - >= 46
      - pass
    * - load_step
      - dI / (2 pi f_u C_L) for 14.5 mA
-     - 7.44 mV
+     - 7.261 mV
      - slow, 40 mA
      - <= 10
      - pass
    * - quiescent_tt
      - VIN current less the load at tt
-     - 172.8 uA
+     - 196.1 uA
      - tt
      - <= 200
      - pass
    * - quiescent
      - VIN current less the load at every corner and crossing
-     - 232.1 uA
-     - fast_hot
+     - 235.4 uA
+     - fast_hot_high
      - <= 250
      - pass
    * - headroom
      - spare of the X and G ranges, at both ends of the input range
-     - 0.06344 V
-     - slow
+     - 0.0562 V
+     - fast_hot_high
      - >= 0.05
      - pass
    * - saturation
      - drain voltage less saturation voltage, tightest amplifier device
-     - 0.0265 V
-     - ss_bcs
+     - 0.007226 V
+     - fast_hot
      - >= 0
      - pass
    * - thin_oxide
-     - largest |VGS|, |VGD| or |VDS| of a thin-oxide device
-     - 1.282 V
-     - ff_wcs, 40 mA
+     - largest gate-source, gate-drain or drain-source voltage of a thin-oxide device
+     - 1.268 V
+     - fast_hot_high, late reference
      - <= 1.32
      - pass
    * - junction
@@ -2320,73 +3339,105 @@ printed and never fail it.
      - <= 12
      - pass
    * - slew
-     - sink current less what moves Cgg by 60 mV in 30 ns
-     - 12.56 uA
-     - fast, 100 mA
+     - the sink alone moves the whole gate capacitance by 60 mV
+     - 28.49 ns
+     - slow, 100 mA
+     - <= 30
+     - pass
+   * - ramp_bottom
+     - VR once the ramp is over, less VIN - 1.2 V
+     - 0.1257 V
+     - fast
      - >= 0
+     - pass
+   * - clamp_leak
+     - MC1's current into X once the ramp is over, X at its lowest
+     - 0.006105 nA
+     - fast_hot_high
+     - <= 10
+     - pass
+   * - quiescent_mismatch
+     - quiescent current with the bias unit 3 sigma high
+     - 246.9 uA
+     - fast_hot_high
+     - <= 250
      - pass
    * - ramp_short
      - floor's release past the lowest X
-     - 24.84 us
+     - 25.79 us
      - fast
      - >= 20
      - pass
    * - ramp_long
      - floor's release past the lowest X
-     - 30.06 us
+     - 30.23 us
      - tt
      - <= 40
      - pass
    * - detector_trip
      - rising trip of the VREF detector
-     - 0.5573 V
-     - fast_hot
+     - 0.5697 V
+     - fast_hot_high
      - <= 0.587
      - pass
    * - detector_hysteresis
      - rising less falling trip
-     - 0.04568 V
+     - 0.05141 V
      - slow_cold
      - >= 0.03
      - pass
    * - detector_tail
      - comparator tail's headroom at the rising trip
-     - 0.2902 V
+     - 0.2492 V
      - slow
      - >= 0
      - pass
    * - offset
      - input-referred sigma of the amplifier at tt
-     - 903.4 uV
+     - 901.6 uV
      - tt
      - <= 1500
      - pass
    * - bias_startup
      - start-up release over pull-up, with the bias running
-     - 4.394
+     - 4.143
      - ff_wcs
      - >= 3
      - pass
    * - area
      - regulator area from the primitives with packing
-     - 5.299e+04 um2
+     - 6.09e+04 um2
      - all blocks
      - <= 4e+04
      - fail (stretch)
    * - gain_margin
      - worst over every -180 degree crossing
-     - 17.52 dB
+     - 9.29 dB
      - all loads
      - >= 10
-     - pass (stretch)
+     - fail (stretch)
+   * - floor_device_output_low
+     - MC1's largest terminal voltage with VOUT low (open, tests/misses.md)
+     - 1.375 V
+     - ff_wcs, output low
+     - <= 1.32
+     - fail (stretch)
+   * - phase_margin_bondwire
+     - kit loop with bond wire and ESL, worst over every crossing
+     - 34.9 deg
+     - 40 and 100 mA
+     - >= 45
+     - fail (stretch)
 
 What the study leaves out
 -------------------------
 
 The study is a set of operating points and a linear model, not a simulation of the drawn
-circuit. Its junction capacitances are taken at zero bias, each inner node carries a 5 fF
-wiring allowance until extraction replaces it, the boosters' and the detector's logic are
-estimated from single devices, and the device rows' areas come from ring cells. Slew at the
-crossings, the soft start's release at the crossings (it is shorter than 20 us at fast_hot),
-and the large-signal start-up are left to the regulator's benches. The second simulations in
-the tests compare one point of each kind of figure with ngspice.
+circuit. The bias core, the driver and the soft start's settled state are kit operating points
+of their own netlists, with ideal currents standing in for the bias lines they take. The
+amplifier is still built from single-device curves at estimated node voltages, each inner node
+carries a 5 fF wiring allowance until extraction replaces it, the boosters' and the detector's
+logic are estimated from single devices, and the device rows' areas come from ring cells. The
+soft start's release at the crossings (it is shorter than 20 us at fast_hot) and the
+large-signal start-up are left to the regulator's benches. The second simulations in the tests
+compare one point of each kind of figure with ngspice.

@@ -1,6 +1,6 @@
 """Constant-gm bias: the beta multiplier's current, its nodes and its start-up branch."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 import math
 
 from garprim import rppd
@@ -19,6 +19,19 @@ class Point:
     rb_ohm: float
     vdss_n: float
     vdss_p: float
+    gm_n: float = 0.0  # MB1's transconductance
+    nodes: dict = field(default_factory=dict)
+    headroom: dict = field(default_factory=dict)    # drain-source voltage less saturation voltage
+
+
+# The beta multiplier with its cascodes and start-up branch; the unit copies
+# (MB5, MB9 to MB13) belong to the blocks they feed.
+CORE = ("MB1", "MB2", "MB3", "MB4", "MB15", "MB16", "MB17", "MB18", "MB19", "MB20", "MB21",
+        "MS1", "MS2", "MS3", "MS4", "MS5")
+# levels of the running state at tt, so the operating point does not settle with the core off
+NODESET = {"NB": 0.24, "NC": 0.52, "N2B": 0.2, "RB": 0.06, "ST": 0.02, "SX": 0.01, "PX": 0.05}
+FROM_VIN = {"PB": 0.75, "P3": 0.2, "P4": 0.2, "PC": 1.15}
+SATURATED = ("MB1", "MB2", "MB3", "MB4", "MB15", "MB16", "MB17", "MB18", "MB19", "MB20")
 
 
 def rb_params(length):
@@ -30,43 +43,42 @@ def rb_ohm(length, condition):
     return divider.segment_ohm(1, condition, rb_params(length))
 
 
-def root(function, low, high):
-    """Bisection on a log scale of a function that falls through zero between low and high."""
-    if function(low) <= 0 or function(high) >= 0:
-        raise ValueError(f"no root between {low:.3g} and {high:.3g}")
-    for _ in range(80):
-        middle = math.sqrt(low * high)
-        if function(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+def net(name):
+    return "0" if name == "VSS" else name
 
 
 def core(condition, resistance, folder=None):
-    """The beta multiplier's current and nodes at one condition.
+    """The beta multiplier's unit, its nodes and every core device's headroom at one condition.
 
-    MB1 is diode-connected, and MB2 (MIRROR_RATIO units) sits on R_B, so the
-    current is where VGS(MB1) - VGS(MB2) = I R_B, with MB2's bulk at VSS.
-    The PMOS mirror MB3/MB4 copies it one to one.
+    R_B is taken as a plain resistor of the kit rppd's resistance at the condition.
     """
-    nmos, wide, pmos = parts.UNIT_N, parts.find("MB2").device, parts.UNIT_P
-    current, drain = TARGET_A, 0.6
-    for _ in range(3):
-        curves = kit.sweep(condition, {"mb1": (nmos, None, 0.0), "mb2": (wide, drain, current * resistance),
-                                       "mb3": (pmos, None, 0.0)}, vgs_max=1.3, step=0.002, folder=folder)
-
-        def balance(amps):
-            return (curves["mb1"].at_current(amps)["vgs"] - curves["mb2"].at_current(amps)["vgs"]
-                    - amps * resistance)
-
-        low = 1.01 * max(curves[name].values["ids"][0] for name in ("mb1", "mb2"))
-        high = 0.99 * min(curves[name].values["ids"][-1] for name in ("mb1", "mb2"))
-        current = root(balance, low, high)
-        pb = condition.vin - curves["mb3"].at_current(current)["vgs"]
-        drain = pb - current * resistance
-    one, three = curves["mb1"].at_current(current), curves["mb3"].at_current(current)
-    return Point(current, one["vgs"], pb, resistance, one["vdss"], three["vdss"])
+    vin = condition.vin
+    lines = [f"* bias core at {condition.name}\n", kit.library_lines(condition), f"Vin VIN 0 {vin:.6g}\n",
+             f"Rb RB 0 {resistance:.6g}\n"]
+    for name in CORE:
+        drain, gate, source, bulk = (net(each) for each in parts.TERMINALS[name])
+        lines.append(parts.find(name).device.line(name, drain, gate, source, bulk))
+    levels = dict(NODESET) | {name: vin - drop for name, drop in FROM_VIN.items()}
+    lines.append(".nodeset " + " ".join(f"v({name})={value:.4g}" for name, value in levels.items()) + "\n")
+    lines.append(".control\nset num_threads=1\nop\n")
+    for name in levels:
+        lines.append(f"let level = v({name})\necho \"{name} = $&level\"\n")
+    lines.append("let unit = v(RB) / " + f"{resistance:.6g}" + "\necho \"unit = $&unit\"\n")
+    for name in SATURATED:
+        instance = parts.find(name).device.instance(name)
+        lines.append(f"let spare = abs(@{instance}[vds]) - abs(@{instance}[vdss])\necho \"{name} = $&spare\"\n")
+        lines.append(f"let level = abs(@{instance}[vdss])\necho \"{name}_vdss = $&level\"\n")
+    lines.append(f"let level = @{parts.find('MB1').device.instance('MB1')}[gm]\necho \"gm = $&level\"\n")
+    lines.append(".endc\n.end\n")
+    log, _ = kit.run("".join(lines), folder)
+    nodes = {name: kit.printed(log, name) for name in levels}
+    nodes.update({"VIN": vin, "VSS": 0.0})
+    current = kit.printed(log, "unit")
+    if current <= 0.1 * TARGET_A:
+        raise kit.SimulationError(f"the bias core at {condition.name} settled off, with {current:.3g} A")
+    headroom = {name: kit.printed(log, name) for name in SATURATED}
+    return Point(current, nodes["NB"], nodes["PB"], resistance, kit.printed(log, "MB1_vdss"),
+                 kit.printed(log, "MB3_vdss"), kit.printed(log, "gm"), nodes, headroom)
 
 
 def size_rb(condition):
@@ -88,7 +100,7 @@ def startup(condition, point, folder=None):
     ms1, ms2, ms3 = (parts.find(name).device for name in ("MS1", "MS2", "MS3"))
     curves = kit.sweep(condition, {"ms2": (ms2, condition.vin - 0.05, 0.0),
                                    "ms3": (ms3, 0.05, 0.0),
-                                   "ms1": (ms1, point.pb - point.nb, point.nb)}, vgs_max=1.7, step=0.005,
+                                   "ms1": (ms1, point.pb - point.nodes["NC"], point.nodes["NC"])}, vgs_max=1.7, step=0.005,
                        folder=folder)
     pull_up = curves["ms2"].at_vgs(condition.vin)["ids"]
     release = curves["ms3"].at_vgs(point.nb)["ids"]

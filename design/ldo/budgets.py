@@ -14,16 +14,35 @@ HEADROOM_SPARE_V = 0.050
 PACKING = 1.15              # packing and routing on top of the primitives' own areas
 
 # Devices whose current comes from VIN; every other branch is fed through one of them
-FROM_VIN = ("MB3", "MB4", "MB5", "MB9", "MB12", "MA6", "MA7", "MP1", "MP2", "MP5", "MN2",
-            "MF2", "MF4", "MD5", "MB14")
+FROM_VIN = ("MB3", "MB4", "MB5", "MB24", "MB9", "MB12", "MA6", "MA7", "MP1", "MP2", "MP5", "MN2",
+            "MF2", "MF4", "MF7", "MF10", "MR6", "MB19", "MD5", "MB14")
 
 
-def quiescent(unit_a, startup_a, divider_a):
-    """VIN current less the load, A."""
-    return unit_a * sum(find(name).units for name in FROM_VIN) + startup_a + divider_a
+def quiescent(unit_a, startup_a, divider_a, driver_a=None, driver_names=()):
+    """VIN current less the load, A.
+
+    driver_a is what the devices named in driver_names draw from VIN in the
+    driver's own kit operating point; every other device counts its units.
+    """
+    counted = [name for name in FROM_VIN if driver_a is None or name not in driver_names]
+    return (unit_a * sum(find(name).units for name in counted) + (driver_a or 0.0)) + startup_a + divider_a
 
 
 # Matching
+
+def unit_sigma(point):
+    """Relative sigma of the bias unit from the threshold mismatch of MB1 and MB2 and of MB3 and MB4.
+
+    The unit sets I R_B = n Vt ln(K) in weak inversion, so a threshold offset
+    dV in either pair moves it by dV / (I R_B + n Vt), with n Vt = I / gm of MB1.
+    """
+    spread = 0.0
+    for pair in (("MB1", "MB2"), ("MB3", "MB4")):
+        for name in pair:
+            device = find(name).device
+            spread += (mismatch_parameters(device.model)["delvto_mm"] / math.sqrt(device.area)) ** 2
+    return math.sqrt(spread) / (point.current * point.rb_ohm + point.current / point.gm_n)
+
 
 def mismatch_parameters(model):
     """delvto_mm, factuo_mm, dw_mm and dl_mm of a device from the kit's mismatch file."""

@@ -51,9 +51,12 @@ def corners():
 # The crossings of the plan. The passives crossings take the transistor
 # corner's temperature and supply; slow and cold with fast passives is the
 # case where a bias set by VGS/R would be worst (design review, finding 3).
+# Fast and hot at the high supply has the largest bias unit and the smallest
+# diode drops, so the quiescent current and the ramp's bottom are worst there.
 CROSSINGS = (
     Condition("slow_cold", "ss", "wcs", 1.35, -40.0),
     Condition("fast_hot", "ff", "bcs", 1.35, 85.0),
+    Condition("fast_hot_high", "ff", "bcs", 1.6, 85.0),
     Condition("ss_bcs", "ss", "bcs", 1.35, -40.0),
     Condition("ff_wcs", "ff", "wcs", 1.6, -40.0),
     )
@@ -184,8 +187,15 @@ class Device:
         return f"n.x{name}.n{self.model}".lower()
 
 
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cgs", "cdd", "vth", "vdss",
-              "cjosbotd", "cjosstid", "cjosgatd", "cjosbot", "cjossti", "cjosgat", "igs", "igd", "igb")
+TERMINALS = "dgsb"
+# PSP's intrinsic capacitances, cXY = -dQX/dVY between terminals and cXX = dQX/dVX,
+# which keep their signs; every other quantity is taken as a magnitude
+CHARGES = tuple(f"c{one}{other}" for one in TERMINALS for other in TERMINALS)
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgsol", "cgdol", "cjd", "cjs", "rg", "vth", "vdss", "vds", "vgs",
+              "igs", "igd", "igb") + CHARGES
+# PSP gives the gate's overlap capacitances apart from its intrinsic cgg, cgs, cgd and cdd
+OVERLAPS = {"cgg": ("cgsol", "cgdol"), "cgs": ("cgsol",), "cgd": ("cgdol",), "cdd": ("cgdol",),
+            "csg": ("cgsol",), "css": ("cgsol",), "cdg": ("cgdol",)}
 
 
 @dataclass
@@ -198,7 +208,7 @@ class Curve:
     values: dict
 
     def at_current(self, current):
-        """Every quantity, with vgs, where the drain current is `current` (A)."""
+        """Every quantity, with vgs, where the drain current is `current` (A); cgg, cgs, cgd and cdd hold the overlaps."""
         ids = self.values["ids"]
         if not ids[0] < current < ids[-1]:
             raise ValueError(f"{self.device.model} {self.device.width:g}/{self.device.l:g} um carries "
@@ -215,11 +225,33 @@ class Curve:
         index = np.arange(len(self.vgs))
         point = {name: float(np.interp(position, index, values)) for name, values in self.values.items()}
         point["vgs"] = float(np.interp(position, index, self.vgs))
-        # PSP leaves the junctions out of cdd; their zero-bias value bounds them from above
-        point["cjd"] = point["cjosbotd"] + point["cjosstid"] + point["cjosgatd"]
-        point["cjs"] = point["cjosbot"] + point["cjossti"] + point["cjosgat"]
-        point["cdrain"] = point["cdd"] + point["cjd"]
-        return point
+        return complete(point)
+
+
+def complete(point):
+    """A device's raw PSP quantities with the overlaps added to its capacitances, and its junctions."""
+    point = dict(point)
+    for name, overlaps in OVERLAPS.items():
+        point[name] += sum(point[overlap] for overlap in overlaps)
+    # PSP leaves the junctions, cjd and cjs at their bias, out of cdd
+    point["cdrain"] = point["cdd"] + point["cjd"]
+    point["charges"] = charge_matrix(point)
+    return point
+
+
+def charge_matrix(point):
+    """dQX/dVY of every terminal pair with the overlaps and junctions, as {(X, Y): farad}."""
+    matrix = {}
+    for one in TERMINALS:
+        for other in TERMINALS:
+            value = point[f"c{one}{other}"]
+            matrix[one, other] = value if one == other else -value
+    for one, other, value in (("d", "b", point["cjd"]), ("s", "b", point["cjs"])):
+        matrix[one, one] += value
+        matrix[other, other] += value
+        matrix[one, other] -= value
+        matrix[other, one] -= value
+    return matrix
 
 
 def sweep(condition, entries, vgs_max=1.6, step=0.0025, folder=None):
@@ -255,7 +287,8 @@ def sweep(condition, entries, vgs_max=1.6, step=0.0025, folder=None):
     curves = {}
     for index, (name, (device, vds, vsb)) in enumerate(entries.items()):
         block = data[:, index * len(QUANTITIES):(index + 1) * len(QUANTITIES)]
-        values = {quantity: np.abs(block[:, column]) for column, quantity in enumerate(QUANTITIES)}
+        values = {quantity: block[:, column] if quantity in CHARGES else np.abs(block[:, column])
+                  for column, quantity in enumerate(QUANTITIES)}
         if values["ids"][0] <= 0 or not np.all(np.diff(values["ids"]) > 0):
             raise SimulationError(f"the drain current of {name} does not rise over the whole sweep")
         curves[name] = Curve(device, vds, vsb, vgs, values)

@@ -6,8 +6,13 @@ import math
 import numpy as np
 
 LOAD_C = 100e-9
+# the driver's nets, each an unknown of the network
+INNER = ("G", "D0", "D1", "D2", "VCF", "A", "BN3", "BR", "BY", "PB")
 LOAD_ESR = 0.01
+BOND_H = 1e-9               # bond wire in series with the load capacitor
+ESL_H = 0.5e-9              # the capacitor's own inductance
 SWEEP_HZ = (1e3, 1e9)
+MIN_GATE_OHM = 1e-3
 POINTS_PER_DECADE = 200
 
 
@@ -16,13 +21,15 @@ class Network:
 
     def __init__(self, unknown):
         self.index = {name: position for position, name in enumerate(unknown)}
-        self.matrix = np.zeros((len(unknown), len(unknown)), dtype=complex)
         self.known = {}
-        self.right = np.zeros(len(unknown), dtype=complex)
         self.pending = []
 
     def set(self, node, value):
         self.known[node] = value
+
+    def add(self, node):
+        """One more unknown node, such as a device's inner gate."""
+        self.index.setdefault(node, len(self.index))
 
     def admittance(self, a, b, y):
         self.pending.append(("y", a, b, y))
@@ -38,7 +45,15 @@ class Network:
             elif column != "0":
                 self.right[self.index[row]] -= value * self.known[column]
 
-    def solve(self):
+    def assembled(self):
+        """The nodal matrix of the unknown nodes."""
+        self._fill()
+        return self.matrix.copy()
+
+    def _fill(self):
+        size = len(self.index)
+        self.matrix = np.zeros((size, size), dtype=complex)
+        self.right = np.zeros(size, dtype=complex)
         for item in self.pending:
             if item[0] == "y":
                 _, a, b, y = item
@@ -52,11 +67,35 @@ class Network:
                 self._stamp(out_from, minus, -g)
                 self._stamp(out_to, plus, -g)
                 self._stamp(out_to, minus, g)
+
+    def solve(self):
+        self._fill()
         values = np.linalg.solve(self.matrix, self.right)
         found = dict(self.known)
         found.update({name: values[position] for name, position in self.index.items()})
         found["0"] = 0
         return found
+
+
+def stamp_mos(net, name, terminals, point, s):
+    """One MOS device's small-signal model between its drain, gate, source and bulk nets.
+
+    gm, gmb and gds are PSP's magnitudes; a PMOS has the same stamp with its
+    terminals as they are, because every current and charge turns sign with
+    its voltages.
+    """
+    drain, outer, source, bulk = terminals
+    # PSP's gate resistance stands between the gate net and the channel
+    gate = f"{outer}.{name}"
+    net.add(gate)
+    net.admittance(outer, gate, 1 / max(point["rg"], MIN_GATE_OHM))
+    net.transconductance(drain, source, gate, source, point["gm"])
+    net.transconductance(drain, source, bulk, source, point["gmb"])
+    net.admittance(drain, source, point["gds"])
+    # charge currents into each terminal from the whole capacitance matrix, which is not symmetric
+    nodes = {"d": drain, "g": gate, "s": source, "b": bulk}
+    for (one, other), farad in point["charges"].items():
+        net.transconductance(nodes[one], "0", nodes[other], "0", s * farad)
 
 
 @dataclass
@@ -71,17 +110,15 @@ class Stage:
     r_s: float
     c_c: float
     rs_c: float             # rppd body capacitance of R_S, half at each end
-    follower: dict          # gm1 gmb1 gds1 gm2 gds2 gds3 gds4 cgs1 cgd1 gate_c drain_c
-    gm_p: float
-    gds_p: float
-    gmb_p: float
-    cgs_p: float
-    cgd_p: float
+    follower: list          # (name, terminals, operating point) of every device of the driver
+    wiring_c: float         # on each of the driver's inner nets
+    pass_point: dict        # the pass device's operating point, for its whole stamp
     wiring: float
     rf1: float
     rf2: float
     fb_c: float
     ff_c: float = 0.0       # feedforward capacitor across RF1
+    load_h: float = 0.0     # bond wire and ESL in series with the load capacitor
 
 
 def amplifier_gain(stage, s):
@@ -93,9 +130,9 @@ def amplifier_gain(stage, s):
 
 def network(stage, s, loop_open, ripple):
     """The regulator's nodes at s. With loop_open the pair's input is a test source at 1 V; ripple drives VIN."""
-    f = stage.follower
-    net = Network(["X", "C", "D1", "G", "S", "D", "OUT", "CAP", "FB"] + (["IN"] if not loop_open else []))
+    net = Network(["X", "C", *INNER, "S", "D", "OUT", "CAP", "FB"] + (["IN"] if not loop_open else []))
     net.set("VIN", 1.0 if ripple else 0.0)
+    net.set("HOLDB", 1.0 if ripple else 0.0)
     if loop_open:
         net.set("IN", 1.0)
     # amplifier: the pair's current into X, X's resistance to both rails, R_S and C_C to VIN
@@ -105,27 +142,18 @@ def network(stage, s, loop_open, ripple):
     net.admittance("X", "C", 1 / stage.r_s)
     net.admittance("C", "0", s * stage.rs_c / 2)
     net.admittance("C", "VIN", s * stage.c_c)
-    # follower: MF1 from D1 to G, MF2 from VIN to G, MF3 to VSS, MF4 from VIN to D1
-    net.transconductance("D1", "G", "X", "G", f["gm1"])
-    net.transconductance("D1", "G", "0", "G", f["gmb1"])
-    net.admittance("D1", "G", f["gds1"])
-    net.admittance("X", "G", s * f["cgs1"])
-    net.admittance("X", "D1", s * f["cgd1"])
-    net.transconductance("VIN", "G", "VIN", "D1", f["gm2"])
-    net.admittance("VIN", "G", f["gds2"])
-    net.admittance("G", "0", f["gds3"])
-    net.admittance("VIN", "D1", f["gds4"] + s * f["drain_c"])
-    net.admittance("G", "VIN", s * (f["gate_c"] - stage.cgs_p - stage.cgd_p))
+    # the driver's own devices; its bias lines have no signal source of their own
+    for name, terminals, point in stage.follower:
+        stamp_mos(net, name, [node if node != "VSS" else "0" for node in terminals], point, s)
+    for node in INNER:
+        if node != "G":
+            net.admittance(node, "0", s * stage.wiring_c)
     # pass device between its inner source S and drain D, bulk at VIN
-    net.transconductance("S", "D", "S", "G", stage.gm_p)
-    net.transconductance("S", "D", "S", "VIN", stage.gmb_p)
-    net.admittance("S", "D", stage.gds_p)
-    net.admittance("G", "S", s * stage.cgs_p)
-    net.admittance("G", "D", s * stage.cgd_p)
+    stamp_mos(net, "pass", ("D", "G", "S", "VIN"), stage.pass_point, s)
     net.admittance("VIN", "S", 2 / stage.wiring)
     net.admittance("D", "OUT", 2 / stage.wiring)
     # load capacitor with its ESR, the divider and the pair's input on FB
-    net.admittance("OUT", "CAP", 1 / LOAD_ESR)
+    net.admittance("OUT", "CAP", 1 / (LOAD_ESR + s * stage.load_h))
     net.admittance("CAP", "0", s * LOAD_C)
     net.admittance("OUT", "FB", 1 / stage.rf1 + s * stage.ff_c)
     net.admittance("FB", "0", 1 / stage.rf2 + s * stage.fb_c)

@@ -127,8 +127,9 @@ def amplifier_part(d):
     for name, loads in d["driver"].items():
         for row in loads:
             driver.append([name, number(row["load_ma"]), fixed(row["x_v"], 3), fixed(row["g_v"], 3),
-                           fixed(row["gate_pole_mhz"], 0), fixed(row["damping"], 2), fixed(row["gain"], 3),
-                           fixed(row["sink_ua"], 1), fixed(row["slew_need_ua"], 1)])
+                           fixed(row["d0_v"], 3), fixed(row["d1_v"], 3), fixed(row["vcf_v"], 3),
+                           fixed(row["gate_pole_mhz"], 0), fixed(row["peaking_db"], 1), fixed(row["gain"], 3),
+                           fixed(row["gate_pf"], 1), fixed(row["sink_ua"], 1), fixed(row["slew_ns"], 1)])
     return f"""{heading("Error amplifier and follower")}
 The error amplifier is a folded cascode: an lv NMOS pair under hv NMOS cascodes whose gates sit
 at VIN, hv PMOS folding sources, and a cascoded NMOS mirror under X. Both cascodes at X are gain
@@ -138,11 +139,19 @@ boosted, the PMOS one by a level-shifted PMOS pair (BP) and the NMOS one by a si
 {table(["Condition", "gm (mS)", "R at X (MOhm)", "DC gain (dB)", "BP gain", "BN gain", "Fold pole (MHz)",
         "Mirror pole (MHz)", "Current (uA)"], rows)}
 The follower is an NMOS super source follower from X to the pass gate G, with a PMOS shunt from
-VIN to G. Its lower pole with the pass gate's capacitance must stay above 60 MHz. The sink must
-move the gate by 60 mV in 30 ns, which is the need shown beside it.
+VIN to G. MF1's drain D0 sits under an lv NMOS cascode (MF5) whose gate VCF is made from
+replicas of MF2 and MF5, so the swing of D1 no longer reaches X through MF1's gate-drain
+overlap. The shunt reaches G through an hv PMOS (MF6) with its gate at VSS, which holds MF2's
+drain near its own threshold when G falls to 0 V. Every figure here comes from a DC sweep of X
+in ngspice with the kit's devices and the pass device, VOUT held at its nominal level, read where
+the pass device carries the load. The bandwidth is where vG / vX falls 3 dB with the pass gate
+on G, which must stay above 60 MHz, and the peaking is its rise above the low-frequency gain
+before that. The gate capacitance holds the pass device's cgg with its overlaps and what the
+follower's own devices put on G. The slew time is the sink's kit current moving that
+capacitance by 60 mV, which must take at most 30 ns.
 
-{table(["Condition", "Load (mA)", "X (V)", "G (V)", "Gate pole (MHz)", "Damping", "Gain", "Sink (uA)",
-        "Slew need (uA)"], driver)}"""
+{table(["Condition", "Load (mA)", "X (V)", "G (V)", "D0 (V)", "D1 (V)", "VCF (V)", "Bandwidth (MHz)",
+        "Peaking (dB)", "Gain", "Gate (pF)", "Sink (uA)", "Slew (ns)"], driver)}"""
 
 
 def loop_part(d):
@@ -179,6 +188,35 @@ the three loads.
 {table(["Condition", "40 mA (deg)", "70 mA (deg)", "100 mA (deg)"], tenth)}"""
 
 
+def kit_loop_part(d):
+    rows = []
+    for name, entries in d["kit_loop"].items():
+        for row in entries:
+            study, kit = row["study"], row["kit"]
+            rows.append([name, number(row["load_ma"]), row["wiring"],
+                         fixed(study["phase_margin_deg"], 1), fixed(kit["phase_margin_deg"], 1),
+                         fixed(study["gain_margin_db"], 1), fixed(kit["gain_margin_db"], 1),
+                         str(study["crossings"]), str(kit["crossings"]),
+                         ", ".join(fixed(value, 1) for value in kit["crossings_mhz"])])
+    phase, gain = check_by_key(d, "loop_model_phase"), check_by_key(d, "loop_model_gain")
+    bond = check_by_key(d, "phase_margin_bondwire")
+    return f"""{heading("The loop model against the kit's devices")}
+The study's loop model is checked against a loop that holds the kit's driver devices with their
+bias references and the kit's pass device, around the same linear amplifier, divider, C_FF and
+load. That loop is broken by a voltage probe in the sense line, between VOUT and VSENSE, and its
+loop gain is -v(VOUT) / v(VSENSE) over an AC sweep from 1 kHz to 1 GHz; a servo through 1 MH sets
+X's DC level. Both are read with the same margin function, the phase margin at every unity-gain
+crossing and the gain margin at every -180 degree crossing. The study fails when the worst
+margins of the plain loop differ by more than {number(phase['limit'])} degrees or {number(gain['limit'])} dB;
+here they differ by at most {fixed(phase['value'], 2)} degrees ({phase['where']}) and {fixed(gain['value'], 2)} dB
+({gain['where']}). The bond rows add 1 nH of bond wire and 0.5 nH of ESL in series with the load
+capacitor. There the count of crossings matters, and the worst margin of the kit loop over all of
+them is {fixed(bond['value'], 1)} degrees ({bond['where']}), against the 45 degree stretch row.
+
+{table(["Condition", "Load (mA)", "Load wiring", "PM study (deg)", "PM kit (deg)", "GM study (dB)",
+        "GM kit (dB)", "Crossings study", "Crossings kit", "Kit crossings (MHz)"], rows)}"""
+
+
 def headroom_part(d):
     rows = []
     for name, row in d["headroom"].items():
@@ -193,7 +231,7 @@ X must cover what the follower needs over the three loads, and the amplifier's o
 must hold it with 50 mV to spare at each end. The same holds at G against the follower's own
 range. Every condition is run at its own supply, and each corner again at the other end of
 1.35 V to 1.6 V. The last two columns give the smallest drain voltage above saturation of any
-amplifier device and which device that is.
+device of the amplifier, the driver or the bias core, and which device that is.
 
 {table(["Condition", "VIN (V)", "X needed (V)", "X available (V)", "G needed (V)", "G available (V)",
         "Spare (mV)", "Saturation spare (mV)", "Tightest"], rows)}"""
@@ -201,7 +239,8 @@ amplifier device and which device that is.
 
 def soft_start_part(d):
     rows = [[name, fixed(row["ramp_na"], 1), fixed(row["release_us"], 1), fixed(row["floor_top_v"], 3),
-             fixed(row["ramp_bottom_v"], 3), fixed(row["rise_v"], 3), fixed(row["fall_v"], 3),
+             fixed(row["ramp_bottom_v"], 3), fixed(row["bottom_spare_v"] * 1e3, 0), fixed(row["clamp_leak_na"], 2),
+             fixed(row["rise_v"], 3), fixed(row["fall_v"], 3),
              fixed(row["vin_minimum_v"], 3), fixed(row["vref_current_pa"], 2)]
             for name, row in d["soft_start"].items()]
     worst = d["startup_corner"]
@@ -212,12 +251,18 @@ The floor on X starts at the off level and ramps down at a current of tens of nA
 C_R. The release time is until the floor passes the lowest X of every condition and load
 ({fixed(d['soft_start_x_low_v'], 3)} V); the plan asks for 20 to 40 us at the specification's corners.
 
+Once the floor has fallen, VR rests on a follower (MR4) whose gate VH sits at VIN / 2 on a ladder
+of four equal lv PMOS devices. That bottom must stay at or above VIN - 1.2 V, so that MC1's
+gate-drain stays within the thin-oxide limit, and low enough that MC1 is off at the lowest X of
+its condition. Both come from kit operating points of the soft start with X held there.
+
 The VREF detector compares the VREF port, ahead of the first 50 kOhm, with a threshold made by
 a half bias unit in RTH1 and RTH2, and MD10 shorts RTH2 once VREF is up, which gives the
 hysteresis. The threshold follows the bias current times an rppd resistance, so it moves with
 temperature and process. The hold draws only the comparator's gate current from VREF.
 
-{table(["Condition", "Ramp (nA)", "Release (us)", "Floor at release (V)", "Ramp end (V)", "Rising trip (V)",
+{table(["Condition", "Ramp (nA)", "Release (us)", "Floor at release (V)", "Ramp end (V)",
+        "Over VIN - 1.2 V (mV)", "MC1 into X (nA)", "Rising trip (V)",
         "Falling trip (V)", "VIN to resolve (V)", "Current from VREF (pA)"], rows)}
 For a start with the reference already up, VOUT lags the pass current by the load's time constant
 and the loop answers in about 1 / (2 pi f_u). The excess charge gives the overshoot estimate
@@ -228,7 +273,7 @@ late-reference startup row will run.
 
 
 def budgets_part(d):
-    iq = [[name, fixed(value, 1)] for name, value in d["quiescent_ua"].items()]
+    iq = [[name, fixed(value, 1), fixed(d["quiescent_mismatch_ua"][name], 1)] for name, value in d["quiescent_ua"].items()]
     offset = [[name, fixed(value, 0)] for name, value in d["offset_uv"].items()]
     stress = [[where, row["device"], row["pair"].upper(), fixed(row["volts"], 3), fixed(row["junction_v"], 2)]
               for where, row in d["stress"].items()]
@@ -240,16 +285,21 @@ def budgets_part(d):
     gate = sum(row["w_um"] * row["l_um"] * row["fingers"] for row in d["sizes"]["devices"] if row["name"] not in drawn)
     return f"""{heading("Budgets")}
 Quiescent current is what VIN draws less the load: every bias unit at its condition's current,
-the divider and the start-up branch.
+the divider and the start-up branch. The second column adds three sigma of the bias unit's own
+mismatch, from the threshold mismatch of MB1 and MB2 and of MB3 and MB4, which moves every copy
+of the unit together.
 
-{table(["Condition", "Iq (uA)"], iq)}
+{table(["Condition", "Iq (uA)", "Iq, unit 3 sigma high (uA)"], iq)}
 The offset is the input-referred sigma at tt from the kit's Pelgrom figures, the pair and the
 mirror and folding sources referred through their gm.
 
 {table(["Part", "Sigma (uV)"], offset)}
-Every thin-oxide device must see at most 1.32 V between any two terminals, including the
-late-reference state with VIN up and VREF at 0 V, and its junctions at most 12 V. The table
-gives the largest of each condition.
+Every thin-oxide device must see at most 1.32 V between any two terminals, and its junctions at
+most 12 V. The states are the three loads once the soft start's ramp is over, the late-reference
+hold with VIN up and VREF at 0 V, VOUT at 0 V with the floor released and X at the amplifier's low
+end (its mirror node N2), and an overload that holds VOUT at 1.0 V with X there too. The driver's
+nets in the hold and the two low states come from kit operating points with X held. The table
+gives the largest of each condition and state.
 
 {table(["Point", "Device", "Pair", "Volts", "Junction (V)"], stress)}
 Area comes from the primitives as garprim builds them, rings included, times {number(area['packing'])} for
@@ -310,20 +360,23 @@ is {fixed(phase['value'], 1)} degrees ({phase['where']}), the worst PSRR at 10 k
 70 mA {fixed(drop['value'], 1)} mV ({drop['where']}) and the load-step estimate {fixed(step['value'], 2)} mV
 ({step['where']}).
 
-The conditions are the specification's corners (tt, slow and fast) and four crossings of the
+The conditions are the specification's corners (tt, slow and fast) and five crossings of the
 plan, each with its transistor corner, passives corner, supply and temperature.
 
 {table(["Condition", "Process, passives, VIN, temperature"], [[name, label] for name, label in d["conditions"].items()])}""",
-        divider_part(d), pass_part(d), sizes_part(d), amplifier_part(d), loop_part(d), headroom_part(d),
+        divider_part(d), pass_part(d), sizes_part(d), amplifier_part(d), loop_part(d), kit_loop_part(d),
+        headroom_part(d),
         soft_start_part(d), budgets_part(d), checks_part(d),
         f"""{heading("What the study leaves out")}
 The study is a set of operating points and a linear model, not a simulation of the drawn
-circuit. Its junction capacitances are taken at zero bias, each inner node carries a 5 fF
-wiring allowance until extraction replaces it, the boosters' and the detector's logic are
-estimated from single devices, and the device rows' areas come from ring cells. Slew at the
-crossings, the soft start's release at the crossings (it is shorter than 20 us at fast_hot),
-and the large-signal start-up are left to the regulator's benches. The second simulations in
-the tests compare one point of each kind of figure with ngspice.
+circuit. The bias core, the driver and the soft start's settled state are kit operating points
+of their own netlists, with ideal currents standing in for the bias lines they take. The
+amplifier is still built from single-device curves at estimated node voltages, each inner node
+carries a 5 fF wiring allowance until extraction replaces it, the boosters' and the detector's
+logic are estimated from single devices, and the device rows' areas come from ring cells. The
+soft start's release at the crossings (it is shorter than 20 us at fast_hot) and the
+large-signal start-up are left to the regulator's benches. The second simulations in the tests
+compare one point of each kind of figure with ngspice.
 """,
     ]
     return "\n".join(parts)

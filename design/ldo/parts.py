@@ -38,8 +38,11 @@ MIRROR_RATIO = 4
 PAIR_UNITS = 4          # each side of the input pair
 BRANCH_UNITS = 2        # each cascode branch of the folded cascode
 FOLLOWER_UNITS = 6      # the follower's input device
-SINK_UNITS = 14         # the follower's sink
+SINK_UNITS = 18         # the follower's sink at tt
+SINK_FINGERS = 76       # of 10 um by 2 um in the sink
 BOOSTER_UNITS = 0.5     # each booster's tail
+CASCODE_LEVEL_UNITS = 0.25  # each branch of the follower cascode's gate level
+LADDER_UNITS = 0.03     # the ladder that splits VIN in half for the ramp's bottom
 
 BIAS = (
     Part("MB1", "bias", UNIT_N, 1,
@@ -49,15 +52,42 @@ BIAS = (
     Part("MB3", "bias", UNIT_P, 1,
          "hv PMOS unit from VIN at W/L = 20, so the folding sources saturate at 0.14 V or less"),
     Part("MB4", "bias", UNIT_P, 1, "equal to MB3, so both branches carry one unit"),
+    Part("MB15", "bias", mos("sg13_hv_pmos", 10.0, 0.5, 2), 1,
+         "cascode over MB3, gate PC; PB is taken at its drain, so MB3 and MB4 sit at one drain voltage"),
+    Part("MB16", "bias", mos("sg13_hv_pmos", 10.0, 0.5, 2), 1, "cascode over MB4, gate PC"),
+    Part("MB17", "bias", mos("sg13_lv_nmos", 10.0, 2.0), 1,
+         "diode on MB1 that makes NC, MB18's gate, from MB4's own current"),
+    Part("MB18", "bias", mos("sg13_lv_nmos", 10.0, 2.0, 4), 1,
+         "cascode over MB2: PB follows VIN, and MB2's drain-induced barrier lowering would move the unit "
+         "by about 10 % over the input range"),
+    Part("MB19", "bias", mos("sg13_hv_pmos", 2.5, 10.0), 0.15,
+         "weak hv diode from VIN that makes PC, about 1.1 V below VIN"),
+    Part("MB20", "bias", mos("sg13_lv_nmos", 2.5, 1.0), 0.15, "PC's sink, a quarter of MB1's W/L"),
+    Part("MB21", "bias", mos("sg13_hv_nmos", 2.5, 0.45), 0,
+         "guard over MB20 with its gate at VIN, so MB20 sees no fast VIN step"),
     Part("MS1", "bias", mos("sg13_hv_nmos", 1.0, 0.45), 0,
-         "start-up injector from PB to NB; hv, because PB sits near VIN"),
+         "start-up injector from PB to NC; hv, because PB sits near VIN"),
     Part("MS2", "bias", mos("sg13_hv_pmos", 0.3, 10.0), 0,
          "start-up pull-up with its gate at VSS; the longest finger keeps its current under 1 uA"),
     Part("MS3", "bias", UNIT_N, 0,
          "start-up release, one unit at NB, which outweighs MS2 several times once the bias runs"),
-    Part("MB5", "bias", UNIT_P, 1, "PMOS unit that feeds the follower sink's reference MB6"),
-    Part("MB6", "bias", mos("sg13_hv_nmos", 10.0, 1.0, 2), 1,
-         "hv NMOS reference of the sink, at the sink's current density"),
+    Part("MS4", "bias", mos("sg13_hv_nmos", 1.0, 0.45), 0,
+         "pulls PC low while ST is high, because the cascodes would otherwise hold the core off"),
+    Part("MS5", "bias", mos("sg13_hv_nmos", 2.5, 0.45), 0, "guard over MS3 with its gate at VIN"),
+    # the sink's reference: a share of a unit and an lv PMOS into BN3, which runs highest where the unit runs lowest
+    Part("MB5", "bias", mos("sg13_hv_pmos", 5.5, 1.0), 0.28,
+         "hv PMOS share of a unit into BN3, about 30 % of the sink's reference at tt"),
+    Part("MB24", "bias", mos("sg13_lv_pmos", 1.95, 4.0), 0.67,
+         "lv PMOS on PB into BN3: its threshold falls where the hv unit is weak (slow, cold), so MF3 "
+         "carries 80 to 120 uA at every corner while the unit spans 3.4 to 6.9 uA"),
+    Part("MB25", "bias", mos("sg13_hv_pmos", 10.0, 0.4, 2), 0.67,
+         "cascode over MB24 with its gate at VSS: it holds MB24's drain 0.7 V or more above VSS, so MB24 "
+         "sees no more than about 0.85 V"),
+    Part("MB6", "bias", mos("sg13_hv_nmos", 10.0, 2.0, 3), 0.71,
+         "sink reference, three fingers of MF3's size; MF11 holds its drain at G while G is below BN3, so it "
+         "copies MF3 where MF3 nears the edge of saturation"),
+    Part("MB22", "bias", mos("sg13_hv_nmos", 10.0, 2.0), 0.24,
+         "diode share on BN3: it bounds BN3 when X falls far enough to cut MF11 off"),
     Part("MB9", "bias", HALF_P, 0.5, "half unit into VCI, the mirror's input-side cascode gate"),
     Part("MB10", "bias", mos("sg13_hv_nmos", 10.0, 0.5), 0.5,
          "replica of MA12 at its current density, on top of MB13"),
@@ -107,21 +137,40 @@ AMPLIFIER = (
     Part("MP8", "amplifier", mos("sg13_lv_nmos", 2.0, 2.0), BOOSTER_UNITS / 2, "BP mirror load"),
     Part("MP9", "amplifier", mos("sg13_lv_nmos", 2.0, 2.0), BOOSTER_UNITS / 2, "BP mirror load, output side"),
     # booster BN: one NMOS unit holds N2 at its gate voltage, as MB1 holds NB
-    Part("MN1", "amplifier", mos("sg13_lv_nmos", 5.0, 2.0), 1,
-         "BN, gate N2 and drain VCO: one unit at a quarter of MB1's W/L holds N2 near 0.28 V, above the "
-         "mirror's saturation voltage"),
+    Part("MN1", "amplifier", mos("sg13_lv_nmos", 10.0, 2.0), 1,
+         "BN, gate N2 and drain VCO: one unit at half of MB1's W/L holds N2 near 0.27 V, above the "
+         "mirror's saturation voltage and low enough for X's floor at slow"),
     Part("MN2", "amplifier", UNIT_P, 1, "BN's load, one PMOS unit"),
 )
 
 DRIVER = (
-    Part("MF1", "driver", mos("sg13_lv_nmos", 10.0, 0.3, 4), FOLLOWER_UNITS,
-         "follower input, lv, gate X and source G: 40 um wide in weak inversion keeps X 1.2 V or lower"),
-    Part("MF2", "driver", mos("sg13_lv_pmos", 5.0, 0.2, 4), SINK_UNITS - FOLLOWER_UNITS,
-         "shunt from VIN to G, lv for its small gate; carries the sink's current less MF1's"),
-    Part("MF3", "driver", mos("sg13_hv_nmos", 10.0, 1.0, 2 * SINK_UNITS), SINK_UNITS,
-         "sink, hv because G reaches VIN during the hold; moves the gate by 60 mV in 30 ns"),
+    Part("MF1", "driver", mos("sg13_lv_nmos", 10.0, 0.3, 8), FOLLOWER_UNITS,
+         "follower input, lv, gate X and source G: 80 um wide in weak inversion keeps X 50 mV under its "
+         "ceiling at ff, 85 C, 1.6 V and 40 mA"),
+    Part("MF5", "driver", mos("sg13_lv_nmos", 10.0, 0.3, 4), FOLLOWER_UNITS,
+         "cascode on MF1's drain, gate VCF, so D1's swing no longer reaches X through MF1's gate-drain overlap"),
+    Part("MF2", "driver", mos("sg13_lv_pmos", 5.0, 0.2, 6), SINK_UNITS - FOLLOWER_UNITS,
+         "shunt from VIN to G, lv for its small gate; carries the sink's current less MF1's, and 30 um "
+         "keep D1 high enough for MF1 and its cascode to stay saturated at ff, 85 C, 1.6 V"),
+    Part("MF6", "driver", mos("sg13_hv_pmos", 10.0, 0.4, 4), SINK_UNITS - FOLLOWER_UNITS,
+         "hv guard between MF2 and G, gate at VSS: a closed switch while G is high, and while G is low "
+         "it holds MF2's drain near its own threshold, so MF2 sees no more than about 1 V"),
+    Part("MF3", "driver", mos("sg13_hv_nmos", 10.0, 2.0, SINK_FINGERS), SINK_UNITS,
+         "sink, hv because G reaches VIN during the hold; moves the gate by 60 mV in under 30 ns at every "
+         "condition with a few percent to spare, and the 2 um length keeps its current flat over G"),
+    Part("MF11", "driver", mos("sg13_lv_nmos", 4.75, 0.3), 0.71,
+         "replica of MF1 at its current density, gate X, from BN3 down to MB6: its source BR follows G"),
     Part("MF4", "driver", mos("sg13_hv_pmos", 10.0, 1.0, 2 * FOLLOWER_UNITS), FOLLOWER_UNITS,
          "MF1's current source, six PMOS units"),
+    Part("MF7", "driver", mos("sg13_lv_pmos", 0.46, 0.2), 2 / SINK_FINGERS * SINK_UNITS - CASCODE_LEVEL_UNITS,
+         "VCF's level: a replica of MF2 at its current density, so A sits as far below VIN as D1"),
+    Part("MF8", "driver", mos("sg13_lv_nmos", 10.0, 0.3, 12), CASCODE_LEVEL_UNITS,
+         "VCF's level: a replica of MF5 at a 72nd of its current density, diode from VCF to A, so MF5 keeps "
+         "its saturation voltage and about 20 mV across it at every corner"),
+    Part("MF9", "driver", mos("sg13_hv_nmos", 10.0, 2.0, 2), 2 / SINK_FINGERS * SINK_UNITS,
+         "VCF's level: two of MF3's fingers off BN3 under A, so it tracks the sink as MF2 does"),
+    Part("MF10", "driver", mos("sg13_hv_pmos", 5.0, 1.0), CASCODE_LEVEL_UNITS,
+         "VCF's level: a quarter PMOS unit into VCF"),
     Part("MH1", "driver", mos("sg13_hv_pmos", 10.0, 0.4, 2), 0,
          "hold switch from VIN to G, hv, gate pulled to VSS during the hold; outweighs the sink"),
 )
@@ -136,6 +185,16 @@ SOFT_START = (
     Part("MR2", "soft start", mos("sg13_lv_nmos", 0.3, 10.0), 0,
          "diode under VR, with MR3 it stops the ramp two diode drops above VSS, so MC1's gate-drain stays below 1.32 V"),
     Part("MR3", "soft start", mos("sg13_lv_nmos", 0.3, 10.0), 0, "second diode under VR"),
+    Part("MR4", "soft start", mos("sg13_lv_nmos", 0.3, 10.0), 0,
+         "follower from VIN onto VR with its gate at VH: off during the ramp, it gives VR its bottom near "
+         "VIN / 2, so MC1's gate-drain stays near VIN / 2 once the floor has fallen"),
+    Part("MR5", "soft start", mos("sg13_lv_pmos", 0.3, 10.0), LADDER_UNITS,
+         "upper half of the VH ladder, with MR6 in one n-well at VIN"),
+    Part("MR6", "soft start", mos("sg13_lv_pmos", 0.3, 10.0), LADDER_UNITS, "upper half of the VH ladder"),
+    Part("MR7", "soft start", mos("sg13_lv_pmos", 0.3, 10.0), LADDER_UNITS,
+         "lower half of the VH ladder, with MR8 in its own n-well at VH, so both halves are the same "
+         "device at the same current and VH sits at VIN / 2 at every corner"),
+    Part("MR8", "soft start", mos("sg13_lv_pmos", 0.3, 10.0), LADDER_UNITS, "lower half of the VH ladder"),
 )
 
 DETECTOR = (
@@ -174,14 +233,19 @@ RESISTORS = (
     Resistor("RTH2", "detector", 0.5, "added to RTH1 for the rising threshold"),
     Resistor("RDET", "detector", 0.5, "the detector's own filter on the VREF port"),
 )
-FOLD_DROP_V = 0.20      # across the folding sources at tt: their saturation voltage and a margin
+FOLD_DROP_V = 0.17      # across the folding sources at tt: their saturation voltage and a margin
 
 # Drain, gate, source and bulk of every device, by net
 TERMINALS = {
-    "MB1": ("NB", "NB", "VSS", "VSS"), "MB2": ("PB", "NB", "RB", "VSS"),
-    "MB3": ("PB", "PB", "VIN", "VIN"), "MB4": ("NB", "PB", "VIN", "VIN"),
-    "MS1": ("PB", "ST", "NB", "VSS"), "MS2": ("ST", "VSS", "VIN", "VIN"), "MS3": ("ST", "NB", "VSS", "VSS"),
-    "MB5": ("BN3", "PB", "VIN", "VIN"), "MB6": ("BN3", "BN3", "VSS", "VSS"),
+    "MB1": ("NB", "NB", "VSS", "VSS"), "MB2": ("N2B", "NB", "RB", "VSS"),
+    "MB3": ("P3", "PB", "VIN", "VIN"), "MB4": ("P4", "PB", "VIN", "VIN"),
+    "MB15": ("PB", "PC", "P3", "VIN"), "MB16": ("NC", "PC", "P4", "VIN"),
+    "MB17": ("NC", "NC", "NB", "VSS"), "MB18": ("PB", "NC", "N2B", "VSS"),
+    "MB19": ("PC", "PC", "VIN", "VIN"), "MB20": ("PX", "NB", "VSS", "VSS"), "MB21": ("PC", "VIN", "PX", "VSS"),
+    "MS1": ("PB", "ST", "NC", "VSS"), "MS2": ("ST", "VSS", "VIN", "VIN"), "MS3": ("SX", "NB", "VSS", "VSS"),
+    "MS4": ("PC", "ST", "VSS", "VSS"), "MS5": ("ST", "VIN", "SX", "VSS"),
+    "MB5": ("BN3", "PB", "VIN", "VIN"), "MB24": ("BY", "PB", "VIN", "VIN"), "MB25": ("BN3", "VSS", "BY", "VIN"),
+    "MB6": ("BR", "BN3", "VSS", "VSS"), "MB22": ("BN3", "BN3", "VSS", "VSS"),
     "MB9": ("VCI", "PB", "VIN", "VIN"), "MB10": ("VCI", "VCI", "CI1", "VSS"), "MB13": ("CI1", "CI1", "VSS", "VSS"),
     "MB11": ("VCP", "NB", "VSS", "VSS"), "MB12": ("VCP", "VCP", "CP1", "VIN"),
     "MA1": ("PA", "FB", "T", "VSS"), "MA2": ("PB2", "VREFF", "T", "VSS"), "MA3": ("T", "NB", "VSS", "VSS"),
@@ -195,10 +259,15 @@ TERMINALS = {
     "MP6": ("S1", "NB", "VSS", "VSS"), "MP7": ("S2", "NB", "VSS", "VSS"),
     "MP8": ("K1", "K1", "VSS", "VSS"), "MP9": ("BPG", "K1", "VSS", "VSS"),
     "MN1": ("VCO", "N2", "VSS", "VSS"), "MN2": ("VCO", "PB", "VIN", "VIN"),
-    "MF1": ("D1", "X", "G", "VSS"), "MF2": ("G", "D1", "VIN", "VIN"), "MF3": ("G", "BN3", "VSS", "VSS"),
-    "MF4": ("D1", "PB", "VIN", "VIN"), "MH1": ("G", "HOLDB", "VIN", "VIN"),
+    "MF1": ("D0", "X", "G", "VSS"), "MF5": ("D1", "VCF", "D0", "VSS"), "MF2": ("D2", "D1", "VIN", "VIN"),
+    "MF6": ("G", "VSS", "D2", "VIN"), "MF3": ("G", "BN3", "VSS", "VSS"),
+    "MF11": ("BN3", "X", "BR", "VSS"), "MF4": ("D1", "PB", "VIN", "VIN"),
+    "MF7": ("A", "A", "VIN", "VIN"), "MF8": ("VCF", "VCF", "A", "VSS"), "MF9": ("A", "BN3", "VSS", "VSS"),
+    "MF10": ("VCF", "PB", "VIN", "VIN"), "MH1": ("G", "HOLDB", "VIN", "VIN"),
     "MC1": ("VIN", "VR", "X", "VSS"), "MH2": ("VR", "HOLDB", "VIN", "VIN"),
     "MR2": ("VR", "VR", "R2", "VSS"), "MR3": ("R2", "R2", "R1", "VSS"), "MR1": ("R1", "NB", "VSS", "VSS"),
+    "MR4": ("VIN", "VH", "VR", "VSS"), "MR5": ("VH", "VH", "LH1", "VIN"), "MR6": ("LH1", "VH", "VIN", "VIN"),
+    "MR7": ("VSS", "VSS", "LH2", "VH"), "MR8": ("LH2", "VSS", "VH", "VH"),
     "MD1": ("KD1", "VREFS", "TD", "TD"), "MD2": ("KD2", "VTH", "TD", "TD"),
     "MD3": ("KD1", "KD1", "VSS", "VSS"), "MD4": ("KD2", "KD1", "VSS", "VSS"), "MD5": ("TD", "PB", "VIN", "VIN"),
     "MD6": ("UPB", "KD2", "VSS", "VSS"), "MD7": ("UPB", "PB", "VIN", "VIN"),

@@ -1,6 +1,6 @@
 """The sg13_hv_pmos pass device: finger count, operating points, dropout."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -28,6 +28,7 @@ class Point:
     cgd: float
     cgs: float
     vsd: float          # across the device
+    point: dict = field(default_factory=dict, repr=False)   # every quantity, for the loop's stamp
 
     def composite(self):
         """gm and gds of the device with its wiring, seen from the gate and across the ports."""
@@ -47,7 +48,7 @@ def table(condition, fingers, vout, folder=None):
     for index, load in enumerate(LOADS_A):
         point = points[f"load{index}"]
         found.append(Point(load, vin - half * load - point["vgs"], point["gm"], point["gds"], point["gmb"],
-                           point["cgg"], point["cgd"], point["cgs"], entries[f"load{index}"][1]))
+                           point["cgg"], point["cgd"], point["cgs"], entries[f"load{index}"][1], point))
     return found
 
 

@@ -18,8 +18,8 @@ import numpy as np
 
 from garprim import capmim, cells, tech
 
-from design.ldo import (bias, budgets, checks, compensation, divider, kit, loop, note, parts, passdevice,
-                        softstart, spec, study)
+from design.ldo import (bias, budgets, checks, compensation, divider, driver, kit, kitloop, loop, note, parts,
+                        passdevice, softstart, spec, study)
 from design.ldo.parts import find
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -40,6 +40,10 @@ SATURATION_MIN_V = 0.0      # every device that must be saturated is, at every c
 RAMP_AT_TT_S = 30e-6
 DETECT_R_OHM = 100e3
 DETECT_C_F = 0.1e-12        # C_DET, 10 ns with R_DET
+PM_SPARE_DEG = 10.0         # over the phase_margin row, for extraction and mismatch
+RAMP_BOTTOM_BELOW_VIN_V = 1.2   # VR's bottom at most this far below VIN, so MC1's gate-drain stays under 1.32 V
+CLAMP_LEAK_MAX_NA = 10.0    # MC1 into X once the ramp is over: 33 uV at the pair's input with 0.3 mS
+QUIESCENT_SIGMAS = 3.0      # the bias unit's mismatch, which moves every copy together
 
 
 def serpentine_units(ohm, condition):
@@ -115,6 +119,12 @@ def run(workers):
         loops[name] = study.loop_figures(result, rs_units, cc_params, ff_c=ff)
         tenth[name] = study.loop_figures(result, rs_units, cc_params, ff_c=ff, cc_scale=0.1)
 
+    # the same loop around the kit's driver and pass device, plain and with the bond wire
+    kit_loops = {name: kit_loop_rows(result, rs_units, cc_params,
+                                     compensation.cc_farad(ff_params, result["condition"].passives), fingers, vout)
+                 for name, result in own.items()}
+
+
     # dropout of the drawn array and of a quarter of it
     drops = {}
     for name in corners:
@@ -135,11 +145,15 @@ def run(workers):
     soft = {}
     for name, result in own.items():
         condition, point = result["condition"], result["bias"]
+        lowest = min(follower.nodes["X"] for follower in result["followers"])
         ramp = softstart.ramp(condition, point.current, point.nb, x_low,
-                              compensation.cc_farad(ramp_params, condition.passives))
+                              compensation.cc_farad(ramp_params, condition.passives), lowest)
         detector = softstart.detector(condition, point.current, compensation.serpentine_ohm(rth1, condition),
                                       compensation.serpentine_ohm(rth2, condition))
         soft[name] = {"ramp": ramp, "detector": detector}
+
+    # the driver held: in the hold, and with VOUT low and X at the amplifier's low end
+    states = {name: driver_states(result, soft[name]["ramp"], fingers) for name, result in own.items()}
 
     sizes = {
         "rb_length_um": rb_length, "rcp_units": rcp_units, "rs_units": rs_units, "cc": cc_params,
@@ -147,10 +161,58 @@ def run(workers):
         "detect": detect_params, "fingers": fingers, "floor_fingers": floor_fingers,
         "regulating_fingers": regulating_fingers,
     }
-    return assemble(found, limits, window, sizes, own, at_ends, loops, tenth, drops, soft, x_low)
+    return assemble(found, limits, window, sizes, own, at_ends, loops, tenth, drops, soft, x_low, kit_loops, states)
 
 
-def assemble(found, limits, window, sizes, own, at_ends, loops, tenth, drops, soft, x_low):
+def quiescent(result, found, follower):
+    """VIN current less the load at one load point, the driver's own from its kit operating point."""
+    name = result["condition"].name
+    return budgets.quiescent(result["bias"].current, result["startup"]["pull_up_a"],
+                             found["divider"]["conditions"][name]["current_a"], follower.vin_a, driver.from_vin())
+
+
+KIT_LOOP_LOADS = (0, 2)     # 40 and 100 mA
+OVERLOAD_VOUT_V = 1.0       # an overload pulls VOUT below the window, here by 0.16 V
+LOW_STATES = ("output low", "overload")
+FLOOR_DEVICE = "MC1"        # drain at VIN and source at X, which the low states pull towards N2
+
+
+def kit_loop_rows(result, rs_units, cc_params, ff_c, fingers, vout):
+    """Margins of the study's loop model and of the kit loop at 40 and 100 mA, plain and with bond wire and ESL."""
+    hertz = loop.frequencies()
+    rows = []
+    for index in KIT_LOOP_LOADS:
+        stage = study.stage(result, index, rs_units, cc_params, ff_c=ff_c)
+        for wiring, henry in (("plain", 0.0), ("bond", loop.BOND_H + loop.ESL_H)):
+            staged = dataclasses.replace(stage, load_h=henry)
+            ours = loop.margins(hertz, loop.loop_gain(staged, hertz))
+            theirs, _ = kitloop.run(staged, result, index, fingers, vout, henry)
+            rows.append({"load_ma": 1e3 * result["pass"][index].load, "wiring": wiring,
+                         "study": margin_row(ours), "kit": margin_row(theirs)})
+    return rows
+
+
+def margin_row(margins):
+    return {"phase_margin_deg": margins.phase_margin, "gain_margin_db": margins.gain_margin_db,
+            "crossings": len(margins.crossings_hz), "crossings_mhz": [hertz / 1e6 for hertz in margins.crossings_hz]}
+
+
+def output_low_x(result, ramp):
+    """X with VOUT low: the mirror pulls its six units out of X until MC1, gate at VR's bottom, supplies
+    them, or until X reaches the mirror's node N2."""
+    return max(result["amplifiers"][-1].nodes["N"], ramp.bottom - ramp.clamp_vgs)
+
+
+def driver_states(result, ramp, fingers):
+    """The driver's nets in the hold and with VOUT low, from kit operating points."""
+    condition, point = result["condition"], result["bias"]
+    low_end = output_low_x(result, ramp)
+    return {"hold": driver.state(condition, point.current, fingers, ramp.floor_top, 0.0, hold=True),
+            "output low": driver.state(condition, point.current, fingers, low_end, 0.0),
+            "overload": driver.state(condition, point.current, fingers, low_end, OVERLOAD_VOUT_V)}
+
+
+def assemble(found, limits, window, sizes, own, at_ends, loops, tenth, drops, soft, x_low, kit_loops, states):
     """Every figure of the study in one dictionary, and the checks on it."""
     corners = [condition.name for condition in kit.CORNERS]
     tt = own["tt"]
@@ -170,29 +232,35 @@ def assemble(found, limits, window, sizes, own, at_ends, loops, tenth, drops, so
     }
     found["loop"] = {name: [loop_row(entry, result) for entry in loops[name]] for name, result in own.items()}
     found["cc_tenth"] = {name: [entry["margins"].phase_margin for entry in tenth[name]] for name in own}
+    found["kit_loop"] = kit_loops
     found["driver"] = {name: [{"load_ma": 1e3 * follower.load, "x_v": follower.nodes["X"], "g_v": follower.nodes["G"],
-                               "d1_v": follower.nodes["D1"], "gate_pole_mhz": follower.gate_pole_hz / 1e6,
-                               "damping": follower.damping, "gain": follower.gain,
-                               "sink_ua": 1e6 * follower.sink_a, "slew_need_ua": 1e6 * follower.slew_a,
-                               "floor_v": follower.floor}
+                               "d0_v": follower.nodes["D0"], "d1_v": follower.nodes["D1"], "vcf_v": follower.nodes["VCF"],
+                               "gate_pole_mhz": follower.gate_pole_hz / 1e6,
+                               "peaking_db": follower.peaking_db, "gain": follower.gain,
+                               "gate_pf": 1e12 * follower.gate_c, "sink_ua": 1e6 * follower.sink_a,
+                               "slew_ns": 1e9 * follower.slew_s, "floor_v": follower.floor}
                               for follower in result["followers"]] for name, result in own.items()}
     found["amplifier"] = {name: amplifier_rows(result, loops[name]) for name, result in own.items()}
     found["headroom"] = {name: headroom_row(result) for name, result in list(own.items()) + list(at_ends.items())}
     found["soft_start"] = {name: {"ramp_na": 1e9 * entry["ramp"].current_a,
                                   "release_us": 1e6 * entry["ramp"].release_s,
                                   "floor_top_v": entry["ramp"].floor_top, "ramp_bottom_v": entry["ramp"].bottom,
+                                  "bottom_spare_v": entry["ramp"].bottom - (own[name]["condition"].vin - RAMP_BOTTOM_BELOW_VIN_V),
+                                  "clamp_leak_na": 1e9 * entry["ramp"].leak_a,
                                   "rise_v": entry["detector"].rise, "fall_v": entry["detector"].fall,
                                   "vin_minimum_v": entry["detector"].vin_minimum,
                                   "tail_headroom_v": entry["detector"].tail_headroom,
                                   "vref_current_pa": 1e12 * entry["detector"].gate_current_a}
                            for name, entry in soft.items()}
     found["soft_start_x_low_v"] = x_low
-    found["quiescent_ua"] = {name: 1e6 * budgets.quiescent(result["bias"].current, result["startup"]["pull_up_a"],
-                                                           found["divider"]["conditions"][name]["current_a"])
+    found["quiescent_ua"] = {name: 1e6 * max(quiescent(result, found, follower) for follower in result["followers"])
                              for name, result in own.items()}
     total, shares = budgets.offset(tt["amplifiers"][1])
     found["offset_uv"] = {"total": 1e6 * total, **{name: 1e6 * value for name, value in shares.items()}}
-    found["stress"] = stress_rows(own, soft)
+    found["quiescent_mismatch_ua"] = {
+        name: found["quiescent_ua"][name] * (1 + QUIESCENT_SIGMAS * budgets.unit_sigma(result["bias"]))
+        for name, result in own.items()}
+    found["stress"] = stress_rows(own, soft, states)
     found["area"] = area_rows(sizes)
     found["startup"] = startup_rows(own, loops, soft)
     found["startup_corner"] = startup_corner(found["startup"])
@@ -293,11 +361,17 @@ def headroom_row(result):
                    min(x_available[1] - f.points["MF1"]["vgs"] for f in followers))
     spare = min(x_needed[0] - x_available[0], x_available[1] - x_needed[1],
                 g_needed[0] - g_available[0], g_available[1] - g_needed[1])
-    saturation = min(min(amp.headroom.values()) for amp in amps)
+    spans = [(name, value) for amp in amps for name, value in amp.headroom.items()]
+    spans += [(name, f.points[name]["vds"] - f.points[name]["vdss"]) for f in followers for name in DRIVER_SATURATED]
+    spans += list(result["bias"].headroom.items())
+    tightest, saturation = min(spans, key=lambda item: item[1])
     return {"vin_v": condition.vin, "x_needed": x_needed, "x_available": x_available, "g_needed": g_needed,
             "g_available": g_available, "spare_v": spare, "saturation_v": saturation,
-            "tightest": min(((name, value) for amp in amps for name, value in amp.headroom.items()),
-                            key=lambda item: item[1])[0], "lowest_g_load_ma": 1e3 * top.load}
+            "tightest": tightest, "lowest_g_load_ma": 1e3 * top.load}
+
+
+# the driver's devices that must stay saturated; MF6 is a closed switch while G is high
+DRIVER_SATURATED = ("MF1", "MF5", "MF2", "MF3", "MF4")
 
 
 def dc_nodes(result, index, soft):
@@ -306,20 +380,38 @@ def dc_nodes(result, index, soft):
     amp, follower, point = result["amplifiers"][index], result["followers"][index], result["bias"]
     n, p = amp.nodes, amp.points
     ramp, detector = soft["ramp"], soft["detector"]
-    nodes = {"VIN": condition.vin, "VSS": 0.0, "VREFF": softstart.VREF, "FB": softstart.VREF,
-             "NB": point.nb, "PB": point.pb, "RB": point.current * point.rb_ohm,
-             "ST": 0.05, "BN3": follower.points["MF3"]["vgs"],
+    nodes = dict(point.nodes)
+    nodes.update({name: value for name, value in follower.nodes.items()})
+    nodes.update(ramp.settled)
+    nodes.update({"VIN": condition.vin, "VSS": 0.0, "VREFF": softstart.VREF, "FB": softstart.VREF,
              "VCI": n["VCI"], "CI1": n["VCI"] - p["MB10"]["vgs"], "VCP": n["VCP"], "CP1": n["VCP"] + p["MB12"]["vgs"],
              "T": n["T"], "PA": n["P"], "PB2": n["P"], "F1": n["F"], "F2": n["F"], "NG": n["NG"],
              "X": follower.nodes["X"], "BPG": n["BPG"], "N1": n["N1"], "N2": n["N"], "VCO": n["VCO"],
-             "S1": n["S"], "S2": n["S"], "TP": n["TP"], "K1": p["MP8"]["vgs"],
-             "G": follower.nodes["G"], "D1": follower.nodes["D1"],
-             "VR": ramp.bottom, "R2": ramp.diode, "R1": 0.0}
+             "S1": n["S"], "S2": n["S"], "TP": n["TP"], "K1": p["MP8"]["vgs"]})
     nodes.update(detector.up)
     return nodes
 
 
-def late_reference_nodes(result, soft):
+def cascode_gate_at_1na(condition):
+    return kit.sweep(condition, {"MA4": (find("MA4").device, 0.5, 0.8)})["MA4"].at_current(1e-9)["vgs"]
+
+
+def output_low_nodes(result, soft, held, vout):
+    """VOUT below regulation with the floor released: FB low, X at the amplifier's low end, the driver held there.
+
+    The feedback side of the pair carries nothing, so its drain rises to the
+    hv cascode's gate voltage at 1 nA below VIN; the rest stays at its 100 mA level.
+    """
+    condition = result["condition"]
+    nodes = dc_nodes(result, len(result["pass"]) - 1, soft)
+    nodes.update(held)
+    feedback = vout * divider.resistances(condition)[1] / sum(divider.resistances(condition))
+    drain = condition.vin - cascode_gate_at_1na(condition)
+    nodes.update({"FB": feedback, "PA": drain})
+    return nodes
+
+
+def late_reference_nodes(result, soft, held):
     """The hold with VIN up and VREF at 0 V: G and VR held at VIN, the pair's gates at 0 V.
 
     With no current in the pair, its drains rise until the hv cascodes, gates
@@ -329,25 +421,33 @@ def late_reference_nodes(result, soft):
     vin = condition.vin
     amp = result["amplifiers"][0]
     ramp, detector = soft["ramp"], soft["detector"]
-    cascode = kit.sweep(condition, {"MA4": (find("MA4").device, 0.5, 0.8)})["MA4"].at_current(1e-9)["vgs"]
+    cascode = cascode_gate_at_1na(condition)
     nodes = dc_nodes(result, 0, soft)
+    nodes.update(held)
+    nodes.update(ramp.hold)
     nodes.update({"VREFF": 0.0, "FB": 0.0, "T": 0.0, "PA": vin - cascode, "PB2": vin - cascode,
-                  "F1": vin, "F2": vin, "X": ramp.floor_top, "G": vin, "D1": vin, "VR": vin,
-                  "R2": vin - ramp.diode, "R1": vin - 2 * ramp.diode,
+                  "F1": vin, "F2": vin, "VR": vin,
                   "S1": vin - amp.points["MP1"]["vgs"], "S2": vin - amp.points["MP1"]["vgs"]})
     nodes["TP"] = nodes["S1"] + amp.points["MP3"]["vgs"]
     nodes.update(detector.hold)
     return nodes
 
 
-def stress_rows(own, soft):
+def stress_rows(own, soft, held):
+    """The worst thin-oxide voltage at each condition: the three loads after the ramp, the hold, VOUT low and an overload."""
     rows = {}
     for name, result in own.items():
         states = {f"{1e3 * entry.load:g} mA": dc_nodes(result, index, soft[name])
                   for index, entry in enumerate(result["pass"])}
-        states["late reference"] = late_reference_nodes(result, soft[name])
+        states["late reference"] = late_reference_nodes(result, soft[name], held[name]["hold"])
+        states["output low"] = output_low_nodes(result, soft[name], held[name]["output low"], 0.0)
+        states["overload"] = output_low_nodes(result, soft[name], held[name]["overload"], OVERLOAD_VOUT_V)
         for state, nodes in states.items():
             table = budgets.stress(nodes)
+            if state in LOW_STATES:
+                floor = budgets.worst_stress({FLOOR_DEVICE: table.pop(FLOOR_DEVICE)})
+                rows[f"{name}, {state}, floor device"] = {"device": floor[0], "pair": floor[1], "volts": floor[2],
+                                                          "junction_v": 0.0}
             device, pair, volts = budgets.worst_stress(table)
             junction = max(values["junction"] for values in table.values())
             rows[f"{name}, {state}"] = {"device": device, "pair": pair, "volts": volts, "junction_v": junction}
@@ -411,6 +511,8 @@ def startup_corner(rows):
 def run_checks(found, limits, window, corners):
     own = list(found["loop"])
     loop_at = {f"{name}, {row['load_ma']:g} mA": row for name in own for row in found["loop"][name]}
+    kit_at = {f"{name}, {row['load_ma']:g} mA": row for name in own for row in found["kit_loop"][name]
+              if row["wiring"] == "plain"}
     drops = found["pass"]["dropout"]
     # the quarter array must miss the row at one corner at least, so the highest corner stands for all
     quarter = checks.worst({name: row["quarter_mv"] for name, row in drops.items()}, "max")
@@ -442,9 +544,17 @@ def run_checks(found, limits, window, corners):
                      {where: row["gate_pole_mhz"] for where, row in loop_at.items()}, "MHz"),
         checks.check("rs_pole", "R_S against the capacitance at X", POLE_MIN_HZ / 1e6, "min",
                      {where: row["rs_pole_mhz"] for where, row in loop_at.items()}, "MHz"),
-        checks.check("phase_margin", "worst over every unity-gain crossing",
-                     spec.bound(limits, "phase_margin", "min"), "min",
+        checks.check("phase_margin", "worst over every unity-gain crossing, with 10 degrees for extraction and mismatch",
+                     spec.bound(limits, "phase_margin", "min") + PM_SPARE_DEG, "min",
                      {where: row["phase_margin_deg"] for where, row in loop_at.items()}, "deg"),
+        checks.check("loop_model_phase", "study's phase margin less the kit loop's, either way",
+                     kitloop.PHASE_BAND_DEG, "max",
+                     {where: abs(row["study"]["phase_margin_deg"] - row["kit"]["phase_margin_deg"])
+                      for where, row in kit_at.items()}, "deg"),
+        checks.check("loop_model_gain", "study's gain margin less the kit loop's, either way",
+                     kitloop.GAIN_BAND_DB, "max",
+                     {where: abs(row["study"]["gain_margin_db"] - row["kit"]["gain_margin_db"])
+                      for where, row in kit_at.items()}, "dB"),
         checks.check("phase_margin_cc_tenth", "with C_C at a tenth, at the specification's corners",
                      CC_TENTH_MAX_DEG, "max",
                      {f"{name}, {row['load_ma']:g} mA": value for name in corners
@@ -463,13 +573,23 @@ def run_checks(found, limits, window, corners):
         checks.check("saturation", "drain voltage less saturation voltage, tightest amplifier device",
                      SATURATION_MIN_V, "min",
                      {name: row["saturation_v"] for name, row in found["headroom"].items()}, "V"),
-        checks.check("thin_oxide", "largest |VGS|, |VGD| or |VDS| of a thin-oxide device", budgets.OXIDE_LIMIT_V,
-                     "max", {where: row["volts"] for where, row in found["stress"].items()}, "V"),
+        checks.check("thin_oxide", "largest gate-source, gate-drain or drain-source voltage of a thin-oxide device",
+                     budgets.OXIDE_LIMIT_V, "max",
+                     {where: row["volts"] for where, row in found["stress"].items()
+                      if not where.endswith("floor device")}, "V"),
         checks.check("junction", "largest junction voltage of a thin-oxide device", budgets.JUNCTION_LIMIT_V, "max",
-                     {where: row["junction_v"] for where, row in found["stress"].items()}, "V"),
-        checks.check("slew", "sink current less what moves Cgg by 60 mV in 30 ns", 0.0, "min",
-                     {f"{name}, {row['load_ma']:g} mA": row["sink_ua"] - row["slew_need_ua"]
-                      for name in corners for row in found["driver"][name]}, "uA"),
+                     {where: row["junction_v"] for where, row in found["stress"].items()
+                      if not where.endswith("floor device")}, "V"),
+        checks.check("slew", "the sink alone moves the whole gate capacitance by 60 mV",
+                     1e9 * driver.SLEW_TIME_S, "max",
+                     {f"{name}, {row['load_ma']:g} mA": row["slew_ns"]
+                      for name in found["driver"] for row in found["driver"][name]}, "ns"),
+        checks.check("ramp_bottom", "VR once the ramp is over, less VIN - 1.2 V", 0.0, "min",
+                     {name: row["bottom_spare_v"] for name, row in soft.items()}, "V"),
+        checks.check("clamp_leak", "MC1's current into X once the ramp is over, X at its lowest",
+                     CLAMP_LEAK_MAX_NA, "max", {name: row["clamp_leak_na"] for name, row in soft.items()}, "nA"),
+        checks.check("quiescent_mismatch", "quiescent current with the bias unit 3 sigma high",
+                     spec.bound(limits, "quiescent", "max"), "max", found["quiescent_mismatch_ua"], "uA"),
         checks.check("ramp_short", "floor's release past the lowest X", RAMP_S[0] * 1e6, "min",
                      {name: soft[name]["release_us"] for name in corners}, "us"),
         checks.check("ramp_long", "floor's release past the lowest X", RAMP_S[1] * 1e6, "max",
@@ -500,6 +620,14 @@ def stretch(found, limits):
                      "max", found["area"]["total_um2"], "all blocks", "um2"),
         checks.Check("gain_margin", "worst over every -180 degree crossing", spec.bound(limits, "gain_margin", "min"),
                      "min", min(row["gain_margin_db"] for row in loop_at), "all loads", "dB"),
+        checks.check("floor_device_output_low", "MC1's largest terminal voltage with VOUT low (open, tests/misses.md)",
+                     budgets.OXIDE_LIMIT_V, "max",
+                     {where.removesuffix(", floor device"): row["volts"] for where, row in found["stress"].items()
+                      if where.endswith("floor device")}, "V"),
+        checks.Check("phase_margin_bondwire", "kit loop with bond wire and ESL, worst over every crossing",
+                     spec.bound(limits, "phase_margin_bondwire", "min"), "min",
+                     min(row["kit"]["phase_margin_deg"] for rows in found["kit_loop"].values() for row in rows
+                         if row["wiring"] == "bond"), "40 and 100 mA", "deg"),
     ]
 
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from design.ldo import kit
+from design.ldo import kit, parts
 from design.ldo.parts import find
 
 VREF = 0.637
@@ -31,7 +31,9 @@ class Ramp:
     release_s: float        # until the floor passes the lowest X of every corner and load
     bottom: float           # VR at the end of the ramp
     clamp_vgs: float
-    diode: float            # one diode under VR at the end of the ramp
+    settled: dict           # the soft start's nets once the ramp is over
+    hold: dict              # and while the hold is asserted
+    leak_a: float           # MC1's current into X once the ramp is over, X at its lowest
 
 
 def threshold_units(unit_a_tt, condition_tt, serpentine_ohm):
@@ -69,12 +71,41 @@ def detector(condition, unit_a, rth1_ohm, rth2_ohm, folder=None):
                     up, hold)
 
 
-def ramp(condition, unit_a, nb, x_low, cap_f, folder=None):
-    """VR falls from VIN at MR1's current into C_R; the floor on X is VR less MC1's gate voltage."""
+SOFT_START = [part.name for part in parts.PARTS if part.block == "soft start"]
+NETS = ("VR", "R1", "R2", "VH", "LH1", "LH2")
+
+
+def states(condition, unit_a, x_level, folder=None):
+    """Operating points of the soft start after the ramp and in the hold, with X held at x_level.
+
+    NB comes from a diode of MB1's size fed by one ideal unit, standing in for the bias.
+    """
+    found = []
+    for holdb in (condition.vin, 0.0):
+        lines = [f"* soft start at {condition.name}\n", kit.library_lines(condition),
+                 f"Vin VIN 0 {condition.vin:.6g}\n", f"Vx X 0 {x_level:.6g}\n", f"Vhold HOLDB 0 {holdb:.6g}\n",
+                 f"Inb VIN NB {unit_a:.6g}\n", find("MB1").device.line("MB1", "NB", "NB", "0", "0")]
+        for name in SOFT_START:
+            drain, gate, source, bulk = ("0" if each == "VSS" else each for each in parts.TERMINALS[name])
+            lines.append(find(name).device.line(name, drain, gate, source, bulk))
+        lines.append(".control\nset num_threads=1\nop\n")
+        for name in NETS:
+            lines.append(f"let level = v({name})\necho \"{name} = $&level\"\n")
+        lines.append(f"let leak = -i(Vx)\necho \"leak = $&leak\"\n.endc\n.end\n")
+        log, _ = kit.run("".join(lines), folder)
+        nodes = {name: kit.printed(log, name) for name in NETS}
+        found.append((nodes, kit.printed(log, "leak")))
+    return found
+
+
+def ramp(condition, unit_a, nb, x_low, cap_f, x_condition=None, folder=None):
+    """VR falls from VIN at MR1's current into C_R; the floor on X is VR less MC1's gate voltage.
+
+    x_condition is the lowest X of this condition, where MC1 must be off once the ramp is over.
+    """
     clamp_a = find("MC1").units * unit_a
     curves = kit.sweep(condition, {
         "MR1": (find("MR1").device, 0.6, 0.0),
-        "MR2": (find("MR2").device, None, 0.0),
         "MC1": (find("MC1").device, condition.vin - x_low, x_low),
         "top": (find("MC1").device, 0.4, condition.vin - 0.45),
     }, folder=folder)
@@ -84,6 +115,5 @@ def ramp(condition, unit_a, nb, x_low, cap_f, folder=None):
     # at release the clamp holds X against the mirror with VR at VIN
     top = condition.vin - curves["top"].at_current(clamp_a)["vgs"]
     release = (condition.vin - (x_low + clamp)) / slope
-    # at the end MR1 leaves the diodes a few nA; two diodes of MR2's size then stand under VR
-    diode = curves["MR2"].at_current(current / 10)["vgs"]
-    return Ramp(current, slope, top, release, 2 * diode, clamp, diode)
+    (settled, leak), (hold, _) = states(condition, unit_a, x_low if x_condition is None else x_condition, folder)
+    return Ramp(current, slope, top, release, settled["VR"], clamp, settled, hold, leak)

@@ -17,7 +17,7 @@ def at_condition(job):
     point = bias.core(condition, bias.rb_ohm(rb_length, condition))
     rcp = compensation.serpentine_ohm(rcp_units, condition)
     table = passdevice.table(condition, fingers, vout)
-    followers = [driver.evaluate(condition, point.current, entry) for entry in table]
+    followers = driver.evaluate(condition, point.current, table, fingers, vout)
     amplifiers = [amplifier.evaluate(condition, point.current, follower.nodes["X"], rcp) for follower in followers]
     return {"condition": condition, "bias": point, "pass": table, "followers": followers,
             "amplifiers": amplifiers, "startup": bias.startup(condition, point)}
@@ -34,24 +34,19 @@ def stage(result, index, rs_units, cc_params, ff_c=0.0, cc_scale=1.0):
     """The loop's small-signal values at one condition and load."""
     condition = result["condition"]
     amp, follower, entry = result["amplifiers"][index], result["followers"][index], result["pass"][index]
-    p = follower.points
-    one = p["MF1"]
     rf1, rf2 = divider.resistances(condition)
     pair = amp.points["MA1"]
     upper, lower = divider.halves()
     divider_c = passives.rppd_body_f(divider.DIVIDER.w, divider.DIVIDER.l * (sum(upper) + sum(lower)))
-    x_c = (amp.x_capacitance + (one["cgg"] - one["cgs"] - one["cgd"]) + compensation.WIRING_ALLOWANCE_F)
+    x_c = amp.x_capacitance + compensation.WIRING_ALLOWANCE_F
     return loop.Stage(
         gm_ea=amp.gm, fold_pole_hz=amp.fold_pole_hz, mirror_pole_hz=amp.mirror_pole_hz,
         r_up=amp.r_up, r_down=amp.r_down, x_c=x_c,
         r_s=compensation.serpentine_ohm(rs_units, condition),
         c_c=cc_scale * compensation.cc_farad(cc_params, condition.passives),
         rs_c=compensation.rs_body_f(rs_units),
-        follower={"gm1": one["gm"], "gmb1": one["gmb"], "gds1": one["gds"], "gm2": p["MF2"]["gm"],
-                  "gds2": p["MF2"]["gds"], "gds3": p["MF3"]["gds"], "gds4": p["MF4"]["gds"],
-                  "cgs1": one["cgs"], "cgd1": one["cgd"], "gate_c": follower.gate_c,
-                  "drain_c": follower.drain_c + compensation.WIRING_ALLOWANCE_F},
-        gm_p=entry.gm, gds_p=entry.gds, gmb_p=entry.gmb, cgs_p=entry.cgs, cgd_p=entry.cgd,
+        follower=follower.stamps(), wiring_c=compensation.WIRING_ALLOWANCE_F,
+        pass_point=entry.point,
         wiring=passdevice.WIRING_OHM, rf1=rf1, rf2=rf2,
         # half of the divider's body on FB, and the pair's gate less what its source takes along
         fb_c=divider_c / 4 + pair["cgg"] - pair["cgs"] / 2 + compensation.WIRING_ALLOWANCE_F,
