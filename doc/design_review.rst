@@ -382,6 +382,91 @@ MIM arrays and rppd strings keep flags of two Magic rules that the Layout
 Rules don't ask for (``tests/misses.md``). The KLayout deck stays the
 sign-off reference.
 
+Fifth round: the sizing study
+-----------------------------
+
+A review of the sizing study with small ngspice decks of the kit's devices at the
+study's sizes found five faults. Every figure in the last column comes from
+``make sizing`` at this commit unless a test is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Phase margin with the kit's follower. The study's capacitances left out
+       PSP's overlaps, so MF1's gate-drain overlap coupled D1's swing into X,
+       and the kit-device loop gave 46.0 degrees at ff_wcs and 100 mA where the
+       study printed 72.7.
+     - high
+     - Every device capacitance holds the overlaps, and the study stamps each
+       device's whole charge matrix and its gate resistance. The driver comes
+       from a kit sweep of its own netlist. MF1's drain sits under an lv NMOS
+       cascode (MF5) whose gate VCF is made from replicas of MF2 and MF5, so it
+       tracks D1 at every corner. A_mid is unchanged (R_S stays at 8 units).
+     - ``loop_model_phase`` and ``loop_model_gain``: the study's model and the
+       kit-device loop, broken in the sense line, differ by at most 1.5 degrees
+       and 0.3 dB at every condition, 40 and 100 mA. The worst phase margin is
+       62.2 degrees (fast_hot_high, 100 mA) against the 60 degrees that
+       ``phase_margin`` now asks. ``tests/test_sizing_overlaps.py`` compares
+       the capacitances with an AC run; ``tests/test_sizing_loop_ngspice.py``
+       compares one loop and PSRR and plants four errors. The gain margin (9.3
+       dB) and the bond-wire margin (34.9 degrees) stay under their stretch
+       rows (``tests/misses.md``).
+   * - 24
+     - Follower slew at slow and 100 mA: the sink's diode reference sat at VDS =
+       VGS while the sink sat at G = 0.215 V, and the gate held 6.6 pF of overlap
+       more than counted, so G fell 60 mV in 33.9 ns. The sink also scaled with
+       the bias unit, which is 3.4 uA at slow_cold.
+     - high
+     - The sink is 76 fingers of 10 um by 2 um. Its reference MB6 has its drain
+       held at G's level by MF11, a replica of MF1, and takes its current from a
+       share of a unit and an lv PMOS on PB, so it stays between 76 uA and 112 uA
+       at every condition.
+     - ``slew`` at every condition and load: 28.5 ns at most (slow, 100 mA).
+       ``tests/test_sizing_slew.py`` compares the estimate with a kit transient
+       of the study's driver netlist and plants a sink at half and twice its
+       current and a gate without its overlaps.
+   * - 25
+     - MC1's gate-drain once the floor has fallen: nothing stopped VR, which
+       reached 0.146 V at fast (VGD 1.454 V).
+     - high
+     - VR rests on a follower (MR4) whose gate sits at VIN / 2 on a ladder of
+       four equal lv PMOS devices, so VR settles between 0.428 V and 0.563 V.
+     - ``ramp_bottom`` (125 mV over VIN - 1.2 V at the least, fast),
+       ``clamp_leak`` (MC1's current into X at most 0.006 nA) and
+       ``thin_oxide``. ``tests/test_sizing_softstart.py`` compares VR with a
+       1 ms kit transient within 0.1 mV and shows the old soft start falling
+       past the limit. With VOUT held low, MC1 still sees 1.375 V from drain to
+       source at ff_wcs (``tests/misses.md``).
+   * - 26
+     - The shunt MF2 with VOUT at 0 V: G near 0 V put 1.49 V across MF2.
+     - high
+     - An hv PMOS guard (MF6) with its gate at VSS sits between MF2 and G, and
+       the cascode of finding 23 holds MF1's drain. The stress table adds VOUT at
+       0 V and an overload, with the driver's nets from kit operating points and
+       X at the amplifier's low end.
+     - ``thin_oxide`` over both states at every condition: the driver's worst is
+       1.268 V (MA1 of the amplifier at fast_hot_high); MF2 stays under 1.0 V.
+   * - 27
+     - Quiescent current at ff, bcs, 1.6 V, 85 C, which the study did not run:
+       about 252 uA, because the beta multiplier's unit rose 7.5 % with VIN and
+       the sink sat above its reference.
+     - medium
+     - fast_hot_high joins the conditions and ``doc/crossings.rst``. The beta
+       multiplier has hv PMOS cascodes and an lv NMOS cascode over MB2, so the
+       unit rises 0.5 % from 1.35 V to 1.6 V. The driver's current is taken
+       from its kit operating point.
+     - ``quiescent``: 235.7 uA at fast_hot_high, 247.2 uA with the unit three
+       sigma high (``quiescent_mismatch``), and 196.3 uA at tt
+       (``quiescent_tt``). ``tests/test_sizing_bias_divider.py`` compares the
+       unit at fast and fast_hot_high and its rise with VIN with kit decks.
+
 Found while building
 --------------------
 

@@ -10,7 +10,7 @@ note.
 In short, the pass device is 2000 fingers of 10 um by 0.4 um, C_C is 3.998 pF
 (8 x 8 units of 6.4 um) and R_S is 44.1 kOhm (8 units of 0.5 um by 10 um). The worst phase margin
 is 62.2 degrees (fast_hot_high, 100 mA), the worst PSRR at 10 kHz 49.6 dB
-(slow, 100 mA), the highest quiescent current 235.4 uA (fast_hot_high), the dropout at
+(slow, 100 mA), the highest quiescent current 235.7 uA (fast_hot_high), the dropout at
 70 mA 103.3 mV (slow) and the load-step estimate 7.26 mV
 (slow, 40 mA).
 
@@ -516,7 +516,7 @@ for its type.
      - 2.5
      - 10
      - 1
-     - 0.75
+     - 0.95
      - weak hv diode from VIN that makes PC, about 1.1 V below VIN
    * - MB20
      - bias
@@ -524,7 +524,7 @@ for its type.
      - 2.5
      - 1
      - 1
-     - 0.75
+     - 0.95
      - PC's sink, a quarter of MB1's W/L
    * - MB21
      - bias
@@ -2098,7 +2098,7 @@ margins of the plain loop differ by more than 3 degrees or 1 dB;
 here they differ by at most 1.50 degrees (ff_wcs, 100 mA) and 0.23 dB
 (ss_bcs, 40 mA). The bond rows add 1 nH of bond wire and 0.5 nH of ESL in series with the load
 capacitor. There the count of crossings matters, and the worst margin of the kit loop over all of
-them is 34.9 degrees (40 and 100 mA), against the 45 degree stretch row.
+them is 34.9 degrees (fast, 100 mA), against the 45 degree stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -2744,29 +2744,29 @@ of the unit together.
      - Iq (uA)
      - Iq, unit 3 sigma high (uA)
    * - tt
-     - 196.1
-     - 208.3
+     - 196.3
+     - 208.5
    * - slow
-     - 187.0
-     - 196.6
+     - 187.2
+     - 196.8
    * - fast
-     - 209.8
-     - 226.5
+     - 209.9
+     - 226.7
    * - slow_cold
-     - 178.5
-     - 193.5
+     - 178.6
+     - 193.6
    * - fast_hot
-     - 232.3
-     - 243.7
+     - 232.6
+     - 244.0
    * - fast_hot_high
-     - 235.4
-     - 246.9
+     - 235.7
+     - 247.2
    * - ss_bcs
-     - 208.4
-     - 225.2
+     - 208.6
+     - 225.3
    * - ff_wcs
-     - 179.8
-     - 194.8
+     - 179.9
+     - 195.0
 
 The offset is the input-referred sigma at tt from the kit's Pelgrom figures, the pair and the
 mirror and folding sources referred through their gm.
@@ -2824,7 +2824,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.262
-     - 0.00
+     - 1.50
    * - tt, output low
      - MR4
      - VDS
@@ -2834,7 +2834,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.262
-     - 0.00
+     - 1.50
    * - tt, overload
      - MR4
      - VDS
@@ -2864,7 +2864,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.105
-     - 0.00
+     - 1.35
    * - slow, output low
      - MN1
      - VDS
@@ -2874,7 +2874,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.105
-     - 0.00
+     - 1.35
    * - slow, overload
      - MN1
      - VDS
@@ -2904,7 +2904,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.366
-     - 0.00
+     - 1.60
    * - fast, output low
      - MR4
      - VDS
@@ -2914,7 +2914,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.366
-     - 0.00
+     - 1.60
    * - fast, overload
      - MR4
      - VDS
@@ -2944,7 +2944,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.053
-     - 0.00
+     - 1.35
    * - slow_cold, output low
      - MN1
      - VDS
@@ -2954,7 +2954,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.053
-     - 0.00
+     - 1.35
    * - slow_cold, overload
      - MN1
      - VDS
@@ -2984,7 +2984,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.150
-     - 0.00
+     - 1.35
    * - fast_hot, output low
      - MA1
      - VGD
@@ -2994,7 +2994,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.150
-     - 0.00
+     - 1.35
    * - fast_hot, overload
      - MR4
      - VDS
@@ -3024,7 +3024,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.289
-     - 0.00
+     - 1.60
    * - fast_hot_high, output low
      - MA1
      - VGD
@@ -3034,7 +3034,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.289
-     - 0.00
+     - 1.60
    * - fast_hot_high, overload
      - MR4
      - VDS
@@ -3064,7 +3064,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.044
-     - 0.00
+     - 1.35
    * - ss_bcs, output low
      - MN1
      - VDS
@@ -3074,7 +3074,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.044
-     - 0.00
+     - 1.35
    * - ss_bcs, overload
      - MN1
      - VDS
@@ -3104,7 +3104,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.375
-     - 0.00
+     - 1.60
    * - ff_wcs, output low
      - MA1
      - VGD
@@ -3114,7 +3114,7 @@ gives the largest of each condition and state.
      - MC1
      - VDS
      - 1.375
-     - 0.00
+     - 1.60
    * - ff_wcs, overload
      - MR4
      - VDS
@@ -3304,13 +3304,13 @@ printed and never fail it.
      - pass
    * - quiescent_tt
      - VIN current less the load at tt
-     - 196.1 uA
+     - 196.3 uA
      - tt
      - <= 200
      - pass
    * - quiescent
      - VIN current less the load at every corner and crossing
-     - 235.4 uA
+     - 235.7 uA
      - fast_hot_high
      - <= 250
      - pass
@@ -3358,7 +3358,7 @@ printed and never fail it.
      - pass
    * - quiescent_mismatch
      - quiescent current with the bias unit 3 sigma high
-     - 246.9 uA
+     - 247.2 uA
      - fast_hot_high
      - <= 250
      - pass
@@ -3425,7 +3425,7 @@ printed and never fail it.
    * - phase_margin_bondwire
      - kit loop with bond wire and ESL, worst over every crossing
      - 34.9 deg
-     - 40 and 100 mA
+     - fast, 100 mA
      - >= 45
      - fail (stretch)
 

@@ -10,17 +10,23 @@ import pytest
 
 import spice
 from garprim import rppd
-from design.ldo import bias, budgets, divider, kit, parts
+from design.ldo import bias, budgets, divider, driver, kit, parts, spec
+from design.ldo.study import FINGERS
 
 SIZING = Path(__file__).resolve().parents[1] / "design" / "ldo" / "sizing.json"
 
 VREF = 0.637
-BIAS_CELL = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3")
+# the unit and its copy, both PMOS units and the start-up branch
+METERED = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2")
+# the core before its cascodes, as in git show HEAD~1:design/ldo/parts.py
+UNCASCODED = {
+    "MB1": ("NB", "NB", "VSS", "VSS"), "MB2": ("PB", "NB", "RB", "VSS"),
+    "MB3": ("PB", "PB", "VIN", "VIN"), "MB4": ("NB", "PB", "VIN", "VIN"),
+    "MS1": ("PB", "ST", "NB", "VSS"), "MS2": ("ST", "VSS", "VIN", "VIN"), "MS3": ("ST", "NB", "VSS", "VSS"),
+}
 
-# The study copies the unit one to one through MB3 and MB4 and reads each
-# device at a fixed drain voltage. In the cell MB4 sits at almost twice MB3's
-# source-drain voltage, which at fast puts about 1 % more into MB1 and, through
-# MB1's larger VGS, about 1 % more into R_B. Halving R_B more than doubles the unit.
+# The study solves the same core netlist with R_B as a plain resistor of the
+# rppd's resistance. Halving R_B more than doubles the unit.
 UNIT_TOLERANCE = 0.03
 # nearly all of the quiescent current is bias units
 QUIESCENT_TOLERANCE = 0.03
@@ -29,6 +35,12 @@ QUIESCENT_TOLERANCE = 0.03
 OHM_TOLERANCE = 0.001
 DIVIDER_CURRENT_TOLERANCE = 0.01
 VOUT_TOLERANCE_V = 0.5e-3
+# The quiescent current at fast_hot_high with the unit 3 sigma high must stay
+# under 250 uA, and the study puts it a few uA below that at VIN 1.6 V, so the
+# unit may rise by no more than 1 % over the input range.
+VIN_RISE_LIMIT = 0.01
+LOW_VIN = 1.35
+DRIVER_LOAD_MA = 40.0
 
 # MB12's source hangs from VIN through R_CP, and MC1 clamps X only until the soft start ends
 UNDER_RCP = ("MB12",)
@@ -55,6 +67,10 @@ def within(found, expected, tolerance):
     return found * expected > 0 and abs(found / expected - 1) <= tolerance
 
 
+def low_end(condition):
+    return dataclasses.replace(condition, name=f"{condition.name} at {LOW_VIN:g} V", vin=LOW_VIN)
+
+
 # Decks
 
 def corner_lines(condition):
@@ -71,20 +87,23 @@ def mos_line(name, nets):
             f"ng={device.fingers}\n")
 
 
-def bias_deck(condition, rb_length):
-    """The beta multiplier and its start-up with a zero-volt meter in every drain and in R_B."""
+def bias_deck(condition, rb_length, terminals=None):
+    """The beta multiplier and its start-up with a zero-volt meter in the drains that matter and in R_B."""
+    if terminals is None:
+        terminals = {name: parts.TERMINALS[name] for name in bias.CORE}
     drawn = next(device for device in rppd.devices(bias.rb_params(rb_length)) if device.pins["P"] != device.pins["M"])
-    lines = [f"* bias cell at {condition.name}\n", corner_lines(condition),
+    lines = [f"* bias core at {condition.name}\n", corner_lines(condition),
              f"Vin VIN 0 {condition.vin:.6g}\n", "Vss VSS 0 0\n"]
-    for name in BIAS_CELL:
-        drain, gate, source, body = parts.TERMINALS[name]
-        lines.append(f"V{name} {drain} {drain}_{name} 0\n")
-        lines.append(mos_line(name, (f"{drain}_{name}", gate, source, body)))
+    for name, (drain, gate, source, body) in terminals.items():
+        if name in METERED:
+            lines.append(f"V{name} {drain} {drain}_{name} 0\n")
+            drain = f"{drain}_{name}"
+        lines.append(mos_line(name, (drain, gate, source, body)))
     lines.append("VRB RB RB_R 0\n")
     # R_B as garprim's schematic has it, head legs included
     lines.append(f"XRB RB_R VSS VSS rppd w={drawn.params['w']} l={drawn.params['l']} b={drawn.params['b']}\n")
     lines.append(".control\nset num_threads=1\nop\n")
-    for name in BIAS_CELL + ("RB",):
+    for name in METERED + ("RB",):
         # a vector named RB would hide the node's voltage
         lines.append(f"let amps_{name} = abs(i(v{name}))\necho \"{name} = $&amps_{name}\"\n")
     lines.append("let rb_ohm = v(RB) / i(VRB)\necho \"rb_ohm = $&rb_ohm\"\n"
@@ -125,93 +144,168 @@ def simulate(folder, name, deck, wanted):
     return found
 
 
+def bias_op(condition, rb_length, folder, terminals=None):
+    return simulate(folder, "bias", bias_deck(condition, rb_length, terminals), METERED + ("RB", "rb_ohm", "supply"))
+
+
 @pytest.fixture(scope="module")
-def fast_bias(study, tmp_path_factory):
+def kit_bias(study, tmp_path_factory):
+    """The core at fast and at fast_hot_high, and at fast_hot_high with VIN at the low end."""
     _, rb_length = study
-    return simulate(tmp_path_factory.mktemp("bias"), "bias", bias_deck(kit.CONDITIONS["fast"], rb_length),
-                    BIAS_CELL + ("RB", "rb_ohm", "supply"))
+    hot = kit.CONDITIONS["fast_hot_high"]
+    conditions = {"fast": kit.CONDITIONS["fast"], "fast_hot_high": hot, "fast_hot_high_low": low_end(hot)}
+    return {name: bias_op(condition, rb_length, tmp_path_factory.mktemp("bias"))
+            for name, condition in conditions.items()}
 
 
 def divider_op(condition, folder):
     return simulate(folder, "divider", divider_deck(condition), ("vout", "current", "rf1", "rf2"))
 
 
-# Bias unit at fast
+# Bias unit at fast and at fast_hot_high
 
-def test_bias_unit_against_ngspice(study, fast_bias):
+@pytest.mark.parametrize("name", ["fast", "fast_hot_high"])
+def test_bias_unit_against_ngspice(study, kit_bias, name):
     found, _ = study
-    figures = found["bias"]["fast"]
+    figures = found["bias"][name]
+    core = kit_bias[name]
     unit = figures["unit_ua"] * 1e-6
-    print(f"fast: unit {1e6 * unit:.4f} uA in the study, {1e6 * fast_bias['RB']:.4f} uA through R_B and "
-          f"{1e6 * fast_bias['MB1']:.4f} uA in MB1 in ngspice; R_B {figures['rb_kohm']:.4f} kOhm and "
-          f"{fast_bias['rb_ohm'] / 1e3:.4f} kOhm; start-up {figures['startup_pull_up_ua']:.4f} uA and "
-          f"{1e6 * fast_bias['MS2']:.4f} uA")
-    assert within(fast_bias["rb_ohm"], 1e3 * figures["rb_kohm"], OHM_TOLERANCE)
-    assert within(fast_bias["RB"], unit, UNIT_TOLERANCE)
-    assert within(fast_bias["MB1"], unit, UNIT_TOLERANCE)
-    assert within(fast_bias["MS2"], 1e-6 * figures["startup_pull_up_ua"], UNIT_TOLERANCE)
-    # the start-up injector is off once the cell runs
-    assert fast_bias["MS1"] < 1e-3 * unit
+    print(f"{name}: unit {1e6 * unit:.4f} uA in the study, {1e6 * core['RB']:.4f} uA through R_B and "
+          f"{1e6 * core['MB1']:.4f} uA in MB1 in ngspice; R_B {figures['rb_kohm']:.4f} kOhm and "
+          f"{core['rb_ohm'] / 1e3:.4f} kOhm; start-up {figures['startup_pull_up_ua']:.4f} uA and "
+          f"{1e6 * core['MS2']:.4f} uA")
+    assert within(core["rb_ohm"], 1e3 * figures["rb_kohm"], OHM_TOLERANCE)
+    assert within(core["RB"], unit, UNIT_TOLERANCE)
+    assert within(core["MB1"], unit, UNIT_TOLERANCE)
+    assert within(core["MS2"], 1e-6 * figures["startup_pull_up_ua"], UNIT_TOLERANCE)
+    # the start-up injector is off once the core runs
+    assert core["MS1"] < 1e-3 * unit
 
 
-def test_halved_rb_in_the_study_is_caught(study, fast_bias):
+def test_halved_rb_in_the_study_is_caught(study, kit_bias):
     fast = kit.CONDITIONS["fast"]
     _, rb_length = study
     planted = bias.core(fast, bias.rb_ohm(rb_length, fast) / 2).current
-    assert not within(fast_bias["RB"], planted, UNIT_TOLERANCE)
-    assert not within(fast_bias["MB1"], planted, UNIT_TOLERANCE)
+    assert not within(kit_bias["fast"]["RB"], planted, UNIT_TOLERANCE)
+    assert not within(kit_bias["fast"]["MB1"], planted, UNIT_TOLERANCE)
 
 
-# Quiescent current at fast
+# Bias unit over the input range
+
+def vin_rise(high, low):
+    return high["RB"] / low["RB"] - 1
+
+
+def test_unit_holds_over_vin_at_fast_hot_high(study, kit_bias):
+    found, _ = study
+    rise = vin_rise(kit_bias["fast_hot_high"], kit_bias["fast_hot_high_low"])
+    limit = spec.bound(spec.load(), "quiescent", "max")
+    figure = found["quiescent_mismatch_ua"]["fast_hot_high"]
+    print(f"fast_hot_high: unit {1e6 * kit_bias['fast_hot_high_low']['RB']:.4f} uA at {LOW_VIN:g} V and "
+          f"{1e6 * kit_bias['fast_hot_high']['RB']:.4f} uA at 1.6 V, a rise of {100 * rise:.3f} %; "
+          f"quiescent with mismatch {figure:.3f} uA against {limit:g} uA")
+    assert figure < limit
+    assert rise < VIN_RISE_LIMIT
+
+
+def test_uncascoded_core_rises_past_the_limit(study, tmp_path):
+    _, rb_length = study
+    hot = kit.CONDITIONS["fast_hot_high"]
+    high = bias_op(hot, rb_length, tmp_path, UNCASCODED)
+    low = bias_op(low_end(hot), rb_length, tmp_path, UNCASCODED)
+    rise = vin_rise(high, low)
+    print(f"fast_hot_high, uncascoded: unit {1e6 * low['RB']:.4f} uA at {LOW_VIN:g} V and "
+          f"{1e6 * high['RB']:.4f} uA at 1.6 V, a rise of {100 * rise:.3f} %")
+    assert min(low["RB"], high["RB"]) > 0.1 * bias.TARGET_A
+    assert rise > VIN_RISE_LIMIT
+
+
+# Quiescent current at fast_hot_high
+
+def draws_from_vin(name):
+    drain, _, source, _ = parts.TERMINALS[name]
+    return (source if parts.find(name).device.polarity == "p" else drain) == "VIN"
+
 
 def units_from_vin():
     """Bias units of every device that draws from VIN, from the terminal table."""
-    found = {}
-    for name, (drain, _, source, _) in parts.TERMINALS.items():
-        part = parts.find(name)
-        top = source if part.device.polarity == "p" else drain
-        if (top == "VIN" or name in UNDER_RCP) and name not in CLAMPS and part.units:
-            found[name] = part.units
-    return found
+    return {name: parts.find(name).units for name in parts.TERMINALS
+            if (draws_from_vin(name) or name in UNDER_RCP) and name not in CLAMPS and parts.find(name).units}
+
+
+def driver_from_vin():
+    """Devices of the driver's deck that draw from VIN; MB3 there is the core's, which feeds PB."""
+    return [name for name in driver.devices() if name not in bias.CORE and draws_from_vin(name)]
 
 
 def test_units_from_vin_are_the_studys():
     assert set(units_from_vin()) == set(budgets.FROM_VIN)
+    assert set(driver_from_vin()) == set(driver.from_vin())
 
 
-def test_quiescent_against_ngspice(study, fast_bias, tmp_path):
+@pytest.fixture(scope="module")
+def driver_draw(study, kit_bias):
+    """What the driver draws from VIN at the study's X for 40 mA, and the load there, with the deck's unit."""
     found, _ = study
-    fast = kit.CONDITIONS["fast"]
-    string = divider_op(fast, tmp_path)
-    figures = found["bias"]["fast"]
+    hot = kit.CONDITIONS["fast_hot_high"]
+    row = next(row for row in found["driver"]["fast_hot_high"] if row["load_ma"] == DRIVER_LOAD_MA)
+    _, columns = driver.sweep(hot, kit_bias["fast_hot_high"]["RB"], FINGERS, found["divider"]["vout_v"],
+                              (row["x_v"], row["x_v"] + driver.X_STEP_V))
+    draw = sum(abs(columns[f"@{parts.find(name).device.instance(name)}[ids]"][0]) for name in driver_from_vin())
+    return draw, abs(columns["i(vout)"][0])
+
+
+def others_from_vin():
+    return sum(units for name, units in units_from_vin().items() if name not in driver_from_vin())
+
+
+def test_quiescent_against_ngspice(study, kit_bias, driver_draw, tmp_path):
+    found, _ = study
+    hot = kit.CONDITIONS["fast_hot_high"]
+    core = kit_bias["fast_hot_high"]
+    string = divider_op(hot, tmp_path)
+    figures = found["bias"]["fast_hot_high"]
     unit = 1e-6 * figures["unit_ua"]
     startup = 1e-6 * figures["startup_pull_up_ua"]
-    study_divider = found["divider"]["conditions"]["fast"]["current_a"]
+    study_divider = found["divider"]["conditions"]["fast_hot_high"]["current_a"]
+    figure = 1e-6 * found["quiescent_ua"]["fast_hot_high"]
 
-    # the committed figure is the bookkeeping of the committed parts
-    figure = 1e-6 * found["quiescent_ua"]["fast"]
-    assert budgets.quiescent(unit, startup, study_divider) == pytest.approx(figure, rel=1e-5)
+    # the committed figure is the bookkeeping of the committed parts, the driver's draw at each load
+    x, columns = driver.sweep(hot, unit, FINGERS, found["divider"]["vout_v"])
+    drawn = []
+    for row in found["driver"]["fast_hot_high"]:
+        _, points = driver.at_load(hot, x, columns, 1e-3 * row["load_ma"])
+        drawn.append(sum(points[name]["ids"] for name in driver.from_vin()))
+    bookkeeping = max(budgets.quiescent(unit, startup, study_divider, draw, driver.from_vin()) for draw in drawn)
+    assert bookkeeping == pytest.approx(figure, rel=1e-5)
 
     # the PMOS units from VIN copy MB3, which carries R_B's current
-    simulated = sum(units_from_vin().values()) * fast_bias["RB"] + string["current"] + fast_bias["MS2"]
-    print(f"fast: quiescent {1e6 * figure:.3f} uA in the study, {1e6 * simulated:.3f} uA from ngspice; "
-          f"divider {1e6 * study_divider:.4f} uA and {1e6 * string['current']:.4f} uA; bias cell from VIN "
-          f"{1e6 * (2 * unit + startup):.4f} uA and {1e6 * fast_bias['supply']:.4f} uA")
+    draw, load = driver_draw
+    simulated = others_from_vin() * core["RB"] + string["current"] + core["MS2"] + draw
+    core_units = sum(units for name, units in units_from_vin().items() if name in bias.CORE)
+    print(f"fast_hot_high: quiescent {1e6 * figure:.3f} uA in the study, {1e6 * simulated:.3f} uA from ngspice; "
+          f"divider {1e6 * study_divider:.4f} uA and {1e6 * string['current']:.4f} uA; driver from VIN "
+          f"{1e6 * max(drawn):.3f} uA and {1e6 * draw:.3f} uA at {1e3 * load:.3f} mA; core from VIN "
+          f"{1e6 * (core_units * unit + startup):.4f} uA and {1e6 * core['supply']:.4f} uA")
     assert within(string["current"], study_divider, DIVIDER_CURRENT_TOLERANCE)
-    assert within(fast_bias["supply"], 2 * unit + startup, QUIESCENT_TOLERANCE)
+    assert within(core["supply"], core_units * unit + startup, QUIESCENT_TOLERANCE)
     assert within(simulated, figure, QUIESCENT_TOLERANCE)
 
 
-def test_quiescent_errors_are_caught(study, fast_bias, monkeypatch):
+def test_quiescent_errors_are_caught(study, kit_bias, driver_draw, monkeypatch):
     found, _ = study
-    figures = found["bias"]["fast"]
+    figures = found["bias"]["fast_hot_high"]
     unit, startup = 1e-6 * figures["unit_ua"], 1e-6 * figures["startup_pull_up_ua"]
-    string = found["divider"]["conditions"]["fast"]["current_a"]
-    simulated = sum(units_from_vin().values()) * fast_bias["RB"] + string + fast_bias["MS2"]
+    string = found["divider"]["conditions"]["fast_hot_high"]["current_a"]
+    core = kit_bias["fast_hot_high"]
+    draw, _ = driver_draw
+    simulated = others_from_vin() * core["RB"] + string + core["MS2"] + draw
 
-    assert not within(simulated, budgets.quiescent(unit / 2, startup, string), QUIESCENT_TOLERANCE)
-    monkeypatch.setattr(budgets, "FROM_VIN", tuple(name for name in budgets.FROM_VIN if name != "MF2"))
-    assert not within(simulated, budgets.quiescent(unit, startup, string), QUIESCENT_TOLERANCE)
+    assert not within(simulated, budgets.quiescent(unit / 2, startup, string, draw, driver.from_vin()),
+                      QUIESCENT_TOLERANCE)
+    monkeypatch.setattr(budgets, "FROM_VIN", tuple(name for name in budgets.FROM_VIN if name != "MA6"))
+    assert not within(simulated, budgets.quiescent(unit, startup, string, draw, driver.from_vin()),
+                      QUIESCENT_TOLERANCE)
 
 
 # Divider VOUT at tt
@@ -314,24 +408,27 @@ def test_garbled_resistor_model_raises(tmp_path, monkeypatch, name, change, erro
         bias.rb_ohm(47.815, tt)
 
 
-def curves_table(rising=True, value="1e-6"):
-    """A table for bias.core's three devices, ids first among each device's quantities."""
-    rows = []
-    for index in range(1, 6):
-        ids = f"{index}e-7" if rising else f"{6 - index}e-7"
-        block = [ids] + [value] * (len(kit.QUANTITIES) - 1)
-        rows.append(" ".join(f"{0.1 * index:g} {word}" for word in block * 3))
-    return "\n".join(rows) + "\n"
+def core_log(**changes):
+    """The lines that bias.core reads from its run, a running core at tt; a change to None leaves one out."""
+    values = {name: 0.5 for name in (*bias.NODESET, *bias.FROM_VIN)}
+    values |= {name: 0.1 for name in bias.SATURATED} | {f"{name}_vdss": 0.05 for name in bias.SATURATED}
+    values |= {"unit": bias.TARGET_A, "gm": 1e-4} | changes
+    return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
 
 
-@pytest.mark.parametrize("tables, words", [
-    ({}, "wrote no device curves"),
-    ({"curves": "index vgs ids\n"}, "unreadable line"),
-    ({"curves": "0.1 1e-6 0.1 2e-6\n"}, "does not hold"),
-    ({"curves": curves_table(value="nan")}, "not a number"),
-    ({"curves": curves_table(rising=False)}, "does not rise"),
+def test_bias_reads_its_printed_values(monkeypatch):
+    monkeypatch.setattr(kit, "run", lambda deck, folder=None: (core_log(), {}))
+    point = bias.core(kit.CONDITIONS["tt"], 12e3)
+    assert point.current == bias.TARGET_A
+    assert point.gm_n == 1e-4
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"unit": None}, "printed 0 values of unit"),
+    ({"NB": "0.2x"}, "NB = '0.2x', which is not a number"),
+    ({"unit": 0.09 * bias.TARGET_A}, "settled off"),
 ])
-def test_bias_on_garbled_ngspice_output_raises(monkeypatch, tables, words):
-    monkeypatch.setattr(kit, "run", lambda deck, folder=None: ("", tables))
+def test_bias_on_garbled_ngspice_output_raises(monkeypatch, changes, words):
+    monkeypatch.setattr(kit, "run", lambda deck, folder=None: (core_log(**changes), {}))
     with pytest.raises(kit.SimulationError, match=words):
         bias.core(kit.CONDITIONS["tt"], 12e3)

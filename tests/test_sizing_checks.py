@@ -22,6 +22,8 @@ LIMITS = spec.load()
 WINDOW = (spec.bound(LIMITS, "vout_lo", "min"), spec.bound(LIMITS, "vout_hi", "max"))
 CORNERS = [condition.name for condition in kit.CORNERS]
 
+FLOOR_DEVICE = "floor device"
+
 REJECTED = "* deck with an unknown subcircuit\nV1 a 0 1\nX1 a 0 nosuch\n.control\nop\n.endc\n.end\n"
 
 
@@ -55,15 +57,43 @@ def device_rows(field):
     return lambda doc: {row["name"]: partial(slot, row, field) for row in doc["sizes"]["devices"]}
 
 
+def stress_rows(field):
+    return lambda doc: {where: partial(slot, row, field) for where, row in doc["stress"].items()
+                        if not where.endswith(FLOOR_DEVICE)}
+
+
+def plain_loop(doc):
+    return {f"{name}, {row['load_ma']:g} mA": row
+            for name, entries in doc["kit_loop"].items() for row in entries if row["wiring"] == "plain"}
+
+
+def plain_loop_rows(setter):
+    return lambda doc: {where: partial(setter, row) for where, row in plain_loop(doc).items()}
+
+
+def plain_loop_pairs(field):
+    return lambda doc: {where: (row["study"][field], row["kit"][field]) for where, row in plain_loop(doc).items()}
+
+
+def rounding(figures):
+    """Half a unit in the sixth significant digit of each figure, as sizing.plain() writes them."""
+    return sum(0.5 * 10.0 ** (math.floor(math.log10(abs(value))) - 5) for value in figures if value)
+
+
 # Checks of a difference or a ratio get fixed operands, so rounding leaves the value at the limit or just inside
 
 def length_over_minimum(row, value):
     row["l_um"] = sizing.L_MIN[row["model"]] + value
 
 
-def sink_spare(row, value):
-    row["slew_need_ua"] = 50.0
-    row["sink_ua"] = 50.0 + value
+def phase_gap(row, value):
+    row["kit"]["phase_margin_deg"] = 60.0
+    row["study"]["phase_margin_deg"] = 60.0 + value
+
+
+def gain_gap(row, value):
+    row["kit"]["gain_margin_db"] = 10.0
+    row["study"]["gain_margin_db"] = 10.0 + value
 
 
 def hysteresis(row, value):
@@ -83,6 +113,7 @@ class Case:
     step: float = None      # beyond the limit; None for a thousandth of the limit
     pick: str = None        # side of the reported value when it is not the check's own side
     rest: float = None      # value put at every other place first
+    operands: object = None # document -> {where: rounded figures the check takes the difference of}
 
     def side(self):
         return self.pick or BASE[self.key].side
@@ -121,6 +152,8 @@ CHECKS = [
     Case("gate_pole", loop_rows("gate_pole_mhz")),
     Case("rs_pole", loop_rows("rs_pole_mhz")),
     Case("phase_margin", loop_rows("phase_margin_deg")),
+    Case("loop_model_phase", plain_loop_rows(phase_gap), operands=plain_loop_pairs("phase_margin_deg")),
+    Case("loop_model_gain", plain_loop_rows(gain_gap), operands=plain_loop_pairs("gain_margin_db")),
     Case("phase_margin_cc_tenth", lambda doc: {f"{name}, {row['load_ma']:g} mA": partial(slot, doc["cc_tenth"][name], index)
                                                for name in CORNERS for index, row in enumerate(doc["loop"][name])}),
     Case("psrr_10k", loop_rows("psrr_10k_db")),
@@ -129,10 +162,14 @@ CHECKS = [
     Case("quiescent", lambda doc: {name: partial(slot, doc["quiescent_ua"], name) for name in doc["quiescent_ua"]}),
     Case("headroom", lambda doc: rows(doc["headroom"], "spare_v")),
     Case("saturation", lambda doc: rows(doc["headroom"], "saturation_v"), step=1e-4),
-    Case("thin_oxide", lambda doc: rows(doc["stress"], "volts")),
-    Case("junction", lambda doc: rows(doc["stress"], "junction_v")),
-    Case("slew", lambda doc: {f"{name}, {row['load_ma']:g} mA": partial(sink_spare, row)
-                              for name in CORNERS for row in doc["driver"][name]}, step=1e-3),
+    Case("thin_oxide", stress_rows("volts")),
+    Case("junction", stress_rows("junction_v")),
+    Case("slew", lambda doc: {f"{name}, {row['load_ma']:g} mA": partial(slot, row, "slew_ns")
+                              for name, entries in doc["driver"].items() for row in entries}),
+    Case("ramp_bottom", lambda doc: rows(doc["soft_start"], "bottom_spare_v"), step=1e-3),
+    Case("clamp_leak", lambda doc: rows(doc["soft_start"], "clamp_leak_na")),
+    Case("quiescent_mismatch", lambda doc: {name: partial(slot, doc["quiescent_mismatch_ua"], name)
+                                            for name in doc["quiescent_mismatch_ua"]}),
     Case("ramp_short", lambda doc: rows(doc["soft_start"], "release_us", CORNERS)),
     Case("ramp_long", lambda doc: rows(doc["soft_start"], "release_us", CORNERS)),
     Case("detector_trip", lambda doc: rows(doc["soft_start"], "rise_v")),
@@ -156,7 +193,7 @@ def assert_reported(item, key, where, value):
 
 def test_cases_cover_every_check():
     assert [case.key for case in CHECKS] == list(BASE)
-    assert len(BASE) == 29
+    assert len(BASE) == 34
 
 
 @pytest.mark.parametrize("key", list(BY_KEY))
@@ -166,7 +203,11 @@ def test_committed_document_passes(key):
     assert item.passed and committed["passed"]
     assert (item.side, item.unit) == (committed["side"], committed["unit"])
     assert item.limit == pytest.approx(committed["limit"], rel=1e-6)
-    assert item.value == pytest.approx(committed["value"], rel=1e-4, abs=1e-9)
+
+    # a small difference of two written figures keeps only their rounding, not four digits of its own
+    case = BY_KEY[key]
+    slack = rounding(case.operands(document())[committed["where"]]) if case.operands else 0.0
+    assert item.value == pytest.approx(committed["value"], rel=1e-4, abs=1e-9 + slack)
 
 
 @pytest.mark.parametrize("key", list(BY_KEY))
@@ -221,6 +262,78 @@ def test_not_a_number_fails_at_its_place(key, position):
     assert not item.passed
     assert item.where == where
     assert math.isnan(item.value)
+
+
+# Rows a check leaves out, and the stretch rows
+
+def stretch_rows(doc):
+    return {item.key: item for item in sizing.stretch(doc, LIMITS)}
+
+
+@pytest.mark.parametrize("key, field", [("loop_model_phase", "phase_margin_deg"),
+                                        ("loop_model_gain", "gain_margin_db")])
+def test_loop_model_counts_the_study_below_the_kit(key, field):
+    case = BY_KEY[key]
+    target = case.beyond()
+    for where in PLACES[key]:
+        doc = document()
+        row = plain_loop(doc)[where]
+        row["kit"][field] = 50.0
+        row["study"][field] = 50.0 - target
+        item = run_checks(doc)[key]
+        assert not item.passed, where
+        assert_reported(item, key, where, target)
+
+
+@pytest.mark.parametrize("key, field", [("loop_model_phase", "phase_margin_deg"),
+                                        ("loop_model_gain", "gain_margin_db")])
+def test_loop_model_leaves_the_bond_wire_rows_out(key, field):
+    doc = document()
+    for entries in doc["kit_loop"].values():
+        for row in entries:
+            if row["wiring"] == "bond":
+                row["study"][field] = row["kit"][field] + 10 * BASE[key].limit
+    item = run_checks(doc)[key]
+    assert item.passed
+    assert (item.where, item.value) == (BASE[key].where, BASE[key].value)
+
+
+def test_bond_wire_stretch_takes_the_lowest_bond_row():
+    committed = {entry["key"]: entry for entry in document()["stretch"]}["phase_margin_bondwire"]
+    doc = document()
+    plain = next(row for row in doc["kit_loop"]["tt"] if row["wiring"] == "plain")
+    bond = next(row for row in doc["kit_loop"]["ff_wcs"] if row["wiring"] == "bond")
+    plain["kit"]["phase_margin_deg"] = 1.0
+    assert stretch_rows(doc)["phase_margin_bondwire"].value == pytest.approx(committed["value"], rel=1e-9)
+    bond["kit"]["phase_margin_deg"] = 20.0
+    item = stretch_rows(doc)["phase_margin_bondwire"]
+    assert not item.passed
+    assert item.value == 20.0
+
+
+@pytest.mark.parametrize("state", ["output low", "overload"])
+def test_floor_device_fails_only_its_stretch_row(state):
+    place = f"tt, {state}"
+    volts = BASE["thin_oxide"].limit + 0.5
+    doc = document()
+    doc["stress"][f"{place}, {FLOOR_DEVICE}"].update(volts=volts)
+    found = run_checks(doc)
+    assert found["thin_oxide"].passed
+    assert (found["thin_oxide"].where, found["thin_oxide"].value) == (BASE["thin_oxide"].where, BASE["thin_oxide"].value)
+    item = stretch_rows(doc)["floor_device_output_low"]
+    assert not item.passed
+    assert_reported(item, "floor_device_output_low", place, volts)
+
+
+@pytest.mark.parametrize("state", ["output low", "overload"])
+def test_floor_device_junction_is_judged(state):
+    # the floor device leaves the oxide check in the low states, but not the junction check
+    place = f"tt, {state}, {FLOOR_DEVICE}"
+    doc = document()
+    doc["stress"][place].update(junction_v=BASE["junction"].limit + 1.0)
+    found = run_checks(doc)["junction"]
+    assert not found.passed
+    assert found.where == place
 
 
 # worst() and Check
@@ -440,11 +553,26 @@ def test_main_exits_0_when_every_check_passes(tmp_path, monkeypatch, capsys, com
     code, out, err = call_main(tmp_path, capsys)
     assert code == 0
     assert err == ""
-    assert out.strip().splitlines()[-1] == "sizing: all 29 checks pass"
+    assert out.strip().splitlines()[-1] == "sizing: all 34 checks pass"
 
     # a stretch row is printed but never fails the run
     assert "FAIL area: " in out and "(stretch)" in out
     written = json.loads((tmp_path / "sizing.json").read_text())
     assert all(entry["passed"] for entry in written["checks"])
-    assert [entry["key"] for entry in written["stretch"]] == ["area", "gain_margin"]
+    assert [entry["key"] for entry in written["stretch"]] == ["area", "gain_margin", "floor_device_output_low",
+                                                              "phase_margin_bondwire"]
     assert (tmp_path / "ldo_sizing.rst").exists()
+
+
+def test_floor_device_above_the_limit_leaves_the_exit_at_0(tmp_path, monkeypatch, capsys, committed_unchanged):
+    place = "tt, output low"
+    volts = BASE["thin_oxide"].limit + 0.5
+    doc = document()
+    doc["stress"][f"{place}, {FLOOR_DEVICE}"]["volts"] = volts
+    monkeypatch.setattr(sizing, "run", lambda workers: rechecked(doc))
+    code, out, err = call_main(tmp_path, capsys)
+    assert code == 0
+    assert err == ""
+    line = next(line for line in out.splitlines() if line.startswith("FAIL floor_device_output_low: "))
+    assert f" at {place} (" in line and line.endswith("(stretch)")
+    assert "FAIL thin_oxide" not in out

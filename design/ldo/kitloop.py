@@ -13,8 +13,10 @@ GAIN_BAND_DB = 1.0
 LEVEL_BAND_V = 0.005        # the kit loop's operating point against the study's driver sweep
 
 
-def deck(stage, result, index, fingers, vout, load_h=0.0):
+def deck(stage, result, index, fingers, vout, load_h=0.0, ripple=False):
     """The kit's driver and pass device with the study's amplifier, divider and load, probed in the sense line.
+
+    With ripple the probe carries no signal and VIN does, for PSRR.
 
     The amplifier is linear and carries no bias, so a servo through a large
     inductor sets X's DC level to hold VOUT at its target.
@@ -29,7 +31,7 @@ def deck(stage, result, index, fingers, vout, load_h=0.0):
     lines = [
         f"* loop with the kit's driver at {condition.name}, {entry.load * 1e3:g} mA\n",
         kit.library_lines(condition),
-        f"Vin VIN 0 {condition.vin:.6g}\n",
+        f"Vin VIN 0 {condition.vin:.6g} ac {1 if ripple else 0}\n",
         f"Ipb PB 0 {driver.find('MB3').units * unit:.6g}\n",
         "Vhold HOLDB VIN 0\n",
         *driver.device_lines(),
@@ -42,7 +44,7 @@ def deck(stage, result, index, fingers, vout, load_h=0.0):
         f"Lload OUT LC {load_h:.6g}\n" if load_h else "Vload OUT LC 0\n",
         f"Resr LC CAP {loop.LOAD_ESR:g}\n",
         f"Cload CAP 0 {loop.LOAD_C:g}\n",
-        "Vprobe SENSE OUT 0 ac 1\n",
+        f"Vprobe SENSE OUT 0 ac {0 if ripple else 1}\n",
         f"Rf1 SENSE FB {stage.rf1:.9g}\n",
         f"Cff SENSE FB {stage.ff_c:.6g}\n",
         f"Rf2 FB 0 {stage.rf2:.9g}\n",
@@ -126,6 +128,16 @@ def run(stage, result, index, fingers, vout, load_h=0.0, folder=None):
             raise kit.SimulationError(f"the kit loop at {result['condition'].name}, {follower.load * 1e3:g} mA settled "
                                       f"with {name} at {levels[name]:.4f} V where the study has {value:.4f} V")
     return loop.margins(hertz, -out / sense), levels
+
+
+def psrr_db(stage, result, index, fingers, vout, hertz, folder=None):
+    """VIN to VOUT rejection of the kit loop at each frequency in hertz, in dB."""
+    log, tables = kit.run(deck(stage, result, index, fingers, vout, ripple=True), folder)
+    if "loop" not in tables:
+        raise kit.SimulationError("ngspice wrote no loop table")
+    swept, out, _ = read_complex(tables["loop"])
+    return [float(-20 * np.log10(abs(np.interp(math.log(each), np.log(swept), out.real)
+                                     + 1j * np.interp(math.log(each), np.log(swept), out.imag)))) for each in hertz]
 
 
 def agrees(study, kit_margins):

@@ -60,9 +60,9 @@ BIAS = (
     Part("MB18", "bias", mos("sg13_lv_nmos", 10.0, 2.0, 4), 1,
          "cascode over MB2: PB follows VIN, and MB2's drain-induced barrier lowering would move the unit "
          "by about 10 % over the input range"),
-    Part("MB19", "bias", mos("sg13_hv_pmos", 2.5, 10.0), 0.15,
+    Part("MB19", "bias", mos("sg13_hv_pmos", 2.5, 10.0), 0.19,
          "weak hv diode from VIN that makes PC, about 1.1 V below VIN"),
-    Part("MB20", "bias", mos("sg13_lv_nmos", 2.5, 1.0), 0.15, "PC's sink, a quarter of MB1's W/L"),
+    Part("MB20", "bias", mos("sg13_lv_nmos", 2.5, 1.0), 0.19, "PC's sink, a quarter of MB1's W/L"),
     Part("MB21", "bias", mos("sg13_hv_nmos", 2.5, 0.45), 0,
          "guard over MB20 with its gate at VIN, so MB20 sees no fast VIN step"),
     Part("MS1", "bias", mos("sg13_hv_nmos", 1.0, 0.45), 0,

@@ -445,9 +445,10 @@ def stress_rows(own, soft, held):
         for state, nodes in states.items():
             table = budgets.stress(nodes)
             if state in LOW_STATES:
-                floor = budgets.worst_stress({FLOOR_DEVICE: table.pop(FLOOR_DEVICE)})
+                own = table.pop(FLOOR_DEVICE)
+                floor = budgets.worst_stress({FLOOR_DEVICE: own})
                 rows[f"{name}, {state}, floor device"] = {"device": floor[0], "pair": floor[1], "volts": floor[2],
-                                                          "junction_v": 0.0}
+                                                          "junction_v": own["junction"]}
             device, pair, volts = budgets.worst_stress(table)
             junction = max(values["junction"] for values in table.values())
             rows[f"{name}, {state}"] = {"device": device, "pair": pair, "volts": volts, "junction_v": junction}
@@ -578,8 +579,7 @@ def run_checks(found, limits, window, corners):
                      {where: row["volts"] for where, row in found["stress"].items()
                       if not where.endswith("floor device")}, "V"),
         checks.check("junction", "largest junction voltage of a thin-oxide device", budgets.JUNCTION_LIMIT_V, "max",
-                     {where: row["junction_v"] for where, row in found["stress"].items()
-                      if not where.endswith("floor device")}, "V"),
+                     {where: row["junction_v"] for where, row in found["stress"].items()}, "V"),
         checks.check("slew", "the sink alone moves the whole gate capacitance by 60 mV",
                      1e9 * driver.SLEW_TIME_S, "max",
                      {f"{name}, {row['load_ma']:g} mA": row["slew_ns"]
@@ -624,10 +624,10 @@ def stretch(found, limits):
                      budgets.OXIDE_LIMIT_V, "max",
                      {where.removesuffix(", floor device"): row["volts"] for where, row in found["stress"].items()
                       if where.endswith("floor device")}, "V"),
-        checks.Check("phase_margin_bondwire", "kit loop with bond wire and ESL, worst over every crossing",
+        checks.check("phase_margin_bondwire", "kit loop with bond wire and ESL, worst over every crossing",
                      spec.bound(limits, "phase_margin_bondwire", "min"), "min",
-                     min(row["kit"]["phase_margin_deg"] for rows in found["kit_loop"].values() for row in rows
-                         if row["wiring"] == "bond"), "40 and 100 mA", "deg"),
+                     {f"{name}, {row['load_ma']:g} mA": row["kit"]["phase_margin_deg"]
+                      for name, rows in found["kit_loop"].items() for row in rows if row["wiring"] == "bond"}, "deg"),
     ]
 
 

@@ -29,12 +29,16 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | ring width limit | Rings are held to 0.64 um because one row of contacts runs down the middle and our ring check flags any part of a ring more than 0.24 um from a contact. The limit comes from the ring check, not from the layout rules, and a wider ring would need a second contact row, which `tap_ring` does not draw. | open |
 | hv ring ThickGateOx gap | In an hv n-well cell the gap between the n-well ring's ThickGateOx and the p+ ring's is 0.88 um against 0.86 um for TGO.e. It is set by `guardring.PTAP_GAP`, is the same at every ring width, and holds with 0.02 um to spare. | open |
 | ring check: a ring without pSD | `tests/test_ringcell.py` removes the p+ ring's Activ and the ring check fails it. A ring with its Activ but without pSD is not tried. | open |
-| sizing: the soft start at the crossings | The floor's release is checked against 20 us to 40 us at tt, slow and fast only, where the plan asks for it. At the crossings it comes to 16.2 us (fast_hot) and 38.3 us (slow_cold), so at fast and hot the floor falls faster than the band, and no check sees it. Figures from `make sizing`. | open until the crossing runs (`unbuilt:study/crossings`) |
-| sizing: C_C at a tenth at the crossings | `phase_margin_cc_tenth` holds 40 degrees at the specification's corners, where the planted fault runs. At the ff_wcs crossing the margin with C_C at a tenth is 40.8 degrees, so a fault run there would fail the 50 degree row by less than at the corners. | open |
-| sizing: what the study estimates | The junction capacitances are taken at zero bias, each inner node carries a 5 fF wiring allowance, the boosters' and the detector's logic are estimated from single devices, the bias core takes MB3 and MB4 as an exact copy (about 1 % low at fast against an operating point of the cell), and the single devices' areas come from one ring cell each. The loop model puts all of the follower's gate capacitance between G and VIN, although MF3's drain and MF1's source junction (tens of fF against about 25 pF at the pass gate) go to VSS. | open until the regulator's block benches |
-| sizing: slew at the corners only | The follower's sink is checked against the 60 mV in 30 ns need at tt, slow and fast. At the crossings it is tabulated but not checked. | open until the crossing runs |
+| sizing: the soft start at the crossings | The floor's release is checked against 20 us to 40 us at tt, slow and fast only, where the plan asks for it. At the crossings it comes to 16.2 us (fast_hot) and 37.6 us (ff_wcs), so at fast and hot the floor falls faster than the band, and no check sees it. Figures from `make sizing`. | open until the crossing runs (`unbuilt:study/crossings`) |
+| sizing: C_C at a tenth at the crossings | `phase_margin_cc_tenth` holds 40 degrees at the specification's corners, where the planted fault runs. The crossings are tabulated (30.4 degrees at most, slow at 100 mA being the worst of all) but not checked. | open |
+| sizing: what the study estimates | The bias core, the driver and the soft start's settled state are kit operating points of their own netlists, but the bias lines they take (PB, NB) come from diodes fed by ideal units, the amplifier is still built from single-device curves at estimated node voltages, each inner node carries a 5 fF wiring allowance, the boosters' and the detector's logic are estimated from single devices, and the single devices' areas come from one ring cell each. The kit loop holds the study's linear amplifier, so the amplifier's own poles above 10 MHz are checked by neither loop. The loop model is compared with the kit loop at 40 and 100 mA only, not at 70 mA. | open until the regulator's block benches |
 | sizing: detector trip spread | The detector's threshold is a bias current in an rppd string, so it follows the bias's temperature law: the rising trip runs from 0.30 V (slow_cold) to 0.56 V (fast_hot) for 0.45 V at tt. The upper end is held below VREF less 50 mV by a check; a low trip only releases the hold earlier, which no check judges. | open until the detector bench |
-| sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the phase margin with ngspice within 5 degrees. Its planted case, C_C halved, puts the study's margin at 64.3 degrees against ngspice's 71.2 degrees at tt and 70 mA, 6.9 degrees apart, so the tolerance catches it with about 2 degrees to spare. | open |
+| sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the study's loop model with a loop of the kit's driver and pass device at ff_wcs and 100 mA within 3 degrees and 1 dB. Its planted cases fall outside by 2.8 degrees (C_C halved, PM 5.8 degrees off), 1.2 dB (the pass device's overlaps left out, GM 2.2 dB off), 1.1 degrees (MF1's overlaps left out) and 16 degrees (the pass device's gm doubled). The pass device's overlaps shift the gain margin by little more than the band. | open |
+| sizing: the floor device with VOUT low | With VOUT held at 0 V or 1.0 V and the floor released, X falls to the amplifier's low end, and MC1 (drain at VIN, source at X) sees 1.366 V from drain to source at fast and 1.375 V at ff_wcs against 1.32 V (1.289 V at fast_hot_high, 1.262 V at tt). The study prints it as `floor_device_output_low`, which does not fail the study; `thin_oxide` checks every other device in those states. Tried by reasoning with kit operating points: a higher bottom for VR only at 1.6 V (a ladder tap above VIN / 2 leaks more than 10 nA into X at slow and fast_hot, because the window closes to 0.575 to 0.578 of VIN), a clamp on X's low end from an hv PMOS diode off VIN (its drop spreads from 0.59 V to 0.85 V over the corners, more than the 0.19 V window), and a thick-oxide MC1 (its floor starts 60 mV below the highest X at fast_hot_high). | open; for the soft start's block |
+| sizing: gain margin below the stretch row | The study's gain margin is 9.3 dB at ff_wcs and 100 mA (kit loop 9.2 dB), under the 10 dB stretch row, where the model before this repair printed 17.5 dB without the overlaps and the gate resistance. The -180 degree crossing sits near 27 MHz, where the follower peaks 4 to 6 dB. Tried with the kit loop: VCF held to VIN by 1 to 4 pF (8.1 dB at the old sink, but the bond-wire margin fell to 36 degrees), MF1 at two fingers (6.7 dB), MF4 at 0.5 um (1.8 to 4.4 dB), MF2 at eight fingers (4.2 dB), and the drain-matched sink, which gave the 9.3 dB. | open; stretch row |
+| sizing: bond-wire margin | With 1 nH of bond wire and 0.5 nH of ESL the kit loop crosses unity three times at 100 mA at fast, ff_wcs, tt, slow_cold, ss_bcs and fast_hot_high, and the worst margin is 34.9 degrees (fast, 100 mA, third crossing near 69 MHz) against the 45 degree stretch row. With the old 14-unit sink it was 46.5 degrees at the same point; the larger sink and its reference on BN3 raise the follower's peaking. | open; stretch row |
+| sizing: the pass device's drain admittance | At 1 MHz to 30 MHz the kit's 2,000-finger pass device shows a reactive drain current about 20 times what PSP's cdd and its junction give (142.8 pF against 7.4 pF at 1 MHz, fast), which the study's small-signal stamp leaves out. The drain sits 0.1 Ohm from the 100 nF load, and the loop model agrees with the kit loop within 1.5 degrees, so `tests/test_sizing_overlaps.py` compares only the pass device's gate capacitances. | open |
+| sizing: quiescent mismatch estimate | `quiescent_mismatch` adds three sigma of the bias unit, from the threshold mismatch of MB1 and MB2 and of MB3 and MB4 (1.6 % at fast_hot_high), to the whole quiescent current. The sink's reference (MB5, MB24, MB6, MF11) and the copies' own mismatch are left out; the copies average over many devices, the reference does not. | open until the iq bench's samples |
 | mos current: swapped source and drain | `tests/test_mos_current.py::test_planted_fault_is_refused` plants mos_lvn with its source and drain swapped, once on the device line of the netlist and once on the bench's instance line. Both copies carry 945.52 uA at tt, exactly the clean row's current, because the kit's device is symmetric and the bulk stays on the low rail, so the swap only renames the terminals. The hand comparison can't fail there, and both cases are marked xfail. In an even-finger row the swap changes nothing electrically, because every dummy has its gate and both diffusions on one net, whichever net that is, and signoff's lvs drops such dummies and lets source and drain trade places. In an odd-finger row a swap would turn the drain-end dummy on, but no signed-off row has an odd finger count. | open; no current figure at these voltages can see it |
 | ring check: diode-connected end finger | `garprim.ringcheck.is_dummy` counts an end finger as a dummy when its gate is on one of its own diffusions and differs from the inner neighbour's gate, which is how the drain-end dummy of an odd-finger row is tied. The extractor names source and drain arbitrarily (in a three-finger test row the tied dummy's gate came out on its drain terminal), so the rule can't tell the outer diffusion from the inner one. A diode-connected end finger, its gate on the drain it shares with the row, next to a device with another gate therefore passes. `tests/test_ringcheck_mos.py::test_diode_connected_end_finger_passes` pins it. | open; the check would need each diffusion's place along the row |
 | mos: DRC of the draw in the test | `tests/test_mos.py` runs the kit's DRC only on the sets whose rows are under 50 um, which are six edge sets and two of the 39 built draws (draw_20261224_12 and 20), because l drawn up to 10 um makes most rows hundreds of um long. The other draws were clean in one DRC run outside the test, so a change that breaks only long rows would go unseen by the tests. Only draw_20261224_01 is refused, by its single contact, and the stripe limit is reached only by the fixed edge sets. | open |
