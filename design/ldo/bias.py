@@ -1,7 +1,6 @@
 """Constant-gm bias: the beta multiplier's current, its nodes and its start-up branch."""
 
 from dataclasses import dataclass, field
-import math
 
 from garprim import rppd
 

@@ -138,8 +138,8 @@ def printed(log, name):
     return value
 
 
-def read_table(text, columns):
-    """Columns of a wrdata table, which holds a scale and a value for each vector."""
+def read_rows(text, width, what="an ngspice table"):
+    """The numbers of a wrdata table, width of them on every line."""
     rows = []
     for line in text.splitlines():
         if not line.strip():
@@ -147,12 +147,18 @@ def read_table(text, columns):
         try:
             rows.append([float(word) for word in line.split()])
         except ValueError:
-            raise SimulationError(f"unreadable line in an ngspice table: {line[:80]!r}") from None
-    if not rows or any(len(row) != 2 * columns for row in rows):
-        raise SimulationError(f"an ngspice table does not hold {columns} vectors on every line")
+            raise SimulationError(f"unreadable line in {what}: {line[:80]!r}") from None
+    if not rows or any(len(row) != width for row in rows):
+        raise SimulationError(f"{what} does not hold {width} numbers on every line")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise SimulationError("an ngspice table holds a value that is not a number")
+        raise SimulationError(f"{what} holds a value that is not a number")
+    return data
+
+
+def read_table(text, columns):
+    """Columns of a wrdata table, which holds a scale and a value for each vector."""
+    data = read_rows(text, 2 * columns)
     return data[:, 0], data[:, 1::2]
 
 

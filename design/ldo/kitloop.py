@@ -98,19 +98,7 @@ def deck(stage, result, index, fingers, vout, load_h=0.0, ripple=False):
 
 def read_complex(text):
     """Frequencies and the complex v(OUT) and v(SENSE) of an ngspice AC wrdata table."""
-    rows = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise kit.SimulationError(f"unreadable line in the loop table: {line[:80]!r}") from None
-    if not rows or any(len(row) != 6 for row in rows):
-        raise kit.SimulationError("the loop table does not hold two complex vectors on every line")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise kit.SimulationError("the loop table holds a value that is not a number")
+    data = kit.read_rows(text, 6, "the loop table")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
 
