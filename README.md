@@ -59,7 +59,7 @@ make sizing   # the regulator's sizing study: rewrites design/ldo/sizing.json an
 
 ## Regulator sizing
 
-The regulator is sized in Python before it is drawn. `design/ldo/sizing.py` takes every device size, bias current, compensation value and budget from ngspice runs of the kit's models at the specification's corners and four crossings, and exits non-zero naming each check that misses its limit. `doc/ldo_sizing.rst` is the design note that it writes, with every table, and `design/ldo/sizing.json` holds the same figures for the benches that come later. Both are generated and committed; a test compares the committed figures with the run that `make check` makes.
+The regulator is sized in Python before it is drawn. `design/ldo/sizing.py` takes every device size, bias current, compensation value and budget from ngspice runs of the kit's models at the specification's corners and the five crossings of `doc/crossings.rst`, checks its loop model against a loop of the kit's driver and pass device, and exits non-zero naming each check that misses its limit. Stretch rows and the open row of the floor device are printed and never fail it. `doc/ldo_sizing.rst` is the design note that it writes, with every table, and `design/ldo/sizing.json` holds the same figures for the benches that come later. Both are generated and committed; a test compares the committed figures with the run that `make check` makes.
 
 Layouts go to `build/gds` and `build/mag`, netlists to `build/spice`. The generated symbols and schematics of the signed-off cells are committed under `xschem/`. `make` builds them with the same code as `garprim build` below. The specification's limits are copies of the locked files under `signoff/`, and `signoff/pending` lists every row, cell, check and fault that is not met or built yet.
 
