@@ -412,11 +412,11 @@ study's sizes found five faults. Every figure in the last column comes from
      - ``loop_model_phase`` and ``loop_model_gain``: the study's model and the
        kit-device loop, broken in the sense line, differ by at most 1.5 degrees
        and 0.3 dB at every condition, 40 and 100 mA. The worst phase margin is
-       62.2 degrees (fast_hot_high, 100 mA) against the 60 degrees that
-       ``phase_margin`` now asks. ``tests/test_sizing_overlaps.py`` compares
+       64.4 degrees (fast_hot_high, 40 mA) against the 60 degrees that
+       ``phase_margin`` now asks, and the R_S pole is 60.3 MHz. ``tests/test_sizing_overlaps.py`` compares
        the capacitances with an AC run; ``tests/test_sizing_loop_ngspice.py``
-       compares one loop and PSRR and plants four errors. The gain margin (9.3
-       dB) and the bond-wire margin (34.9 degrees) stay under their stretch
+       compares one loop and PSRR and plants four errors. The gain margin (9.4
+       dB) and the bond-wire margin (22.5 degrees) stay under their stretch
        rows (``tests/misses.md``).
    * - 24
      - Follower slew at slow and 100 mA: the sink's diode reference sat at VDS =
@@ -428,7 +428,7 @@ study's sizes found five faults. Every figure in the last column comes from
        held at G's level by MF11, a replica of MF1, and takes its current from a
        share of a unit and an lv PMOS on PB, so it stays between 76 uA and 112 uA
        at every condition.
-     - ``slew`` at every condition and load: 28.5 ns at most (slow, 100 mA).
+     - ``slew`` at every condition and load: 28.6 ns at most (slow, 100 mA).
        ``tests/test_sizing_slew.py`` compares the estimate with a kit transient
        of the study's driver netlist and plants a sink at half and twice its
        current and a gate without its overlaps.

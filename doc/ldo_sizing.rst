@@ -9,9 +9,9 @@ note.
 
 In short, the pass device is 2000 fingers of 10 um by 0.4 um, C_C is 3.998 pF
 (8 x 8 units of 6.4 um) and R_S is 44.1 kOhm (8 units of 0.5 um by 10 um). The worst phase margin
-is 62.2 degrees (fast_hot_high, 100 mA), the worst PSRR at 10 kHz 49.6 dB
+is 64.4 degrees (fast_hot_high, 40 mA), the worst PSRR at 10 kHz 49.7 dB
 (slow, 100 mA), the highest quiescent current 235.7 uA (fast_hot_high), the dropout at
-70 mA 103.3 mV (slow) and the load-step estimate 7.26 mV
+70 mA 103.3 mV (slow) and the load-step estimate 7.21 mV
 (slow, 40 mA).
 
 The conditions are the specification's corners (tt, slow and fast) and five crossings of the
@@ -417,11 +417,11 @@ corner at least, so that the planted quarter-width fault is caught.
    * - tt
      - 0.174
      - 83.8
-     - 280.5
+     - 280.4
    * - slow
      - 0.191
      - 103.3
-     - 349.1
+     - 349.0
    * - fast
      - 0.156
      - 66.7
@@ -625,7 +625,7 @@ for its type.
    * - MB10
      - bias
      - sg13_hv_nmos
-     - 10
+     - 7.5
      - 0.5
      - 1
      - 2.5
@@ -747,7 +747,7 @@ for its type.
      - sg13_hv_nmos
      - 10
      - 0.5
-     - 4
+     - 3
      - 10
      - mirror input cascode, gate at VCI
    * - MA13
@@ -755,9 +755,9 @@ for its type.
      - sg13_hv_nmos
      - 10
      - 0.5
-     - 4
+     - 3
      - 10
-     - mirror output cascode at X, gate VCO driven by booster BN; W/L = 80 keeps X's floor near 0.4 V
+     - mirror output cascode at X, gate VCO driven by booster BN; W/L = 60 keeps X's floor near 0.4 V with little drain capacitance on X
    * - MP1
      - amplifier
      - sg13_lv_nmos
@@ -851,9 +851,9 @@ for its type.
      - sg13_lv_nmos
      - 10
      - 0.3
-     - 8
+     - 4
      - 30
-     - follower input, lv, gate X and source G: 80 um wide in weak inversion keeps X 50 mV under its ceiling at ff, 85 C, 1.6 V and 40 mA
+     - follower input, lv, gate X and source G: 40 um wide in weak inversion keeps X 1.2 V or lower, and its gate-to-bulk capacitance small enough for the R_S pole
    * - MF5
      - driver
      - sg13_lv_nmos
@@ -1127,9 +1127,9 @@ for its type.
      - one bias unit, 5 uA, at tt
    * - R_CP
      - rppd
-     - 13 units of 0.5 um by 10 um
-     - 71.3 kOhm
-     - 0.17 V across the folding sources at tt
+     - 11 units of 0.5 um by 10 um
+     - 60.4 kOhm
+     - 0.15 V across the folding sources at tt
    * - R_S
      - rppd
      - 8 units of 0.5 um by 10 um
@@ -1147,8 +1147,8 @@ for its type.
      - across RF1, so FB's capacitance puts no pole in the loop
    * - C_R
      - cap_cmim
-     - 8 x 9 units of 3.5 um
-     - 1.363 pF
+     - 8 x 8 units of 3.8 um
+     - 1.425 pF
      - the floor's release in 30 us at tt
    * - R_TH
      - rppd
@@ -1260,75 +1260,75 @@ boosted, the PMOS one by a level-shifted PMOS pair (BP) and the NMOS one by a si
      - Current (uA)
    * - tt
      - 0.479
-     - 512
-     - 107.8
-     - 30.2
-     - 53.6
-     - 272
-     - 46.6
+     - 309
+     - 103.4
+     - 31.0
+     - 54.1
+     - 264
+     - 46.9
      - 72.5
    * - slow
      - 0.426
-     - 418
-     - 105.0
-     - 22.6
-     - 46.3
-     - 257
-     - 44.4
+     - 259
+     - 100.9
+     - 23.5
+     - 46.4
+     - 250
+     - 44.7
      - 77.9
    * - fast
      - 0.547
-     - 651
-     - 111.0
-     - 38.8
-     - 63.0
-     - 280
-     - 46.7
+     - 388
+     - 106.5
+     - 39.4
+     - 63.5
+     - 270
+     - 46.9
      - 63.5
    * - slow_cold
      - 0.437
-     - 802
-     - 110.9
-     - 29.4
-     - 66.9
-     - 237
-     - 41.1
+     - 463
+     - 106.1
+     - 30.2
+     - 66.7
+     - 229
+     - 41.3
      - 49.4
    * - fast_hot
      - 0.523
-     - 181
-     - 99.5
-     - 23.2
-     - 43.8
-     - 302
-     - 49.1
+     - 116
+     - 95.7
+     - 23.6
+     - 44.3
+     - 293
+     - 49.4
      - 99.7
    * - fast_hot_high
      - 0.526
-     - 140
-     - 97.3
-     - 27.4
-     - 44.3
-     - 300
-     - 49.3
+     - 84
+     - 92.9
+     - 27.3
+     - 44.8
+     - 292
+     - 49.6
      - 100.2
    * - ss_bcs
      - 0.529
-     - 560
-     - 109.4
-     - 27.9
-     - 63.2
-     - 272
-     - 47.0
+     - 318
+     - 104.5
+     - 28.7
+     - 62.6
+     - 261
+     - 47.3
      - 62.7
    * - ff_wcs
      - 0.452
-     - 936
-     - 112.5
-     - 41.2
-     - 63.9
-     - 245
-     - 40.8
+     - 577
+     - 108.3
+     - 41.9
+     - 64.4
+     - 237
+     - 41.1
      - 50.1
 
 The follower is an NMOS super source follower from X to the pass gate G, with a PMOS shunt from
@@ -1361,207 +1361,207 @@ capacitance by 60 mV, which must take at most 30 ns.
      - Slew (ns)
    * - tt
      - 40
-     - 1.016
+     - 1.043
      - 0.682
      - 0.871
      - 1.029
      - 1.251
-     - 96
-     - 4.8
-     - 0.849
+     - 92
+     - 4.7
+     - 0.848
      - 30.6
      - 90.2
      - 20.4
    * - tt
      - 70
-     - 0.914
+     - 0.941
      - 0.596
      - 0.870
-     - 1.029
+     - 1.030
      - 1.250
-     - 94
-     - 5.0
-     - 0.857
-     - 32.2
-     - 89.9
+     - 90
+     - 4.8
+     - 0.856
+     - 32.1
+     - 89.8
      - 21.5
    * - tt
      - 100
-     - 0.831
+     - 0.857
      - 0.524
      - 0.870
      - 1.030
-     - 1.249
-     - 93
-     - 5.1
-     - 0.863
+     - 1.250
+     - 89
+     - 4.9
+     - 0.861
      - 33.3
-     - 89.8
+     - 89.6
      - 22.3
    * - slow
      - 40
-     - 0.797
+     - 0.828
      - 0.480
      - 0.717
      - 0.881
      - 1.096
-     - 75
-     - 4.3
+     - 72
+     - 4.2
      - 0.841
-     - 32.3
-     - 75.8
-     - 25.5
+     - 32.2
+     - 75.7
+     - 25.6
    * - slow
      - 70
-     - 0.641
+     - 0.672
      - 0.347
      - 0.716
-     - 0.881
-     - 1.094
-     - 74
-     - 4.7
-     - 0.853
-     - 34.6
-     - 75.6
+     - 0.882
+     - 1.095
+     - 70
+     - 4.5
+     - 0.852
+     - 34.5
+     - 75.5
      - 27.4
    * - slow
      - 100
-     - 0.486
+     - 0.517
      - 0.215
-     - 0.713
-     - 0.881
-     - 1.091
-     - 74
-     - 5.1
-     - 0.861
+     - 0.714
+     - 0.882
+     - 1.092
+     - 70
+     - 4.9
+     - 0.860
      - 35.9
-     - 75.6
-     - 28.5
+     - 75.2
+     - 28.6
    * - fast
      - 40
-     - 1.157
+     - 1.179
      - 0.814
      - 0.985
      - 1.127
      - 1.366
-     - 119
-     - 5.5
+     - 115
+     - 5.3
      - 0.864
      - 31.6
      - 112.8
      - 16.8
    * - fast
      - 70
-     - 1.071
+     - 1.092
      - 0.739
      - 0.985
      - 1.128
      - 1.366
-     - 118
-     - 5.6
-     - 0.869
+     - 113
+     - 5.3
+     - 0.868
      - 32.6
      - 112.1
      - 17.5
    * - fast
      - 100
-     - 1.002
+     - 1.023
      - 0.680
      - 0.985
      - 1.128
      - 1.366
-     - 117
-     - 5.7
-     - 0.873
+     - 112
+     - 5.4
+     - 0.872
      - 33.4
-     - 111.7
+     - 111.6
      - 18.0
    * - slow_cold
      - 40
-     - 0.794
+     - 0.814
      - 0.400
      - 0.631
-     - 0.771
+     - 0.772
      - 1.073
-     - 104
-     - 6.6
+     - 100
+     - 6.3
      - 0.864
      - 32.8
-     - 101.9
+     - 101.7
      - 19.3
    * - slow_cold
      - 70
-     - 0.675
+     - 0.695
      - 0.296
      - 0.630
      - 0.772
      - 1.072
-     - 102
-     - 6.7
-     - 0.870
+     - 98
+     - 6.3
+     - 0.869
      - 34.9
-     - 101.6
-     - 20.6
+     - 101.4
+     - 20.7
    * - slow_cold
      - 100
-     - 0.561
+     - 0.581
      - 0.197
      - 0.628
      - 0.772
      - 1.070
-     - 101
-     - 6.9
-     - 0.875
+     - 97
+     - 6.4
+     - 0.874
      - 36.2
-     - 101.4
-     - 21.4
+     - 101.0
+     - 21.5
    * - fast_hot
      - 40
-     - 0.870
+     - 0.903
      - 0.627
      - 0.832
-     - 0.982
+     - 0.983
      - 1.133
-     - 80
-     - 3.3
+     - 76
+     - 3.2
      - 0.840
-     - 34.3
+     - 34.2
      - 91.0
      - 22.6
    * - fast_hot
      - 70
-     - 0.726
+     - 0.758
      - 0.505
      - 0.832
      - 0.983
-     - 1.132
-     - 79
-     - 3.6
-     - 0.852
-     - 36.8
-     - 90.5
+     - 1.133
+     - 75
+     - 3.5
+     - 0.851
+     - 36.7
+     - 90.4
      - 24.4
    * - fast_hot
      - 100
-     - 0.588
+     - 0.621
      - 0.387
-     - 0.830
+     - 0.831
      - 0.984
      - 1.131
-     - 79
-     - 3.9
-     - 0.861
+     - 75
+     - 3.8
+     - 0.860
      - 38.2
-     - 90.3
+     - 90.1
      - 25.4
    * - fast_hot_high
      - 40
-     - 1.177
+     - 1.209
      - 0.904
      - 1.076
      - 1.232
      - 1.398
-     - 86
+     - 83
      - 2.9
      - 0.836
      - 30.7
@@ -1569,107 +1569,107 @@ capacitance by 60 mV, which must take at most 30 ns.
      - 19.8
    * - fast_hot_high
      - 70
-     - 1.071
+     - 1.103
      - 0.815
      - 1.076
      - 1.234
      - 1.398
-     - 86
+     - 82
      - 3.3
-     - 0.848
-     - 32.1
+     - 0.847
+     - 32.0
      - 92.7
      - 20.8
    * - fast_hot_high
      - 100
-     - 0.987
+     - 1.020
      - 0.743
      - 1.076
      - 1.235
      - 1.398
-     - 85
-     - 3.6
-     - 0.856
+     - 81
+     - 3.5
+     - 0.854
      - 33.0
      - 92.3
      - 21.5
    * - ss_bcs
      - 40
-     - 0.801
+     - 0.822
      - 0.400
      - 0.627
      - 0.767
      - 1.076
-     - 117
-     - 6.0
-     - 0.864
+     - 112
+     - 5.7
+     - 0.863
      - 32.8
-     - 112.8
+     - 112.5
      - 17.5
    * - ss_bcs
      - 70
-     - 0.682
+     - 0.703
      - 0.296
-     - 0.625
+     - 0.626
      - 0.767
      - 1.075
-     - 114
-     - 6.1
-     - 0.870
+     - 109
+     - 5.8
+     - 0.868
      - 34.9
-     - 112.4
-     - 18.6
+     - 112.2
+     - 18.7
    * - ss_bcs
      - 100
-     - 0.567
+     - 0.588
      - 0.197
-     - 0.623
-     - 0.767
-     - 1.072
-     - 113
-     - 6.2
-     - 0.874
+     - 0.624
+     - 0.768
+     - 1.073
+     - 108
+     - 5.9
+     - 0.873
      - 36.2
-     - 112.2
-     - 19.3
+     - 111.8
+     - 19.4
    * - ff_wcs
      - 40
-     - 1.150
+     - 1.171
      - 0.814
      - 0.989
      - 1.132
      - 1.363
-     - 107
-     - 6.1
+     - 103
+     - 5.8
      - 0.864
      - 31.6
      - 102.0
      - 18.6
    * - ff_wcs
      - 70
-     - 1.063
+     - 1.084
      - 0.739
      - 0.989
      - 1.132
      - 1.363
-     - 105
-     - 6.2
+     - 102
+     - 5.8
      - 0.869
      - 32.6
      - 101.3
      - 19.3
    * - ff_wcs
      - 100
-     - 0.995
+     - 1.016
      - 0.680
      - 0.989
      - 1.133
      - 1.363
-     - 105
-     - 6.3
-     - 0.874
+     - 101
+     - 5.9
+     - 0.873
      - 33.4
-     - 100.9
+     - 100.8
      - 19.9
 
 Loop and compensation
@@ -1711,13 +1711,13 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 21.1
      - 0.90
      - 4.50
-     - 4.45
-     - 67.1
-     - 14.0
-     - 96
-     - 78
-     - 75.5
-     - 5.19
+     - 4.49
+     - 69.2
+     - 14.4
+     - 92
+     - 70
+     - 75.8
+     - 5.14
    * - tt
      - 70
      - 0.390
@@ -1725,27 +1725,27 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 21.1
      - 0.90
      - 5.95
-     - 5.86
-     - 67.1
-     - 11.0
-     - 94
-     - 78
-     - 73.1
-     - 3.94
+     - 5.92
+     - 69.8
+     - 11.3
+     - 90
+     - 70
+     - 73.3
+     - 3.90
    * - tt
      - 100
      - 0.447
      - 110.7
      - 21.1
      - 0.90
-     - 6.87
-     - 6.76
-     - 66.5
-     - 9.6
-     - 93
-     - 78
-     - 70.4
-     - 3.42
+     - 6.86
+     - 6.85
+     - 69.6
+     - 9.8
+     - 89
+     - 70
+     - 70.6
+     - 3.37
    * - slow
      - 40
      - 0.213
@@ -1753,83 +1753,83 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 20.9
      - 0.74
      - 3.16
-     - 3.18
-     - 71.6
-     - 14.1
-     - 75
-     - 69
-     - 60.8
-     - 7.26
+     - 3.20
+     - 73.3
+     - 14.5
+     - 72
+     - 62
+     - 60.9
+     - 7.21
    * - slow
      - 70
      - 0.232
      - 430.8
      - 20.9
      - 0.74
-     - 3.49
      - 3.48
-     - 75.9
-     - 12.8
-     - 74
-     - 69
+     - 3.50
+     - 77.8
+     - 13.2
+     - 70
+     - 61
      - 54.6
-     - 6.64
+     - 6.59
    * - slow
      - 100
      - 0.218
      - 749.5
      - 20.9
      - 0.74
-     - 3.31
-     - 3.24
-     - 81.6
-     - 13.1
-     - 74
-     - 69
-     - 49.6
-     - 7.13
+     - 3.30
+     - 3.26
+     - 83.4
+     - 13.4
+     - 70
+     - 60
+     - 49.7
+     - 7.08
    * - fast
      - 40
      - 0.342
      - 8.8
      - 21.5
      - 1.12
-     - 5.37
-     - 5.19
-     - 64.0
-     - 15.5
-     - 119
-     - 89
-     - 79.6
-     - 4.44
+     - 5.36
+     - 5.26
+     - 66.3
+     - 15.7
+     - 115
+     - 81
+     - 79.9
+     - 4.39
    * - fast
      - 70
      - 0.459
      - 19.8
      - 21.5
      - 1.12
-     - 7.24
-     - 6.89
-     - 63.3
-     - 12.7
-     - 118
-     - 89
-     - 78.8
-     - 3.35
+     - 7.23
+     - 6.99
+     - 66.1
+     - 12.9
+     - 113
+     - 80
+     - 79.1
+     - 3.30
    * - fast
      - 100
      - 0.544
      - 37.0
      - 21.5
      - 1.12
-     - 8.63
-     - 8.17
-     - 62.4
-     - 10.8
-     - 117
-     - 89
-     - 77.8
-     - 2.82
+     - 8.62
+     - 8.30
+     - 65.6
+     - 11.0
+     - 112
+     - 80
+     - 78.1
+     - 2.78
    * - slow_cold
      - 40
      - 0.268
@@ -1837,27 +1837,27 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 21.0
      - 0.76
      - 4.11
-     - 4.13
-     - 71.7
-     - 15.8
-     - 104
-     - 71
-     - 64.6
-     - 5.59
+     - 4.17
+     - 73.8
+     - 15.6
+     - 100
+     - 64
+     - 64.7
+     - 5.54
    * - slow_cold
      - 70
      - 0.302
      - 364.2
      - 21.0
      - 0.76
-     - 4.66
-     - 4.66
-     - 74.0
-     - 14.3
-     - 102
-     - 71
-     - 58.4
-     - 4.95
+     - 4.65
+     - 4.71
+     - 76.4
+     - 14.1
+     - 98
+     - 63
+     - 58.5
+     - 4.90
    * - slow_cold
      - 100
      - 0.296
@@ -1865,13 +1865,13 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 21.0
      - 0.76
      - 4.59
-     - 4.56
-     - 77.9
-     - 14.4
-     - 101
-     - 71
-     - 53.5
-     - 5.07
+     - 4.60
+     - 80.1
+     - 14.1
+     - 97
+     - 63
+     - 53.6
+     - 5.02
    * - fast_hot
      - 40
      - 0.228
@@ -1879,27 +1879,27 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 21.0
      - 1.10
      - 3.40
-     - 3.38
-     - 63.8
-     - 15.2
-     - 80
-     - 85
-     - 65.1
-     - 6.82
+     - 3.41
+     - 65.3
+     - 15.9
+     - 76
+     - 77
+     - 65.2
+     - 6.77
    * - fast_hot
      - 70
      - 0.256
      - 409.7
      - 21.0
      - 1.10
-     - 3.87
-     - 3.80
-     - 68.3
-     - 13.3
-     - 79
-     - 86
-     - 59.2
-     - 6.07
+     - 3.86
+     - 3.83
+     - 70.0
+     - 14.0
+     - 75
+     - 76
+     - 59.3
+     - 6.03
    * - fast_hot
      - 100
      - 0.251
@@ -1907,13 +1907,13 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 21.0
      - 1.10
      - 3.82
-     - 3.72
-     - 73.0
-     - 13.1
-     - 79
-     - 86
-     - 54.6
-     - 6.21
+     - 3.75
+     - 74.7
+     - 13.8
+     - 75
+     - 76
+     - 54.7
+     - 6.16
    * - fast_hot_high
      - 40
      - 0.286
@@ -1921,41 +1921,41 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 21.1
      - 1.10
      - 4.26
-     - 4.16
-     - 62.5
-     - 14.3
-     - 86
-     - 86
-     - 78.3
-     - 5.55
+     - 4.20
+     - 64.4
+     - 15.0
+     - 83
+     - 78
+     - 78.6
+     - 5.50
    * - fast_hot_high
      - 70
      - 0.385
      - 25.5
      - 21.1
      - 1.10
-     - 5.82
-     - 5.58
-     - 62.8
-     - 11.2
-     - 86
-     - 87
-     - 77.1
-     - 4.14
+     - 5.81
+     - 5.64
+     - 65.2
+     - 11.9
+     - 82
+     - 78
+     - 77.4
+     - 4.09
    * - fast_hot_high
      - 100
      - 0.455
      - 49.4
      - 21.1
      - 1.10
-     - 6.93
-     - 6.61
-     - 62.2
-     - 9.5
-     - 85
-     - 87
-     - 75.6
-     - 3.49
+     - 6.92
+     - 6.68
+     - 65.0
+     - 10.1
+     - 81
+     - 78
+     - 75.8
+     - 3.45
    * - ss_bcs
      - 40
      - 0.268
@@ -1963,83 +1963,83 @@ closed. The load step is dI / (2 pi f_u C_L) for 14.5 mA.
      - 20.8
      - 1.12
      - 4.07
-     - 4.04
-     - 65.9
-     - 17.2
-     - 117
-     - 87
-     - 67.8
-     - 5.72
+     - 4.07
+     - 67.6
+     - 17.1
+     - 112
+     - 78
+     - 68.0
+     - 5.67
    * - ss_bcs
      - 70
      - 0.302
      - 364.2
      - 20.8
      - 1.12
-     - 4.62
-     - 4.52
-     - 69.0
-     - 15.8
-     - 114
-     - 87
-     - 61.7
-     - 5.11
+     - 4.61
+     - 4.56
+     - 70.9
+     - 15.7
+     - 109
+     - 78
+     - 61.8
+     - 5.06
    * - ss_bcs
      - 100
      - 0.296
      - 661.1
      - 20.8
      - 1.12
-     - 4.55
-     - 4.42
-     - 72.8
-     - 15.8
-     - 113
-     - 87
-     - 56.8
-     - 5.22
+     - 4.54
+     - 4.46
+     - 74.6
+     - 15.7
+     - 108
+     - 77
+     - 56.9
+     - 5.18
    * - ff_wcs
      - 40
      - 0.342
      - 8.8
      - 21.7
      - 0.76
-     - 5.42
-     - 5.42
-     - 68.1
-     - 14.1
-     - 107
-     - 73
-     - 76.5
-     - 4.26
+     - 5.41
+     - 5.50
+     - 70.9
+     - 14.2
+     - 103
+     - 66
+     - 76.8
+     - 4.20
    * - ff_wcs
      - 70
      - 0.459
      - 19.8
      - 21.7
      - 0.76
-     - 7.31
-     - 7.32
-     - 65.1
-     - 11.2
-     - 105
-     - 73
-     - 75.7
-     - 3.15
+     - 7.30
+     - 7.45
+     - 68.6
+     - 11.4
+     - 102
+     - 65
+     - 76.0
+     - 3.10
    * - ff_wcs
      - 100
      - 0.544
      - 37.0
      - 21.7
      - 0.76
-     - 8.71
-     - 8.76
-     - 63.0
-     - 9.3
-     - 105
-     - 73
-     - 74.7
-     - 2.63
+     - 8.70
+     - 8.94
+     - 66.8
+     - 9.4
+     - 101
+     - 65
+     - 74.9
+     - 2.58
 
 With C_C at a tenth the phase margin must fall below 50 degrees by a clear margin (to 40 degrees
 or lower at the specification's corners), so that the planted fault is caught. The columns are
@@ -2053,37 +2053,37 @@ the three loads.
      - 70 mA (deg)
      - 100 mA (deg)
    * - tt
-     - 20.5
-     - 23.3
-     - 24.8
+     - 23.1
+     - 26.5
+     - 28.2
    * - slow
-     - 23.3
-     - 27.0
-     - 30.4
+     - 25.9
+     - 29.6
+     - 32.8
    * - fast
-     - 16.6
-     - 18.9
-     - 20.6
+     - 19.3
+     - 21.9
+     - 23.8
    * - slow_cold
-     - 26.0
-     - 29.1
-     - 31.7
+     - 28.8
+     - 31.9
+     - 34.4
    * - fast_hot
-     - 13.0
-     - 16.4
-     - 19.4
+     - 15.2
+     - 18.8
+     - 21.7
    * - fast_hot_high
-     - 13.3
-     - 15.5
-     - 16.8
+     - 15.8
+     - 18.4
+     - 19.9
    * - ss_bcs
-     - 16.4
-     - 19.1
-     - 21.5
+     - 18.8
+     - 21.6
+     - 23.9
    * - ff_wcs
-     - 26.3
-     - 28.7
-     - 30.2
+     - 29.4
+     - 32.1
+     - 33.8
 
 The loop model against the kit's devices
 ----------------------------------------
@@ -2095,10 +2095,10 @@ loop gain is -v(VOUT) / v(VSENSE) over an AC sweep from 1 kHz to 1 GHz; a servo 
 X's DC level. Both are read with the same margin function, the phase margin at every unity-gain
 crossing and the gain margin at every -180 degree crossing. The study fails when the worst
 margins of the plain loop differ by more than 3 degrees or 1 dB;
-here they differ by at most 1.50 degrees (ff_wcs, 100 mA) and 0.23 dB
+here they differ by at most 1.54 degrees (ff_wcs, 100 mA) and 0.30 dB
 (ss_bcs, 40 mA). The bond rows add 1 nH of bond wire and 0.5 nH of ESL in series with the load
 capacitor. There the count of crossings matters, and the worst margin of the kit loop over all of
-them is 34.9 degrees (fast, 100 mA), against the 45 degree stretch row.
+them is 22.5 degrees (fast, 100 mA), against the 45 degree stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -2116,323 +2116,323 @@ them is 34.9 degrees (fast, 100 mA), against the 45 degree stretch row.
    * - tt
      - 40
      - plain
-     - 67.1
-     - 68.1
-     - 14.0
-     - 14.0
+     - 69.2
+     - 70.2
+     - 14.4
+     - 14.3
      - 1
      - 1
      - 4.5
    * - tt
      - 40
      - bond
-     - 67.2
-     - 68.1
-     - 19.7
-     - 19.0
+     - 69.1
+     - 70.0
+     - 16.9
+     - 16.2
      - 3
      - 3
-     - 4.0, 33.2, 39.5
+     - 4.1, 32.0, 50.8
    * - tt
      - 100
      - plain
-     - 66.5
-     - 67.7
+     - 69.6
+     - 70.8
+     - 9.8
      - 9.6
-     - 9.4
      - 1
      - 1
-     - 6.8
+     - 6.9
    * - tt
      - 100
      - bond
-     - 58.2
-     - 57.6
-     - 14.4
-     - 13.4
+     - 43.8
+     - 42.4
+     - 11.5
+     - 10.5
      - 3
      - 3
-     - 5.5, 25.4, 49.0
+     - 5.6, 25.5, 59.3
    * - slow
      - 40
      - plain
-     - 71.6
-     - 72.2
-     - 14.1
-     - 14.1
+     - 73.3
+     - 73.9
+     - 14.5
+     - 14.4
      - 1
      - 1
      - 3.2
    * - slow
      - 40
      - bond
-     - 71.4
-     - 71.9
-     - 24.0
-     - 23.4
+     - 73.0
+     - 73.6
+     - 21.2
+     - 20.5
      - 1
      - 1
      - 3.0
    * - slow
      - 100
      - plain
-     - 81.6
-     - 82.0
-     - 13.1
-     - 13.0
+     - 83.4
+     - 83.7
+     - 13.4
+     - 13.3
      - 1
      - 1
-     - 3.2
+     - 3.3
    * - slow
      - 100
      - bond
-     - 81.5
-     - 81.8
-     - 19.9
-     - 19.4
+     - 83.1
+     - 83.4
+     - 17.1
+     - 16.6
      - 1
      - 1
      - 3.1
    * - fast
      - 40
      - plain
-     - 64.0
-     - 65.1
-     - 15.5
-     - 15.5
-     - 1
-     - 1
-     - 5.2
-   * - fast
-     - 40
-     - bond
-     - 64.2
-     - 65.2
-     - 15.3
-     - 14.6
-     - 3
-     - 3
-     - 4.6, 33.9, 57.4
-   * - fast
-     - 100
-     - plain
-     - 62.4
-     - 63.9
-     - 10.8
-     - 10.6
-     - 1
-     - 1
-     - 8.2
-   * - fast
-     - 100
-     - bond
-     - 36.1
-     - 34.9
-     - 10.1
-     - 9.1
-     - 3
-     - 3
-     - 6.3, 25.7, 69.4
-   * - slow_cold
-     - 40
-     - plain
-     - 71.7
-     - 72.3
-     - 15.8
+     - 66.3
+     - 67.4
+     - 15.7
      - 15.6
      - 1
      - 1
-     - 4.1
+     - 5.3
+   * - fast
+     - 40
+     - bond
+     - 49.2
+     - 48.5
+     - 12.5
+     - 11.7
+     - 3
+     - 3
+     - 4.6, 33.3, 69.3
+   * - fast
+     - 100
+     - plain
+     - 65.6
+     - 67.1
+     - 11.0
+     - 10.8
+     - 1
+     - 1
+     - 8.3
+   * - fast
+     - 100
+     - bond
+     - 24.7
+     - 22.5
+     - 7.3
+     - 6.2
+     - 3
+     - 3
+     - 6.4, 25.4, 82.1
+   * - slow_cold
+     - 40
+     - plain
+     - 73.8
+     - 74.5
+     - 15.6
+     - 15.3
+     - 1
+     - 1
+     - 4.2
    * - slow_cold
      - 40
      - bond
-     - 71.8
-     - 72.4
-     - 14.7
-     - 14.1
+     - 49.7
+     - 48.4
+     - 11.8
+     - 11.3
      - 3
      - 3
-     - 3.8, 34.5, 47.1
+     - 3.8, 33.9, 56.5
    * - slow_cold
      - 100
      - plain
-     - 77.9
-     - 78.3
-     - 14.4
-     - 14.2
+     - 80.1
+     - 80.6
+     - 14.1
+     - 13.9
      - 1
      - 1
      - 4.6
    * - slow_cold
      - 100
      - bond
-     - 54.0
-     - 51.3
-     - 10.3
-     - 9.8
+     - 33.7
+     - 31.4
+     - 7.5
+     - 6.9
      - 3
      - 3
-     - 4.1, 31.8, 47.3
+     - 4.1, 31.7, 55.5
    * - fast_hot
      - 40
      - plain
-     - 63.8
-     - 64.4
-     - 15.2
-     - 15.1
+     - 65.3
+     - 66.0
+     - 15.9
+     - 15.8
      - 1
      - 1
      - 3.4
    * - fast_hot
      - 40
      - bond
-     - 63.4
-     - 64.0
-     - 25.2
-     - 24.3
+     - 64.9
+     - 65.5
+     - 22.3
+     - 21.4
      - 1
      - 1
      - 3.2
    * - fast_hot
      - 100
      - plain
-     - 73.0
-     - 73.5
-     - 13.1
-     - 13.0
+     - 74.7
+     - 75.2
+     - 13.8
+     - 13.7
      - 1
      - 1
      - 3.7
    * - fast_hot
      - 100
      - bond
-     - 72.7
-     - 73.1
-     - 20.1
-     - 19.4
+     - 74.2
+     - 74.6
+     - 17.2
+     - 16.6
      - 1
      - 1
      - 3.5
    * - fast_hot_high
      - 40
      - plain
-     - 62.5
-     - 63.6
-     - 14.3
-     - 14.4
+     - 64.4
+     - 65.5
+     - 15.0
+     - 15.1
      - 1
      - 1
      - 4.2
    * - fast_hot_high
      - 40
      - bond
-     - 62.3
-     - 63.3
-     - 25.6
-     - 24.5
+     - 64.1
+     - 65.1
+     - 22.6
+     - 21.5
      - 1
      - 1
-     - 3.8
+     - 3.9
    * - fast_hot_high
      - 100
      - plain
-     - 62.2
-     - 63.6
-     - 9.5
-     - 9.5
+     - 65.0
+     - 66.4
+     - 10.1
+     - 10.1
      - 1
      - 1
+     - 6.7
+   * - fast_hot_high
+     - 100
+     - bond
+     - 66.0
+     - 67.2
+     - 16.5
+     - 15.3
+     - 3
+     - 3
+     - 5.5, 25.6, 51.3
+   * - ss_bcs
+     - 40
+     - plain
+     - 67.6
+     - 68.3
+     - 17.1
+     - 16.8
+     - 1
+     - 1
+     - 4.1
+   * - ss_bcs
+     - 40
+     - bond
+     - 49.0
+     - 46.9
+     - 11.8
+     - 11.1
+     - 3
+     - 3
+     - 3.8, 36.7, 63.6
+   * - ss_bcs
+     - 100
+     - plain
+     - 74.6
+     - 75.1
+     - 15.7
+     - 15.4
+     - 1
+     - 1
+     - 4.5
+   * - ss_bcs
+     - 100
+     - bond
+     - 32.3
+     - 29.6
+     - 7.2
      - 6.6
-   * - fast_hot_high
-     - 100
-     - bond
-     - 63.6
-     - 64.8
-     - 19.4
-     - 18.2
      - 3
      - 3
-     - 5.5, 25.4, 41.1
-   * - ss_bcs
+     - 4.1, 34.3, 62.2
+   * - ff_wcs
      - 40
      - plain
-     - 65.9
-     - 66.5
-     - 17.2
-     - 17.0
+     - 70.9
+     - 72.0
+     - 14.2
+     - 14.1
      - 1
      - 1
-     - 4.0
-   * - ss_bcs
+     - 5.5
+   * - ff_wcs
      - 40
      - bond
-     - 65.5
-     - 66.1
-     - 14.7
-     - 14.0
+     - 49.7
+     - 50.0
+     - 12.3
+     - 11.8
      - 3
      - 3
-     - 3.7, 36.8, 53.5
-   * - ss_bcs
+     - 4.8, 31.3, 61.3
+   * - ff_wcs
      - 100
      - plain
-     - 72.8
-     - 73.2
-     - 15.8
-     - 15.6
-     - 1
-     - 1
-     - 4.4
-   * - ss_bcs
-     - 100
-     - bond
-     - 50.3
-     - 47.3
-     - 10.0
+     - 66.8
+     - 68.3
      - 9.4
-     - 3
-     - 3
-     - 4.0, 34.2, 53.4
-   * - ff_wcs
-     - 40
-     - plain
-     - 68.1
-     - 69.2
-     - 14.1
-     - 14.1
-     - 1
-     - 1
-     - 5.4
-   * - ff_wcs
-     - 40
-     - bond
-     - 69.2
-     - 70.2
-     - 15.1
-     - 14.7
-     - 3
-     - 3
-     - 4.7, 32.1, 50.4
-   * - ff_wcs
-     - 100
-     - plain
-     - 63.0
-     - 64.5
      - 9.3
-     - 9.2
      - 1
      - 1
-     - 8.8
+     - 9.0
    * - ff_wcs
      - 100
      - bond
-     - 36.5
-     - 36.2
-     - 10.0
-     - 9.3
+     - 24.5
+     - 23.2
+     - 7.2
+     - 6.4
      - 3
      - 3
-     - 6.6, 24.4, 61.1
+     - 6.6, 24.1, 72.5
 
 Headroom at X and G
 -------------------
@@ -2457,111 +2457,111 @@ device of the amplifier, the driver or the bias core, and which device that is.
      - Tightest
    * - tt
      - 1.5
-     - 0.831 to 1.016
-     - 0.354 to 1.204
+     - 0.857 to 1.043
+     - 0.356 to 1.231
      - 0.524 to 0.682
-     - 0.124 to 0.870
+     - 0.124 to 0.871
      - 188
-     - 38
+     - 10
      - MA6
    * - slow
      - 1.35
-     - 0.486 to 0.797
-     - 0.382 to 0.999
+     - 0.517 to 0.828
+     - 0.385 to 1.032
      - 0.215 to 0.480
-     - 0.141 to 0.682
+     - 0.141 to 0.683
      - 74
-     - 27
-     - MF5
+     - 15
+     - MA6
    * - fast
      - 1.6
-     - 1.002 to 1.157
-     - 0.327 to 1.366
+     - 1.023 to 1.179
+     - 0.329 to 1.387
      - 0.680 to 0.814
-     - 0.106 to 1.023
-     - 209
-     - 27
+     - 0.106 to 1.022
+     - 208
+     - 6
      - MA6
    * - slow_cold
      - 1.35
-     - 0.561 to 0.794
-     - 0.389 to 1.127
+     - 0.581 to 0.814
+     - 0.391 to 1.147
      - 0.197 to 0.400
-     - 0.107 to 0.733
+     - 0.107 to 0.732
      - 90
-     - 23
+     - 3
      - MA6
    * - fast_hot
      - 1.35
-     - 0.588 to 0.870
-     - 0.326 to 0.986
+     - 0.621 to 0.903
+     - 0.330 to 1.019
      - 0.387 to 0.627
-     - 0.142 to 0.742
-     - 116
+     - 0.142 to 0.744
+     - 117
      - 7
      - MF5
    * - fast_hot_high
      - 1.6
-     - 0.987 to 1.177
-     - 0.327 to 1.233
+     - 1.020 to 1.209
+     - 0.330 to 1.267
      - 0.743 to 0.904
-     - 0.142 to 0.960
-     - 56
+     - 0.142 to 0.962
+     - 58
      - 13
      - MF5
    * - ss_bcs
      - 1.35
-     - 0.567 to 0.801
-     - 0.400 to 1.119
+     - 0.588 to 0.822
+     - 0.403 to 1.139
      - 0.197 to 0.400
      - 0.109 to 0.717
      - 88
-     - 22
+     - 1
      - MA6
    * - ff_wcs
      - 1.6
-     - 0.995 to 1.150
-     - 0.316 to 1.373
+     - 1.016 to 1.171
+     - 0.318 to 1.394
      - 0.680 to 0.814
-     - 0.104 to 1.038
-     - 224
-     - 28
+     - 0.104 to 1.037
+     - 223
+     - 7
      - MA6
    * - tt at 1.35 V
      - 1.35
-     - 0.569 to 0.827
-     - 0.354 to 1.055
+     - 0.595 to 0.854
+     - 0.356 to 1.082
      - 0.290 to 0.512
      - 0.124 to 0.740
      - 167
-     - 35
-     - MF5
+     - 9
+     - MA6
    * - tt at 1.6 V
      - 1.6
-     - 0.952 to 1.129
-     - 0.354 to 1.303
+     - 0.978 to 1.155
+     - 0.357 to 1.330
      - 0.634 to 0.785
-     - 0.124 to 0.959
-     - 174
-     - 38
+     - 0.124 to 0.960
+     - 175
+     - 11
      - MA6
    * - slow at 1.6 V
      - 1.6
-     - 0.909 to 1.109
-     - 0.382 to 1.246
+     - 0.940 to 1.140
+     - 0.385 to 1.279
      - 0.591 to 0.760
-     - 0.141 to 0.898
-     - 137
-     - 33
-     - MF5
+     - 0.141 to 0.899
+     - 139
+     - 17
+     - MA6
    * - fast at 1.35 V
      - 1.35
-     - 0.652 to 0.865
-     - 0.326 to 1.117
+     - 0.673 to 0.887
+     - 0.329 to 1.139
      - 0.362 to 0.547
      - 0.106 to 0.800
-     - 253
-     - 25
+     - 252
+     - 4
      - MA6
 
 Soft start and VREF detector
@@ -2569,7 +2569,7 @@ Soft start and VREF detector
 
 The floor on X starts at the off level and ramps down at a current of tens of nA from NB into
 C_R. The release time is until the floor passes the lowest X of every condition and load
-(0.486 V); the plan asks for 20 to 40 us at the specification's corners.
+(0.517 V); the plan asks for 20 to 40 us at the specification's corners.
 
 Once the floor has fallen, VR rests on a follower (MR4) whose gate VH sits at VIN / 2 on a ladder
 of four equal lv PMOS devices. That bottom must stay at or above VIN - 1.2 V, so that MC1's
@@ -2597,7 +2597,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - Current from VREF (pA)
    * - tt
      - 30.8
-     - 30.2
+     - 30.0
      - 1.094
      - 0.489
      - 189
@@ -2608,11 +2608,11 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 0.96
    * - slow
      - 27.3
-     - 28.3
+     - 27.6
      - 0.940
      - 0.436
      - 286
-     - -0.90
+     - -0.34
      - 0.542
      - 0.459
      - 1.101
@@ -2630,7 +2630,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 2.10
    * - slow_cold
      - 18.9
-     - 35.2
+     - 34.0
      - 0.878
      - 0.428
      - 278
@@ -2641,18 +2641,18 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 0.26
    * - fast_hot
      - 46.0
-     - 16.2
+     - 15.9
      - 1.028
      - 0.460
      - 310
-     - -1.61
+     - -0.60
      - 0.567
      - 0.480
      - 1.044
      - 4.81
    * - fast_hot_high
      - 46.1
-     - 23.0
+     - 23.1
      - 1.257
      - 0.563
      - 163
@@ -2663,7 +2663,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 4.82
    * - ss_bcs
      - 23.0
-     - 23.3
+     - 22.5
      - 0.869
      - 0.428
      - 278
@@ -2698,36 +2698,36 @@ late-reference startup row will run.
      - Pass current rise (mA/us)
    * - tt
      - 30 Ohm
-     - 6.2
-     - 5.70
+     - 5.8
+     - 5.45
    * - slow
      - 30 Ohm
-     - 4.9
-     - 3.27
+     - 4.7
+     - 3.12
    * - fast
      - 30 Ohm
-     - 8.4
-     - 9.06
+     - 7.9
+     - 8.67
    * - slow_cold
      - 30 Ohm
-     - 3.4
-     - 2.93
+     - 3.2
+     - 2.80
    * - fast_hot
      - 30 Ohm
-     - 10.2
-     - 7.15
+     - 9.7
+     - 6.84
    * - fast_hot_high
      - 30 Ohm
-     - 10.4
-     - 8.96
+     - 9.8
+     - 8.57
    * - ss_bcs
      - 30 Ohm
-     - 5.2
-     - 4.33
+     - 4.9
+     - 4.14
    * - ff_wcs
      - 30 Ohm
-     - 5.6
-     - 6.28
+     - 5.2
+     - 6.01
 
 Budgets
 -------
@@ -2745,16 +2745,16 @@ of the unit together.
      - Iq, unit 3 sigma high (uA)
    * - tt
      - 196.3
-     - 208.5
+     - 208.4
    * - slow
-     - 187.2
-     - 196.8
+     - 187.0
+     - 196.7
    * - fast
      - 209.9
      - 226.7
    * - slow_cold
-     - 178.6
-     - 193.6
+     - 178.4
+     - 193.4
    * - fast_hot
      - 232.6
      - 244.0
@@ -2762,8 +2762,8 @@ of the unit together.
      - 235.7
      - 247.2
    * - ss_bcs
-     - 208.6
-     - 225.3
+     - 208.4
+     - 225.1
    * - ff_wcs
      - 179.9
      - 195.0
@@ -2777,13 +2777,13 @@ mirror and folding sources referred through their gm.
    * - Part
      - Sigma (uV)
    * - total
-     - 902
+     - 899
    * - pair
      - 714
    * - mirror
      - 322
    * - folding sources
-     - 446
+     - 441
 
 Every thin-oxide device must see at most 1.32 V between any two terminals, and its junctions at
 most 12 V. The states are the three loads once the soft start's ramp is over, the late-reference
@@ -2843,22 +2843,22 @@ gives the largest of each condition and state.
    * - slow, 40 mA
      - MN1
      - VDS
-     - 0.957
+     - 0.971
      - 1.35
    * - slow, 70 mA
      - MN1
      - VDS
-     - 0.960
+     - 0.974
      - 1.35
    * - slow, 100 mA
      - MN1
      - VDS
-     - 0.963
+     - 0.978
      - 1.35
    * - slow, late reference
      - MN1
      - VDS
-     - 0.957
+     - 0.971
      - 1.35
    * - slow, output low, floor device
      - MC1
@@ -2868,7 +2868,7 @@ gives the largest of each condition and state.
    * - slow, output low
      - MN1
      - VDS
-     - 0.963
+     - 0.978
      - 1.35
    * - slow, overload, floor device
      - MC1
@@ -2878,7 +2878,7 @@ gives the largest of each condition and state.
    * - slow, overload
      - MN1
      - VDS
-     - 0.963
+     - 0.978
      - 1.35
    * - fast, 40 mA
      - MC1
@@ -2898,12 +2898,12 @@ gives the largest of each condition and state.
    * - fast, late reference
      - MP3
      - VDS
-     - 1.126
+     - 1.124
      - 1.60
    * - fast, output low, floor device
      - MC1
      - VDS
-     - 1.366
+     - 1.367
      - 1.60
    * - fast, output low
      - MR4
@@ -2913,7 +2913,7 @@ gives the largest of each condition and state.
    * - fast, overload, floor device
      - MC1
      - VDS
-     - 1.366
+     - 1.367
      - 1.60
    * - fast, overload
      - MR4
@@ -2923,22 +2923,22 @@ gives the largest of each condition and state.
    * - slow_cold, 40 mA
      - MN1
      - VDS
-     - 1.088
+     - 1.098
      - 1.35
    * - slow_cold, 70 mA
      - MN1
      - VDS
-     - 1.091
+     - 1.100
      - 1.35
    * - slow_cold, 100 mA
      - MN1
      - VDS
-     - 1.093
+     - 1.102
      - 1.35
    * - slow_cold, late reference
      - MN1
      - VDS
-     - 1.088
+     - 1.098
      - 1.35
    * - slow_cold, output low, floor device
      - MC1
@@ -2948,7 +2948,7 @@ gives the largest of each condition and state.
    * - slow_cold, output low
      - MN1
      - VDS
-     - 1.093
+     - 1.102
      - 1.35
    * - slow_cold, overload, floor device
      - MC1
@@ -2958,7 +2958,7 @@ gives the largest of each condition and state.
    * - slow_cold, overload
      - MN1
      - VDS
-     - 1.093
+     - 1.102
      - 1.35
    * - fast_hot, 40 mA
      - MC1
@@ -2983,7 +2983,7 @@ gives the largest of each condition and state.
    * - fast_hot, output low, floor device
      - MC1
      - VDS
-     - 1.150
+     - 1.154
      - 1.35
    * - fast_hot, output low
      - MA1
@@ -2993,7 +2993,7 @@ gives the largest of each condition and state.
    * - fast_hot, overload, floor device
      - MC1
      - VDS
-     - 1.150
+     - 1.154
      - 1.35
    * - fast_hot, overload
      - MR4
@@ -3023,7 +3023,7 @@ gives the largest of each condition and state.
    * - fast_hot_high, output low, floor device
      - MC1
      - VDS
-     - 1.289
+     - 1.292
      - 1.60
    * - fast_hot_high, output low
      - MA1
@@ -3033,7 +3033,7 @@ gives the largest of each condition and state.
    * - fast_hot_high, overload, floor device
      - MC1
      - VDS
-     - 1.289
+     - 1.292
      - 1.60
    * - fast_hot_high, overload
      - MR4
@@ -3043,22 +3043,22 @@ gives the largest of each condition and state.
    * - ss_bcs, 40 mA
      - MN1
      - VDS
-     - 1.108
+     - 1.118
      - 1.35
    * - ss_bcs, 70 mA
      - MN1
      - VDS
-     - 1.110
+     - 1.120
      - 1.35
    * - ss_bcs, 100 mA
      - MN1
      - VDS
-     - 1.112
+     - 1.123
      - 1.35
    * - ss_bcs, late reference
      - MN1
      - VDS
-     - 1.108
+     - 1.118
      - 1.35
    * - ss_bcs, output low, floor device
      - MC1
@@ -3068,7 +3068,7 @@ gives the largest of each condition and state.
    * - ss_bcs, output low
      - MN1
      - VDS
-     - 1.112
+     - 1.123
      - 1.35
    * - ss_bcs, overload, floor device
      - MC1
@@ -3078,7 +3078,7 @@ gives the largest of each condition and state.
    * - ss_bcs, overload
      - MN1
      - VDS
-     - 1.112
+     - 1.123
      - 1.35
    * - ff_wcs, 40 mA
      - MC1
@@ -3098,7 +3098,7 @@ gives the largest of each condition and state.
    * - ff_wcs, late reference
      - MP3
      - VDS
-     - 1.153
+     - 1.151
      - 1.60
    * - ff_wcs, output low, floor device
      - MC1
@@ -3137,7 +3137,7 @@ device-row primitive exists.
    * - C_FF
      - 758
    * - C_R
-     - 2,575
+     - 2,660
    * - C_DET
      - 500
    * - reference filter C
@@ -3153,7 +3153,7 @@ device-row primitive exists.
    * - R_S
      - 147
    * - R_CP
-     - 199
+     - 178
    * - R_TH
      - 406
    * - R_DET
@@ -3161,11 +3161,11 @@ device-row primitive exists.
    * - R_B
      - 270
    * - device rows
-     - 15,988
+     - 15,933
 
-That is 52,957 um2 of blocks and 60,901 um2 with packing, against
+That is 52,967 um2 of blocks and 60,912 um2 with packing, against
 the 40,000 um2 stretch row, which is therefore not met. The changes below would save the
-figures given (packing included), and together they leave 56,664 um2.
+figures given (packing included), and together they leave 56,621 um2.
 
 .. list-table::
    :header-rows: 1
@@ -3173,13 +3173,13 @@ figures given (packing included), and together they leave 56,664 um2.
    * - Change
      - Saving (um2)
    * - C_R at a third of the ramp current
-     - 1,589
+     - 1,642
    * - packing and routing at 10 % instead of 15 %
      - 2,648
 
 The rest would have to come from the device rows, the largest item that no limit fixes. They
-hold 2,742 um2 of gate inside 18,387 um2 with
-packing, so rings shared by all devices of a block would have to save 16,664 um2 of that,
+hold 2,728 um2 of gate inside 18,323 um2 with
+packing, so rings shared by all devices of a block would have to save 16,621 um2 of that,
 91 % of their area. We
 expect the stretch row to stay unmet unless a part of the plan changes. The figure for shared rings waits for the
 device-row primitive.
@@ -3232,7 +3232,7 @@ printed and never fail it.
      - pass
    * - dropout_quarter_width
      - dropout at 70 mA of a quarter of the array, highest corner
-     - 349.1 mV
+     - 349 mV
      - slow
      - >= 150
      - pass
@@ -3256,49 +3256,49 @@ printed and never fail it.
      - pass
    * - gate_pole
      - follower's lower pole with the pass gate
-     - 73.67 MHz
+     - 70.32 MHz
      - slow, 100 mA
      - >= 60
      - pass
    * - rs_pole
      - R_S against the capacitance at X
-     - 68.67 MHz
-     - slow, 40 mA
+     - 60.33 MHz
+     - slow, 100 mA
      - >= 60
      - pass
    * - phase_margin
      - worst over every unity-gain crossing, with 10 degrees for extraction and mismatch
-     - 62.24 deg
-     - fast_hot_high, 100 mA
+     - 64.44 deg
+     - fast_hot_high, 40 mA
      - >= 60
      - pass
    * - loop_model_phase
      - study's phase margin less the kit loop's, either way
-     - 1.498 deg
+     - 1.537 deg
      - ff_wcs, 100 mA
      - <= 3
      - pass
    * - loop_model_gain
      - study's gain margin less the kit loop's, either way
-     - 0.2264 dB
+     - 0.2988 dB
      - ss_bcs, 40 mA
      - <= 1
      - pass
    * - phase_margin_cc_tenth
      - with C_C at a tenth, at the specification's corners
-     - 30.38 deg
+     - 32.77 deg
      - slow, 100 mA
      - <= 40
      - pass
    * - psrr_10k
      - VIN to VOUT at 10 kHz, full small-signal model
-     - 49.62 dB
+     - 49.67 dB
      - slow, 100 mA
      - >= 46
      - pass
    * - load_step
      - dI / (2 pi f_u C_L) for 14.5 mA
-     - 7.261 mV
+     - 7.205 mV
      - slow, 40 mA
      - <= 10
      - pass
@@ -3316,14 +3316,14 @@ printed and never fail it.
      - pass
    * - headroom
      - spare of the X and G ranges, at both ends of the input range
-     - 0.0562 V
+     - 0.05771 V
      - fast_hot_high
      - >= 0.05
      - pass
    * - saturation
      - drain voltage less saturation voltage, tightest amplifier device
-     - 0.007226 V
-     - fast_hot
+     - 0.001001 V
+     - ss_bcs
      - >= 0
      - pass
    * - thin_oxide
@@ -3340,7 +3340,7 @@ printed and never fail it.
      - pass
    * - slew
      - the sink alone moves the whole gate capacitance by 60 mV
-     - 28.49 ns
+     - 28.61 ns
      - slow, 100 mA
      - <= 30
      - pass
@@ -3352,7 +3352,7 @@ printed and never fail it.
      - pass
    * - clamp_leak
      - MC1's current into X once the ramp is over, X at its lowest
-     - 0.006105 nA
+     - 0.00727 nA
      - fast_hot_high
      - <= 10
      - pass
@@ -3370,7 +3370,7 @@ printed and never fail it.
      - pass
    * - ramp_long
      - floor's release past the lowest X
-     - 30.23 us
+     - 30.01 us
      - tt
      - <= 40
      - pass
@@ -3394,7 +3394,7 @@ printed and never fail it.
      - pass
    * - offset
      - input-referred sigma of the amplifier at tt
-     - 901.6 uV
+     - 899 uV
      - tt
      - <= 1500
      - pass
@@ -3406,13 +3406,13 @@ printed and never fail it.
      - pass
    * - area
      - regulator area from the primitives with packing
-     - 6.09e+04 um2
+     - 6.091e+04 um2
      - all blocks
      - <= 4e+04
      - fail (stretch)
    * - gain_margin
      - worst over every -180 degree crossing
-     - 9.29 dB
+     - 9.446 dB
      - all loads
      - >= 10
      - fail (stretch)
@@ -3424,7 +3424,7 @@ printed and never fail it.
      - fail (stretch)
    * - phase_margin_bondwire
      - kit loop with bond wire and ESL, worst over every crossing
-     - 34.9 deg
+     - 22.5 deg
      - fast, 100 mA
      - >= 45
      - fail (stretch)

@@ -89,7 +89,7 @@ BIAS = (
     Part("MB22", "bias", mos("sg13_hv_nmos", 10.0, 2.0), 0.24,
          "diode share on BN3: it bounds BN3 when X falls far enough to cut MF11 off"),
     Part("MB9", "bias", HALF_P, 0.5, "half unit into VCI, the mirror's input-side cascode gate"),
-    Part("MB10", "bias", mos("sg13_hv_nmos", 10.0, 0.5), 0.5,
+    Part("MB10", "bias", mos("sg13_hv_nmos", 7.5, 0.5), 0.5,
          "replica of MA12 at its current density, on top of MB13"),
     Part("MB13", "bias", mos("sg13_lv_nmos", 2.5, 2.0), 0.5,
          "replica of MN1 at its current density, so the mirror's input side sits where BN holds its output side"),
@@ -120,10 +120,11 @@ AMPLIFIER = (
     Part("MA10", "amplifier", mos("sg13_hv_nmos", 10.0, 2.0, 4), BRANCH_UNITS,
          "mirror input, 80 um2 for its share of the offset, W/L = 20 for 0.12 V of saturation voltage"),
     Part("MA11", "amplifier", mos("sg13_hv_nmos", 10.0, 2.0, 4), BRANCH_UNITS, "mirror output under X"),
-    Part("MA12", "amplifier", mos("sg13_hv_nmos", 10.0, 0.5, 4), BRANCH_UNITS,
+    Part("MA12", "amplifier", mos("sg13_hv_nmos", 10.0, 0.5, 3), BRANCH_UNITS,
          "mirror input cascode, gate at VCI"),
-    Part("MA13", "amplifier", mos("sg13_hv_nmos", 10.0, 0.5, 4), BRANCH_UNITS,
-         "mirror output cascode at X, gate VCO driven by booster BN; W/L = 80 keeps X's floor near 0.4 V"),
+    Part("MA13", "amplifier", mos("sg13_hv_nmos", 10.0, 0.5, 3), BRANCH_UNITS,
+         "mirror output cascode at X, gate VCO driven by booster BN; W/L = 60 keeps X's floor near 0.4 V "
+         "with little drain capacitance on X"),
     # booster BP: lv NMOS followers shift F1 and F2 down into an lv PMOS pair, NMOS mirror load
     Part("MP1", "amplifier", mos("sg13_lv_nmos", 0.5, 4.0), BOOSTER_UNITS,
          "BP level shifter on F1; long and narrow, so it brings the input 0.6 V down, into the PMOS pair's range"),
@@ -144,9 +145,9 @@ AMPLIFIER = (
 )
 
 DRIVER = (
-    Part("MF1", "driver", mos("sg13_lv_nmos", 10.0, 0.3, 8), FOLLOWER_UNITS,
-         "follower input, lv, gate X and source G: 80 um wide in weak inversion keeps X 50 mV under its "
-         "ceiling at ff, 85 C, 1.6 V and 40 mA"),
+    Part("MF1", "driver", mos("sg13_lv_nmos", 10.0, 0.3, 4), FOLLOWER_UNITS,
+         "follower input, lv, gate X and source G: 40 um wide in weak inversion keeps X 1.2 V or lower, and "
+         "its gate-to-bulk capacitance small enough for the R_S pole"),
     Part("MF5", "driver", mos("sg13_lv_nmos", 10.0, 0.3, 4), FOLLOWER_UNITS,
          "cascode on MF1's drain, gate VCF, so D1's swing no longer reaches X through MF1's gate-drain overlap"),
     Part("MF2", "driver", mos("sg13_lv_pmos", 5.0, 0.2, 6), SINK_UNITS - FOLLOWER_UNITS,
@@ -233,7 +234,7 @@ RESISTORS = (
     Resistor("RTH2", "detector", 0.5, "added to RTH1 for the rising threshold"),
     Resistor("RDET", "detector", 0.5, "the detector's own filter on the VREF port"),
 )
-FOLD_DROP_V = 0.17      # across the folding sources at tt: their saturation voltage and a margin
+FOLD_DROP_V = 0.15      # across the folding sources at tt: their saturation voltage and a margin
 
 # Drain, gate, source and bulk of every device, by net
 TERMINALS = {

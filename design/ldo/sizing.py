@@ -324,11 +324,21 @@ def loop_row(entry, result):
         "unity_mhz": margins.unity_hz / 1e6, "crossings": len(margins.crossings_hz),
         "phase_margin_deg": margins.phase_margin, "gain_margin_db": margins.gain_margin_db,
         "gate_pole_mhz": follower.gate_pole_hz / 1e6,
-        "rs_pole_mhz": 1 / (2 * math.pi * stage.r_s * (stage.x_c + stage.rs_c / 2)) / 1e6,
-        "x_pf": 1e12 * (stage.x_c + stage.rs_c / 2),
+        "rs_pole_mhz": 1 / (2 * math.pi * stage.r_s * x_farad(stage)) / 1e6,
+        "x_pf": 1e12 * x_farad(stage),
         "psrr_10k_db": entry["psrr_10k_db"],
         "load_step_mv": 1e3 * compensation.LOAD_STEP_A / (2 * math.pi * margins.unity_hz * loop.LOAD_C),
     }
+
+
+def x_farad(stage):
+    """What R_S sees at X: the amplifier's drains, half of R_S's body and MF1's gate to bulk.
+
+    MF1's gate-source part rides on G and its gate-drain part on D0, so the
+    plan's R_S pole leaves both to the loop model, as it always has.
+    """
+    follower = {name: point for name, _, point in stage.follower}["MF1"]
+    return stage.x_c + stage.rs_c / 2 + follower["cgg"] - follower["cgs"] - follower["cgd"]
 
 
 def amplifier_rows(result, loop_entries):

@@ -33,10 +33,10 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | sizing: C_C at a tenth at the crossings | `phase_margin_cc_tenth` holds 40 degrees at the specification's corners, where the planted fault runs. The crossings are tabulated (30.4 degrees at most, slow at 100 mA being the worst of all) but not checked. | open |
 | sizing: what the study estimates | The bias core, the driver and the soft start's settled state are kit operating points of their own netlists, but the bias lines they take (PB, NB) come from diodes fed by ideal units, the amplifier is still built from single-device curves at estimated node voltages, each inner node carries a 5 fF wiring allowance, the boosters' and the detector's logic are estimated from single devices, and the single devices' areas come from one ring cell each. The kit loop holds the study's linear amplifier, so the amplifier's own poles above 10 MHz are checked by neither loop. The loop model is compared with the kit loop at 40 and 100 mA only, not at 70 mA. | open until the regulator's block benches |
 | sizing: detector trip spread | The detector's threshold is a bias current in an rppd string, so it follows the bias's temperature law: the rising trip runs from 0.30 V (slow_cold) to 0.56 V (fast_hot) for 0.45 V at tt. The upper end is held below VREF less 50 mV by a check; a low trip only releases the hold earlier, which no check judges. | open until the detector bench |
-| sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the study's loop model with a loop of the kit's driver and pass device at ff_wcs and 100 mA within 3 degrees and 1 dB. Its planted cases fall outside by 2.8 degrees (C_C halved, PM 5.8 degrees off), 1.2 dB (the pass device's overlaps left out, GM 2.2 dB off), 1.1 degrees (MF1's overlaps left out) and 16 degrees (the pass device's gm doubled). The pass device's overlaps shift the gain margin by little more than the band. | open |
+| sizing: loop comparison with C_C halved | `tests/test_sizing_loop_ngspice.py` compares the study's loop model with a loop of the kit's driver and pass device at ff_wcs and 100 mA within 3 degrees and 1 dB. Its planted cases fall outside by 3.0 degrees (C_C halved, PM 6.0 degrees off), 1.1 dB (the pass device's overlaps left out, GM 2.1 dB off), 2.7 dB (MF1's overlaps left out, GM 3.7 dB off, PM only 1.6 degrees) and 14.8 degrees (the pass device's gm doubled). The pass device's overlaps shift the gain margin by little more than the band. | open |
 | sizing: the floor device with VOUT low | With VOUT held at 0 V or 1.0 V and the floor released, X falls to the amplifier's low end, and MC1 (drain at VIN, source at X) sees 1.366 V from drain to source at fast and 1.375 V at ff_wcs against 1.32 V (1.289 V at fast_hot_high, 1.262 V at tt). The study prints it as `floor_device_output_low`, which does not fail the study; `thin_oxide` checks every other device in those states. Tried by reasoning with kit operating points: a higher bottom for VR only at 1.6 V (a ladder tap above VIN / 2 leaks more than 10 nA into X at slow and fast_hot, because the window closes to 0.575 to 0.578 of VIN), a clamp on X's low end from an hv PMOS diode off VIN (its drop spreads from 0.59 V to 0.85 V over the corners, more than the 0.19 V window), and a thick-oxide MC1 (its floor starts 60 mV below the highest X at fast_hot_high). | open; for the soft start's block |
-| sizing: gain margin below the stretch row | The study's gain margin is 9.3 dB at ff_wcs and 100 mA (kit loop 9.2 dB), under the 10 dB stretch row, where the model before this repair printed 17.5 dB without the overlaps and the gate resistance. The -180 degree crossing sits near 27 MHz, where the follower peaks 4 to 6 dB. Tried with the kit loop: VCF held to VIN by 1 to 4 pF (8.1 dB at the old sink, but the bond-wire margin fell to 36 degrees), MF1 at two fingers (6.7 dB), MF4 at 0.5 um (1.8 to 4.4 dB), MF2 at eight fingers (4.2 dB), and the drain-matched sink, which gave the 9.3 dB. | open; stretch row |
-| sizing: bond-wire margin | With 1 nH of bond wire and 0.5 nH of ESL the kit loop crosses unity three times at 100 mA at fast, ff_wcs, tt, slow_cold, ss_bcs and fast_hot_high, and the worst margin is 34.9 degrees (fast, 100 mA, third crossing near 69 MHz) against the 45 degree stretch row. With the old 14-unit sink it was 46.5 degrees at the same point; the larger sink and its reference on BN3 raise the follower's peaking. | open; stretch row |
+| sizing: gain margin below the stretch row | The study's gain margin is 9.4 dB at ff_wcs and 100 mA (kit loop 9.3 dB), under the 10 dB stretch row, where the model before this repair printed 17.5 dB without the overlaps and the gate resistance. The -180 degree crossing sits near 27 MHz, where the follower peaks 4 to 6 dB. Tried with the kit loop: VCF held to VIN by 1 to 4 pF (8.1 dB at the old sink, but the bond-wire margin fell to 36 degrees), MF1 at two fingers (6.7 dB), MF4 at 0.5 um (1.8 to 4.4 dB), MF2 at eight fingers (4.2 dB), the drain-matched sink (9.3 dB), and MF1 back at four fingers for the R_S pole (9.4 dB). | open; stretch row |
+| sizing: bond-wire margin | With 1 nH of bond wire and 0.5 nH of ESL the kit loop crosses unity three times at 100 mA at fast, ff_wcs, tt, slow_cold, ss_bcs and fast_hot_high, and the worst margin is 22.5 degrees (fast, 100 mA, third crossing near 82 MHz) against the 45 degree stretch row. With the old 14-unit sink it was 46.5 degrees at the same point and 34.9 degrees with the new sink and MF1 at eight fingers; the larger sink and its reference on BN3 raise the follower's peaking (up to 6.4 dB at slow_cold), and MF1 at four fingers moves the third crossing up. | open; stretch row |
 | sizing: the pass device's drain admittance | At 1 MHz to 30 MHz the kit's 2,000-finger pass device shows a reactive drain current about 20 times what PSP's cdd and its junction give (142.8 pF against 7.4 pF at 1 MHz, fast), which the study's small-signal stamp leaves out. The drain sits 0.1 Ohm from the 100 nF load, and the loop model agrees with the kit loop within 1.5 degrees, so `tests/test_sizing_overlaps.py` compares only the pass device's gate capacitances. | open |
 | sizing: quiescent mismatch estimate | `quiescent_mismatch` adds three sigma of the bias unit, from the threshold mismatch of MB1 and MB2 and of MB3 and MB4 (1.6 % at fast_hot_high), to the whole quiescent current. The sink's reference (MB5, MB24, MB6, MF11) and the copies' own mismatch are left out; the copies average over many devices, the reference does not. | open until the iq bench's samples |
 | mos current: swapped source and drain | `tests/test_mos_current.py::test_planted_fault_is_refused` plants mos_lvn with its source and drain swapped, once on the device line of the netlist and once on the bench's instance line. Both copies carry 945.52 uA at tt, exactly the clean row's current, because the kit's device is symmetric and the bulk stays on the low rail, so the swap only renames the terminals. The hand comparison can't fail there, and both cases are marked xfail. In an even-finger row the swap changes nothing electrically, because every dummy has its gate and both diffusions on one net, whichever net that is, and signoff's lvs drops such dummies and lets source and drain trade places. In an odd-finger row a swap would turn the drain-end dummy on, but no signed-off row has an odd finger count. | open; no current figure at these voltages can see it |
@@ -45,3 +45,4 @@ Test cases that fail and stay in, and weaknesses found by probing or reasoning t
 | Magic DRC: MIM.e on the MIM arrays | Magic's full DRC style flags capmim_cc 456 times and capmim_filter 296 times with "MiM cap spacing to unrelated metal6 < 0.6um (MIM.e)", from its `cifmaxwidth metal6_spacing_to_mimcap` rule. Its template grows every TopMetal1 that it does not find joined to a MiM contact by 0.6 um and keeps what falls on the MIM, so TopMetal1 over a MIM is flagged too. In a scratch Magic run a TopMetal1 bridge abutting the contacts of two units was still taken as unrelated, while a unit with no TopMetal1 beyond its own contact was clean. The SG13G2 Layout Rules (6.11) ask for 0.60 um from TopMetal1 to MIM, and the kit's KLayout deck, the sign-off reference, measures it as a separation outside both shapes. Every plate, bridge and dummy tab starts over a MIM, so it finds none. The top plates can only be joined on TopMetal1, so the flags stay. `tests/test_magic_drc.py` pins MIM.e as the only rule left in both arrays. | open; Magic's deck |
 | Magic DRC: Sal.c + Sal.d on the rppd strings | Magic flags rppd_divider 72 times and rppd_filter 36 times with "Righ or Rppd resistor to unrelated poly < 0.4 (Sal.c + Sal.d)", from `spacing pres,xres *poly 400 touching_ok`. Magic adds the SalBlock's 0.20 um over the body (Sal.c) to its 0.20 um space to unrelated GatPoly (Sal.d, SG13G2 Layout Rules 5.13) and measures from the body to any poly that the body does not touch, so the head of the next leg counts as unrelated. It sits 0.18 um (Gat.b) across, or 0.27 um diagonally where the next leg bends. In the GDS one SalBlock covers all the legs and ends where each head begins, and the kit's KLayout deck passes Sal.c and Sal.d. A string clean in Magic would need 0.40 um between legs, which takes the leg pitch from 1.18 um to 1.40 um at w = 1 um, so the flags stay. `tests/test_magic_drc.py` pins the rule as the only one left in both strings. | open; Magic's deck |
 | views: killed build and the final moves | `garprim.write_cells` keeps a failed build out of the output folder by building in a `.garprim-*` folder inside it and moving the views into place at the end. A process killed outright (SIGKILL, power loss) leaves that folder behind, and the moves are one rename a file, so a failure between two renames would leave some views new and some old. Found by reasoning; no test kills a build or fails a rename. | open |
+| sizing: two checks at their edge | `rs_pole` reads 60.33 MHz against 60 MHz (slow, 100 mA) and `saturation` 1 mV (MA6 at ss_bcs), after MF1 went back to four fingers, the mirror's cascodes to three and the folding sources' drop to 0.15 V so that MF1's gate-to-bulk capacitance stays in R_S's pole as it always was. Any change that adds a few fF at X or lowers the folding drop will fail them. | open; watched |
