@@ -37,7 +37,6 @@ class Follower:
     peaking_db: float = 0.0
     gain: float = 0.0                               # vG / vX at low frequency
     sink_a: float = 0.0
-    slew_a: float = 0.0                             # sink current that the slew rule asks for
     floor: float = 0.0                              # lowest G at which the sink stays saturated, with its margin
     vin_a: float = 0.0                              # what the driver and its references draw from VIN
 
@@ -150,7 +149,6 @@ def evaluate(condition, unit_a, table, fingers, vout, folder=None):
         result.bandwidth_hz, result.peaking_db = bandwidth(result.stamps(), entry)
         result.gain = gain(result.stamps(), entry)
         result.sink_a = points["MF3"]["ids"]
-        result.slew_a = result.gate_c * SLEW_STEP_V / SLEW_TIME_S
         result.floor = points["MF3"]["vdss"] + SATURATION_MARGIN
         result.vin_a = sum(points[name]["ids"] for name in from_vin())
         found.append(result)

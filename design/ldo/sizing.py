@@ -406,22 +406,20 @@ def cascode_gate_at_1na(condition):
     return kit.sweep(condition, {"MA4": (find("MA4").device, 0.5, 0.8)})["MA4"].at_current(1e-9)["vgs"]
 
 
-def output_low_nodes(result, soft, held, vout):
+def output_low_nodes(result, soft, held, vout, drain):
     """VOUT below regulation with the floor released: FB low, X at the amplifier's low end, the driver held there.
 
     The feedback side of the pair carries nothing, so its drain rises to the
-    hv cascode's gate voltage at 1 nA below VIN; the rest stays at its 100 mA level.
+    hv cascode's gate voltage at 1 nA (drain) below VIN; the rest stays at its 100 mA level.
     """
-    condition = result["condition"]
+    rf1, rf2 = divider.resistances(result["condition"])
     nodes = dc_nodes(result, len(result["pass"]) - 1, soft)
     nodes.update(held)
-    feedback = vout * divider.resistances(condition)[1] / sum(divider.resistances(condition))
-    drain = condition.vin - cascode_gate_at_1na(condition)
-    nodes.update({"FB": feedback, "PA": drain})
+    nodes.update({"FB": vout * rf2 / (rf1 + rf2), "PA": drain})
     return nodes
 
 
-def late_reference_nodes(result, soft, held):
+def late_reference_nodes(result, soft, held, cascode):
     """The hold with VIN up and VREF at 0 V: G and VR held at VIN, the pair's gates at 0 V.
 
     With no current in the pair, its drains rise until the hv cascodes, gates
@@ -431,7 +429,6 @@ def late_reference_nodes(result, soft, held):
     vin = condition.vin
     amp = result["amplifiers"][0]
     ramp, detector = soft["ramp"], soft["detector"]
-    cascode = cascode_gate_at_1na(condition)
     nodes = dc_nodes(result, 0, soft)
     nodes.update(held)
     nodes.update(ramp.hold)
@@ -449,16 +446,18 @@ def stress_rows(own, soft, held):
     for name, result in own.items():
         states = {f"{1e3 * entry.load:g} mA": dc_nodes(result, index, soft[name])
                   for index, entry in enumerate(result["pass"])}
-        states["late reference"] = late_reference_nodes(result, soft[name], held[name]["hold"])
-        states["output low"] = output_low_nodes(result, soft[name], held[name]["output low"], 0.0)
-        states["overload"] = output_low_nodes(result, soft[name], held[name]["overload"], OVERLOAD_VOUT_V)
+        cascode = cascode_gate_at_1na(result["condition"])
+        drain = result["condition"].vin - cascode
+        states["late reference"] = late_reference_nodes(result, soft[name], held[name]["hold"], cascode)
+        states["output low"] = output_low_nodes(result, soft[name], held[name]["output low"], 0.0, drain)
+        states["overload"] = output_low_nodes(result, soft[name], held[name]["overload"], OVERLOAD_VOUT_V, drain)
         for state, nodes in states.items():
             table = budgets.stress(nodes)
             if state in LOW_STATES:
-                own = table.pop(FLOOR_DEVICE)
-                floor = budgets.worst_stress({FLOOR_DEVICE: own})
+                floor_values = table.pop(FLOOR_DEVICE)
+                floor = budgets.worst_stress({FLOOR_DEVICE: floor_values})
                 rows[f"{name}, {state}, floor device"] = {"device": floor[0], "pair": floor[1], "volts": floor[2],
-                                                          "junction_v": own["junction"]}
+                                                          "junction_v": floor_values["junction"]}
             device, pair, volts = budgets.worst_stress(table)
             junction = max(values["junction"] for values in table.values())
             rows[f"{name}, {state}"] = {"device": device, "pair": pair, "volts": volts, "junction_v": junction}
