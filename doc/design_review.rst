@@ -439,7 +439,7 @@ study's sizes found five faults. Every figure in the last column comes from
      - VR rests on a follower (MR4) whose gate sits at VIN / 2 on a ladder of
        four equal lv PMOS devices, so VR settles between 0.428 V and 0.563 V.
      - ``ramp_bottom`` (125 mV over VIN - 1.2 V at the least, fast),
-       ``clamp_leak`` (MC1's current into X at most 0.006 nA) and
+       ``clamp_leak`` (MC1's current into X at most 0.60 nA, fast_hot) and
        ``thin_oxide``. ``tests/test_sizing_softstart.py`` compares VR with a
        1 ms kit transient within 0.1 mV and shows the old soft start falling
        past the limit. With VOUT held low, MC1 still sees 1.375 V from drain to

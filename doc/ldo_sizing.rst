@@ -2601,7 +2601,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 1.094
      - 0.489
      - 189
-     - 0.00
+     - -0.00
      - 0.453
      - 0.384
      - 0.976
@@ -2612,7 +2612,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 0.940
      - 0.436
      - 286
-     - -0.34
+     - 0.34
      - 0.542
      - 0.459
      - 1.101
@@ -2623,7 +2623,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 1.199
      - 0.526
      - 126
-     - 0.00
+     - -0.00
      - 0.354
      - 0.300
      - 0.830
@@ -2634,7 +2634,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 0.878
      - 0.428
      - 278
-     - 0.00
+     - -0.00
      - 0.336
      - 0.285
      - 0.897
@@ -2645,7 +2645,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 1.028
      - 0.460
      - 310
-     - -0.60
+     - 0.60
      - 0.567
      - 0.480
      - 1.044
@@ -2656,7 +2656,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 1.257
      - 0.563
      - 163
-     - 0.01
+     - -0.01
      - 0.570
      - 0.483
      - 1.047
@@ -2667,7 +2667,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 0.869
      - 0.428
      - 278
-     - 0.00
+     - -0.00
      - 0.349
      - 0.296
      - 0.924
@@ -2678,7 +2678,7 @@ temperature and process. The hold draws only the comparator's gate current from 
      - 1.208
      - 0.528
      - 128
-     - 0.00
+     - -0.00
      - 0.341
      - 0.289
      - 0.803
@@ -3352,8 +3352,8 @@ printed and never fail it.
      - pass
    * - clamp_leak
      - MC1's current into X once the ramp is over, X at its lowest
-     - 0.00727 nA
-     - fast_hot_high
+     - 0.6034 nA
+     - fast_hot
      - <= 10
      - pass
    * - quiescent_mismatch

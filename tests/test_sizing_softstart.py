@@ -81,3 +81,18 @@ def test_transient_without_its_level_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "run", lambda deck, folder=None: ("", {}))
     with pytest.raises(kit.SimulationError, match="0 values of vr"):
         settled(committed(), "fast", tmp_path)
+
+
+def test_clamp_current_counts_what_mc1_sources_into_x():
+    # X held 0.26 V below the settled VR: MC1 conducts tens of uA into X, which must
+    # read positive and far over the clamp_leak limit; X above VR reads almost nothing
+    found = committed()
+    name = "fast_hot_high"
+    condition = kit.CONDITIONS[name]
+    unit = 1e-6 * found["bias"][name]["unit_ua"]
+    bottom = found["soft_start"][name]["ramp_bottom_v"]
+    (_, low), _ = softstart.states(condition, unit, bottom - 0.26)
+    (_, high), _ = softstart.states(condition, unit, bottom + 0.3)
+    print(f"{name}: MC1 into X {1e9 * low:.1f} nA with X 0.26 V below VR, {1e9 * high:.4f} nA 0.3 V above")
+    assert low > 1e-6
+    assert abs(high) < 1e-9

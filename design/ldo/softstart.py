@@ -91,7 +91,8 @@ def states(condition, unit_a, x_level, folder=None):
         lines.append(".control\nset num_threads=1\nop\n")
         for name in NETS:
             lines.append(f"let level = v({name})\necho \"{name} = $&level\"\n")
-        lines.append("let leak = -i(Vx)\necho \"leak = $&leak\"\n.endc\n.end\n")
+        # what MC1 sources into X leaves through Vx from its positive node, so i(Vx) counts it positive
+        lines.append("let leak = i(Vx)\necho \"leak = $&leak\"\n.endc\n.end\n")
         log, _ = kit.run("".join(lines), folder)
         nodes = {name: kit.printed(log, name) for name in NETS}
         found.append((nodes, kit.printed(log, "leak")))
