@@ -372,6 +372,12 @@ the regulator and wait for it.
      - The three rows above. The test's bands (30 % for the 30-sample row,
        15 % between the 300-sample run and the Pelgrom figure) refuse a
        factor of 0.6 either way.
+   * - 28
+     - The datasheet omitted the VC that its copy errors need; a lower VC
+       fails ``mirror_sink_n``.
+     - low
+     - The datasheet names each cascode's VC diode.
+     - Nothing gates it; an uncommitted run.
 
 The same user found 67 flags of Magic's own DRC on a signed-off mirror that
 the kit's KLayout deck does not raise. Magic measures a via's enclosure from

@@ -197,6 +197,37 @@ row takes one value a sample. The signed value at one point is used because
 the sigma of the worst magnitude over the sweep reads 0.6 to 1.0 of the true
 one. For the PMOS mirror the voltage across the output is VDD minus V(OUT).
 
+The copy errors hold with each VC taken, as the mirror bench takes it, from a
+diode-connected device of the cascode's type at 5 uA: sg13_hv_pmos 4 by 2 um
+from VDD for ``mirror_bias_p``, sg13_hv_nmos 2 by 4 um for ``mirror_fold_n``
+and sg13_lv_nmos 0.3 by 4 um for ``mirror_sink_n``. ``mirror_sink_n`` needs a
+VC that high. A lower one, such as from a diode-connected sg13_lv_nmos of a
+quarter of one cascode unit's W/L (0.5 by 2 um) at 5 uA, takes its mirror
+devices out of saturation and fails the 2 % row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``mirror_sink_n``, VC from
+     - VC at tt, slow, fast
+     - Mirror drains at tt
+     - Copy error at tt, slow, fast
+   * - the bench's diode, 0.3 by 4 um
+     - 0.85, 0.98, 0.72 V
+     - 0.37 V
+     - 0.48, 0.40, 0.59 %
+   * - a diode of 0.5 by 2 um
+     - 0.58, 0.65, 0.51 V
+     - 0.14 V
+     - 5.9, 3.9, 8.0 %
+
+With the low VC the input's gate rises from 0.57 V to 0.67 V at tt to carry
+the same 5 uA. These figures come from ``signoff sim`` of the extracted cells
+on 2026-12-23, with a copy of the mirror bench that adds the second sink and
+prints each VC and the mirror drains (``v(xsink.dr)``, ``v(xsink.do)``) at
+0.6 V across the output; that copy is not committed. Only the sink was run
+with the lower VC.
+
 A mirror's copy error reaches the amplifier's input through the pair's gm,
 so the mirrors are sized for matching as well as for headroom. The kit's
 mismatch model draws, for every device, a threshold shift with a sigma of
@@ -239,17 +270,20 @@ the table take gm/Id from the bench's operating point at tt (6.7, 6.4 and
 5.6).
 
 More gate area and a lower gm/Id both lower the sigma, and a longer channel
-gives both at once. The first signed-off sizes (2 by 0.5 um, 2 by 1 um and
-0.3 by 2 um mirror fingers, on 287.5, 260.6 and 259.6 um2) had sigmas of
-3.2 %, 3.9 % and 2.4 % in a 300-sample run of the same kind. A longer channel also raises the
-mirror's saturation voltage, so the bias and fold mirrors have wide, short
-cascodes (4 by 0.5 um) whose lower VGS gives the mirror that drain voltage
-with VC where it was. VC of the bias mirror stays 0.25 V above VSS at 1.35 V,
-and VC of the fold mirror stays near 1.1 V. Note that the fold mirror's gate
-node now carries three times the gate area at a lower gm, which puts its
-pole near 80 MHz at tt (an AC run of the schematic with an ideal reference
-source, against 570 MHz before). The sink's width spread is 1.3 % a finger
-at 0.3 um, so its fingers are now 0.5 um wide.
+gives both at once. The first signed-off sizes (2 by 0.5 um, 2 by 1 um and 0.3
+by 2 um mirror fingers, on 287.5, 260.6 and 259.6 um2) had sigmas of 3.2 %,
+3.9 % and 2.4 % in a 300-sample run of the same kind. A longer channel also
+raises the mirror's saturation voltage, so the bias and fold mirrors have
+wide, short cascodes (4 by 0.5 um) whose lower VGS gives the mirror that drain
+voltage with VC where it was. At 1.35 V, VC of the bias mirror is 0.25 V above
+VSS at the slow corner (85 C), 0.28 V at tt and 0.33 V with fast devices at
+-40 C, and lower when slow devices are cold: 0.22 V at 27 C and 0.21 V at
+-40 C. VC of the fold mirror stays between 1.0 V and 1.12 V in the same runs (the
+copy of the bench above, ``--at vdd=1.35`` and ``--at temp=-40,27`` at slow).
+Note that the fold mirror's gate node now carries three times the gate area at
+a lower gm, which puts its pole near 80 MHz at tt (an AC run of the schematic
+with an ideal reference source, against 570 MHz before). The sink's width
+spread is 1.3 % a finger at 0.3 um, so its fingers are now 0.5 um wide.
 
 The figures in the table come from ``signoff run`` of a configuration that
 holds only the three mirror cells, built from this library, with the mirror

@@ -12,7 +12,8 @@ CELLS = {
     "passarray_oddl": passarray.Params(w=4.08, l=0.665, fingers=164, rows=2, current_ma=2.2),
     "passarray_stacks": passarray.Params(w=9.74, l=1.07, fingers=128, rows=4, current_ma=22.8),
     # regulator bias from VIN, 5 uA a unit at gm/Id 6.7 on 7.8 um2 a unit for a 1.3 % copy sigma;
-    # the wide cascode keeps VC 0.25 V above VSS at 1.35 V
+    # with the mirror bench's diode bias, VC is 0.25 V above VSS at 1.35 V at the slow corner
+    # (85 C) and lower when slow devices are cold (the datasheet, "Cascoded current mirror")
     "mirror_bias_p": mirror.Params(model="sg13_hv_pmos", w=3.0, l=1.3, ref=1, out=2, cw=4.0, cl=0.5,
                                    unit_fingers=2, dummies=1, unit_ua=5.0),
     # folded-cascode load, 10 uA a side at gm/Id 6.4 on 24 um2 a side for a 1.3 % copy sigma;
