@@ -215,7 +215,7 @@ devices out of saturation and fails the 2 % row:
    * - the bench's diode, 0.3 by 4 um
      - 0.85, 0.98, 0.72 V
      - 0.37 V
-     - 0.48, 0.40, 0.59 %
+     - as in the table above
    * - a diode of 0.5 by 2 um
      - 0.58, 0.65, 0.51 V
      - 0.14 V
@@ -278,9 +278,9 @@ wide, short cascodes (4 by 0.5 um) whose lower VGS gives the mirror that drain
 voltage with VC where it was. At 1.35 V, VC of the bias mirror is 0.25 V above
 VSS at the slow corner (85 C), 0.28 V at tt and 0.33 V with fast devices at
 -40 C, and lower when slow devices are cold: 0.22 V at 27 C and 0.21 V at
--40 C. VC of the fold mirror stays between 1.0 V and 1.12 V in the same runs (the
-copy of the bench above, ``--at vdd=1.35`` and ``--at temp=-40,27`` at slow).
-Note that the fold mirror's gate node now carries three times the gate area at
+-40 C. VC of the fold mirror stays between 1.0 V and 1.12 V in the same runs
+(the copy of the bench above, ``--at vdd=1.35`` and ``--at temp=-40,27`` at
+slow). Note that the fold mirror's gate node now carries three times the gate area at
 a lower gm, which puts its pole near 80 MHz at tt (an AC run of the schematic
 with an ideal reference source, against 570 MHz before). The sink's width
 spread is 1.3 % a finger at 0.3 um, so its fingers are now 0.5 um wide.
